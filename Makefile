@@ -2,11 +2,27 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := sampler cdac vtc saff trimdac vbias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check test clean
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RTL := rtl/sar_ctrl.sv
 
-all: netlists
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build netlists cosim synth convert check test signoff clean
+
+# typical conversion: five codes and the calibration time
+all: convert
+
+convert: build
+	signoff sim signoff/gurvtc.toml convert --corner tt
+
+build: netlists cosim synth
 
 netlists: $(NETLISTS)
+
+cosim: build/cosim/sar_ctrl_cosim.so
+
+synth: build/synth/sar_ctrl.spice
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -14,8 +30,28 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
 
-test:
+# vlnggen names the library after the first .v file and builds in the current folder
+build/cosim/sar_ctrl_cosim.so: rtl/sar_ctrl_cosim.v $(RTL)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/sar_ctrl_cosim.v ../../rtl/sar_ctrl.sv > vlnggen.log 2>&1
+	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# abc hangs where TERM is unset or dumb and TMPDIR is long
+build/synth/sar_ctrl.v: synth/sar_ctrl.ys $(RTL)
+	@mkdir -p build/synth
+	cp $(HD_LIB) build/synth/cells.lib
+	TMPDIR=/tmp TERM=xterm yosys -q -s synth/sar_ctrl.ys -l build/synth/yosys.log > /dev/null
+
+build/synth/sar_ctrl.spice: build/synth/sar_ctrl.v synth/netlist_spice.py
+	python3 synth/netlist_spice.py $< $(HD_SPICE) $@
+
+test: build
 	python3 -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: test signoff
 
 clean:
 	rm -rf build

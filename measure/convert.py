@@ -1,0 +1,87 @@
+"""Whole-converter bench: start-up calibration, then five DC levels, controller in d_cosim."""
+import sys
+
+from measure import rig
+
+# codes 515, 259 and 764 rather than 512, 256 and 768, so that a wrong decision at the
+# large DAC steps costs several LSB instead of hiding behind a code that ends in zeros
+LEVELS = (515, 16, 1008, 259, 764)
+CAL_EDGES = 82
+CYCLES = 11
+
+
+def vin_source(vdd):
+    """Each level is set in the middle of the conversion before the one that samples it."""
+    points = [(0.0, (LEVELS[0] + 0.5) * rig.LSB)]
+    for index, level in enumerate(LEVELS[1:], start=1):
+        change = rig.edge_time(CAL_EDGES + CYCLES * index - CYCLES / 2)
+        points.append((change, points[-1][1]))
+        points.append((change + 5e-9, (level + 0.5) * rig.LSB))
+    pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
+    return f"Vin vin_source 0 pwl({pwl})\nRin vin_source vin 1k"
+
+
+def deck(run):
+    stop = rig.edge_time(CAL_EDGES + CYCLES * len(LEVELS)) + 120e-9
+    ports = " ".join(rig.CONTROL)
+    saved = " ".join(f"v({name})" for name in ["rst_n", "vin"] + rig.STATUS)
+    return f"""* gurvtc conversion at {run.name}
+{rig.includes(run)}
+
+Vdd vdd 0 {run.vdd}
+Vref vref_source 0 1.6
+Rref vref_source vref 50
+{rig.clock_source(run.vdd)}
+{rig.reset_source(run.vdd)}
+{vin_source(run.vdd)}
+
+Xadc vin vref clk {ports} cmp vdd 0 adc_core
+{rig.controller(run.vdd)}
+
+.control
+set num_threads=1
+save {saved}
+tran 1n {stop:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt {saved}
+.endc
+.end
+"""
+
+
+def analyse(data, vdd):
+    """Calibration time and the code of each level; every edge must be there."""
+    time = data["time"]
+    release = rig.crossings(time, data["rst_n"], vdd / 2)
+    done = rig.crossings(time, data["cal_done"], vdd / 2)
+    if len(release) != 1:
+        raise rig.RunError(f"reset released {len(release)} times")
+    if len(done) != 1 or done[0] < release[0]:
+        raise rig.RunError("cal_done never rose after reset release")
+    ends = rig.crossings(time, data["eoc"], vdd / 2)
+    ends = ends[ends > done[0]]
+    if len(ends) < len(LEVELS):
+        raise rig.RunError(f"{len(ends)} conversions ended, {len(LEVELS)} expected")
+    names = [f"dout{i}" for i in range(9, -1, -1)]
+    codes = [rig.word(data, names, end + rig.PERIOD / 2, vdd) for end in ends[:len(LEVELS)]]
+    errors = [code - level for code, level in zip(codes, LEVELS)]
+    return {"cal_time_us": (done[0] - release[0]) * 1e6, "codes": codes, "errors": errors,
+            "max_error_lsb": float(max(abs(error) for error in errors))}
+
+
+def main():
+    run = rig.corner()
+    rig.run(deck(run), "convert", run.folder)
+    result = analyse(rig.read_table(run.folder / "convert.txt"), run.vdd)
+    for level, code in zip(LEVELS, result["codes"]):
+        print(f"level {level + 0.5} LSB: code {code} (error {code - level:+d})")
+    print(f"max_error_lsb = {result['max_error_lsb']:g}")
+    print(f"cal_time_us = {result['cal_time_us']:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except rig.RunError as error:
+        sys.exit(f"convert: {error}")

@@ -1,0 +1,171 @@
+"""Decks around the converter for the command benches: corner, controller in d_cosim, ngspice runs."""
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+HD_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COSIM = ROOT / "build/cosim/sar_ctrl_cosim.so"
+
+LSB = 1.6 / 1024
+PERIOD = 454.5e-9
+HIGH = 113.6e-9
+FIRST_EDGE = 100e-9
+RESET_RELEASE = 300e-9
+EDGE = 1e-9
+
+# controller outputs in the order of the cosim wrapper's vector
+CONTROL = (["samp_top", "samp_bot"] + [f"code{i}" for i in range(9, -1, -1)]
+           + [f"trim{i}" for i in range(7, -1, -1)] + ["cal"])
+STATUS = [f"dout{i}" for i in range(9, -1, -1)] + ["eoc", "cal_done"]
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner():
+    """The corner that signoff set for this run; every variable must be there."""
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED",
+             "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError("not started by signoff: " + ", ".join(missing) + " unset")
+    env = os.environ
+    found = Corner(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
+                   env["SIGNOFF_SEED"], Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
+                   Path(env["SIGNOFF_NETLIST"]))
+    for path in (found.header, found.netlist):
+        if not path.is_file():
+            raise RunError(f"{path} is missing")
+    return found
+
+
+def edge_time(index):
+    """Rising clock edge number index; edge 1 is the first after reset release."""
+    return FIRST_EDGE + index * PERIOD
+
+
+def kit_cells(netlist_text, folder):
+    """The kit's standard cells that the netlist does not define already, as a file in the run folder."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or not (Path(pdk) / HD_SPICE).is_file():
+        raise RunError("PDK_ROOT has no sky130_fd_sc_hd SPICE netlist")
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
+    text = (Path(pdk) / HD_SPICE).read_text()
+    blocks = re.findall(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)
+    bodies = re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends\b[^\n]*", text)
+    keep = [body for name, body in zip(blocks, bodies) if name.lower() not in defined]
+    path = folder / "kit_cells.spice"
+    path.write_text("\n".join(keep) + "\n")
+    return path
+
+
+def includes(run, extra=()):
+    netlist = run.netlist.read_text()
+    files = [run.header, run.netlist, kit_cells(netlist, run.folder),
+             ROOT / "spice/comparator.spice", ROOT / "spice/adc_core.spice", *extra]
+    return "\n".join(f".include {path}" for path in files)
+
+
+def clock_source(vdd, node="clk"):
+    return (f"Vclk {node}_source 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2} {EDGE} {EDGE} "
+            f"{HIGH - EDGE} {PERIOD})\nRclk {node}_source {node} 50")
+
+
+def reset_source(vdd, node="rst_n"):
+    return f"Vreset {node} 0 pwl(0 0 {RESET_RELEASE - EDGE / 2} 0 {RESET_RELEASE + EDGE / 2} {vdd})"
+
+
+def controller(vdd, clk="clk", rst="rst_n", cmp="cmp"):
+    """sar_ctrl in d_cosim; its outputs leave through bridges with 1 ns edges."""
+    if not COSIM.is_file():
+        raise RunError(f"{COSIM} is missing: run make cosim")
+    digital_out = " ".join(f"d_{name}" for name in CONTROL + STATUS)
+    return "\n".join([
+        f"Ainputs [{clk} {rst} {cmp}] [d_clk d_rst d_cmp] to_digital",
+        f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
+        f"Actrl [d_clk d_rst d_cmp] [{digital_out}] sar_ctrl",
+        f".model sar_ctrl d_cosim simulation=\"{COSIM}\" delay=1p",
+        f"Aoutputs [{digital_out}] [{' '.join(CONTROL + STATUS)}] to_analog",
+        f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise={EDGE} t_fall={EDGE})",
+    ])
+
+
+def run(deck, name, folder):
+    """Run one ngspice deck in the run folder; any error or abort fails the run."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = re.search(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|"
+                       r".*fatal error.*|.*cannot .*|.*no such vector.*)$", log)
+    if result.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit {result.returncode}"
+        raise RunError(f"{name}: ngspice failed: {reason}")
+    return log
+
+
+def read_table(path):
+    """wrdata with vector names and a single scale: columns by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise RunError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        values = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise RunError(f"{path}: {error}") from None
+    if values.ndim != 2 or values.shape[1] != len(names):
+        raise RunError(f"{path}: rows do not match the {len(names)} named columns")
+    return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): values[:, index]
+            for index, name in enumerate(names)}
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level in one direction, interpolated."""
+    above = signal >= level
+    where = np.nonzero(above[1:] != above[:-1])[0]
+    times = []
+    for index in where:
+        if above[index + 1] != rising:
+            continue
+        t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+        times.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(times)
+
+
+def value_at(time, signal, when):
+    if when < time[0] or when > time[-1]:
+        raise RunError(f"no data at {when:.3e} s")
+    return float(np.interp(when, time, signal))
+
+
+def word(data, names, when, vdd):
+    """Binary word, most significant name first, read at one instant."""
+    value = 0
+    for name in names:
+        level = value_at(data["time"], data[name], when)
+        if vdd * 0.2 < level < vdd * 0.8:
+            raise RunError(f"{name} is at {level:.3f} V, neither 0 nor 1, at {when:.3e} s")
+        value = value * 2 + (level > vdd / 2)
+    return value

@@ -1,0 +1,112 @@
+import numpy as np
+import pytest
+
+from measure import convert, rig
+
+VDD = 1.8
+NAMES = [f"dout{i}" for i in range(9, -1, -1)]
+
+
+def waveforms(codes, release=0.3e-6, done=37.5e-6, ends=None):
+    """Digital lines with 1 ns edges: reset, cal_done, eoc pulses and dout words."""
+    step = 1e-9
+    time = np.arange(0, 70e-6, step)
+    ends = ends if ends is not None else [done + (index + 1) * 5e-6 for index in range(len(codes))]
+    data = {"time": time, "rst_n": VDD * (time > release), "cal_done": VDD * (time > done)}
+    eoc = np.zeros_like(time)
+    for end in ends:
+        eoc[(time > end) & (time < end + rig.PERIOD)] = VDD
+    data["eoc"] = eoc
+    words = np.zeros((len(NAMES), len(time)))
+    for end, code in zip(ends, codes):
+        for bit, name in enumerate(NAMES):
+            words[bit, time > end] = VDD * ((code >> (9 - bit)) & 1)
+    for bit, name in enumerate(NAMES):
+        data[name] = words[bit]
+    return data
+
+
+def test_exact_codes_give_zero_error():
+    result = convert.analyse(waveforms(list(convert.LEVELS)), VDD)
+    assert result["codes"] == list(convert.LEVELS)
+    assert result["max_error_lsb"] == 0
+
+
+def test_calibration_time_from_release_to_done():
+    result = convert.analyse(waveforms(list(convert.LEVELS), release=1e-6, done=21e-6), VDD)
+    assert result["cal_time_us"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_worst_error_picked_in_either_order():
+    codes = list(convert.LEVELS)
+    first = codes.copy()
+    first[0] += 3
+    first[4] -= 1
+    second = codes.copy()
+    second[0] += 1
+    second[4] -= 3
+    assert convert.analyse(waveforms(first), VDD)["max_error_lsb"] == 3
+    assert convert.analyse(waveforms(second), VDD)["max_error_lsb"] == 3
+    assert convert.analyse(waveforms(second), VDD)["errors"] == [1, 0, 0, 0, -3]
+
+
+def test_bit_order_is_msb_first():
+    codes = [512, 16, 1008, 256, 768]
+    result = convert.analyse(waveforms(codes), VDD)
+    assert result["codes"] == codes
+
+
+def test_conversions_before_calibration_are_ignored():
+    codes = [1, 2] + list(convert.LEVELS)
+    ends = [10e-6, 20e-6] + [40e-6 + index * 5e-6 for index in range(5)]
+    result = convert.analyse(waveforms(codes, done=30e-6, ends=ends), VDD)
+    assert result["codes"] == list(convert.LEVELS)
+
+
+def test_missing_calibration_fails():
+    data = waveforms(list(convert.LEVELS))
+    data["cal_done"] = np.zeros_like(data["time"])
+    with pytest.raises(rig.RunError):
+        convert.analyse(data, VDD)
+
+
+def test_too_few_conversions_fail():
+    with pytest.raises(rig.RunError):
+        convert.analyse(waveforms(list(convert.LEVELS)[:3]), VDD)
+
+
+def test_undecided_bit_fails():
+    data = waveforms(list(convert.LEVELS))
+    data["dout3"] = np.full_like(data["time"], VDD / 2)
+    with pytest.raises(rig.RunError):
+        convert.analyse(data, VDD)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "convert.txt"
+    path.write_text("time v(eoc)\n0 0\n1e-9 zz\n2e-9 1.8\n")
+    with pytest.raises(rig.RunError):
+        rig.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(rig.RunError):
+        rig.read_table(tmp_path / "convert.txt")
+
+
+def test_level_changes_fall_mid_conversion():
+    text = convert.vin_source(VDD)
+    values = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()]
+    times, volts = values[0::2], values[1::2]
+    assert volts[0] == pytest.approx(515.5 * rig.LSB)
+    assert volts[-1] == pytest.approx(764.5 * rig.LSB)
+    second = rig.edge_time(convert.CAL_EDGES + convert.CYCLES - convert.CYCLES / 2)
+    assert times[1] == pytest.approx(second)
+
+
+def test_table_columns_by_node_name(tmp_path):
+    path = tmp_path / "convert.txt"
+    path.write_text("time v(eoc) v(dout9)\n0 0 1.8\n1e-9 0.9 1.8\n2e-9 1.8 0\n")
+    data = rig.read_table(path)
+    assert list(data["eoc"]) == [0, 0.9, 1.8]
+    assert list(data["dout9"]) == [1.8, 1.8, 0]
