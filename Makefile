@@ -8,7 +8,7 @@ RTL := rtl/sar_ctrl.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim synth convert check test signoff clean
+.PHONY: all build netlists cosim synth convert logic check test signoff clean
 
 # typical conversion: five codes and the calibration time
 all: convert
@@ -44,6 +44,14 @@ build/synth/sar_ctrl.v: synth/sar_ctrl.ys $(RTL)
 
 build/synth/sar_ctrl.spice: build/synth/sar_ctrl.v synth/netlist_spice.py
 	python3 synth/netlist_spice.py $< $(HD_SPICE) $@
+
+# self-checking controller bench in Icarus; prints failures and unknown_outputs
+logic: build/logic/sar_ctrl_tb.vvp
+	vvp -n $<
+
+build/logic/sar_ctrl_tb.vvp: $(RTL) rtl/tb/sar_ctrl_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^
 
 test: build
 	python3 -m pytest -q tests

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module sar_ctrl #(
   parameter int VOTES = 9
 ) (

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The architecture was read against the specification before any circuit was drawn, by
+readers who had no part in it and who worked concrete cases by hand. A second reading
+later added two cases (S1 and S2). Each finding below is listed with the fix taken and
+the bench run or test that covers it. A run named here is a ``signoff`` bench of the
+configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A comparator sized for 130 ns at tt decides in 236 to 251 ns at ss_cold, past
+       half the bit period, because resistance, capacitance, MN2's threshold and the
+       headroom across R all move the same way.
+     - Zero-input delay targeted at 110 ns at tt. MP3 has its own n-well.
+     - ``delay`` bench, row ``delay_half_bit``, at ss_cold
+   * - R2
+     - serious
+     - A class-AB follower driving ``vbias`` starves at 1.71 V and -40 C and leaves
+       ``vbias`` up to 0.3 V off after a large code step.
+     - ``vbias`` is a switched res_high_po divider with a Thevenin resistance of at most
+       5 kOhm and no transistor in its path.
+     - ``sampler`` bench at ss_cold; ``convert`` bench at every corner
+   * - R3
+     - serious
+     - The sampling loop still carries current when the switches open, and the drop
+       across the source and switches is sampled as an input error of several LSB.
+     - Loop time constant at most 50 ns at ss_cold and cap-high. Full-scale steps in the
+       ``convert`` bench's level sequence.
+     - ``sampler`` bench (sampled error after a full-scale step); ``convert`` bench
+   * - R4
+     - serious
+     - Regular-threshold transmission gates at mid-rail nearly turn off at ss_cold.
+     - LVT transmission gates with bulks at the rails.
+     - ``sampler`` bench at ss_cold; level 515.5 LSB of the ``convert`` bench
+   * - R5
+     - serious
+     - A plain binary trim search stops up to one full step from zero, and small
+       subthreshold unit cells mismatch enough to break the step rows.
+     - 8 trim bits with a half-step cell during the search; unit cells of at least
+       20 um2.
+     - ``offset`` bench, 8 seeds at three corners; ``trim`` bench
+   * - R6
+     - serious
+     - Trim current steered into the ramp node is pulled the wrong way by the ramp's
+       slope, so a code step can move the offset backwards.
+     - The trim DAC acts on the MP3 source nodes, which stay at DC while the ramp
+       charges. The trim bench measures delay differences in transient.
+     - ``trim`` bench, rows ``trim_monotonic`` and ``trim_step``
+   * - R7
+     - serious
+     - Calibrating with the sampling switches held closed misses their charge injection
+       and the sampled common mode.
+     - Calibration runs through the sampling sequence, with ``samp_top`` and
+       ``samp_bot`` separate.
+     - ``offset`` bench (sampler switches and array in the loop); ``convert`` bench
+   * - R8
+     - moderate
+     - Noise budgeted at tt while the worst case is ff_hot.
+     - Noise budgeted at ff_hot with a ramp capacitor near 2 pF.
+     - ``noise`` bench at ff_hot
+   * - R9
+     - moderate
+     - The threshold of MN2 alone drifts the delay by 13% over temperature, and the
+       first budget ignored part of it.
+     - MN3 in weak inversion, MP3 in moderate inversion, so V1 rises with temperature.
+     - ``delay`` bench, row ``delay_drift`` at -40 C and 85 C
+   * - R10
+     - moderate
+     - The synthesised controller in transistors over a whole conversion run would take
+       about 95 minutes.
+     - The ``power`` bench replays the recorded clock and decisions into the controller
+       netlist alone.
+     - ``power`` bench; CPU times in the README
+   * - R11
+     - moderate
+     - The kit's MIM edge term makes a 1.5 um unit 5.45 fF, and the untrimmed offset was
+       underestimated.
+     - 1.2 um unit (3.65 fF); offset budget 9 mV sigma.
+     - ``offset`` bench, row ``offset_untrimmed``
+   * - S1
+     - serious
+     - Every DC level sat half an LSB above a code ending in zeros, so a settling error
+       at the deciding bit cost only one LSB and passed.
+     - Levels at codes 515, 16, 1008, 259 and 764 plus half an LSB. The follower's
+       discharge current is sized for the 0.4 V falling step.
+     - ``convert`` bench, rows ``conversion_typical`` and ``conversion_corners``
+   * - S2
+     - serious
+     - With the noise that the noise row allows, a majority of three comparisons decides
+       a trim bit wrongly about once in 30 start-ups at ff_hot.
+     - Nine comparisons a trim bit. Calibration takes 82 cycles (37.3 us).
+     - ``convert`` bench, row ``calibration_time``; ngspice devices are silent in
+       transient, so no bench shows the error rate itself
