@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // d_cosim wraps the model's ports as one input and one output vector,
 // because vlnggen does not keep the port order of the controller
 module sar_ctrl_cosim (
