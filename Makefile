@@ -31,10 +31,11 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # vlnggen names the library after the first .v file and builds in the current folder
-build/cosim/sar_ctrl_cosim.so: rtl/sar_ctrl_cosim.v $(RTL)
-	@rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen ../../rtl/sar_ctrl_cosim.v ../../rtl/sar_ctrl.sv > vlnggen.log 2>&1
-	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
+build/cosim/%.so: rtl/%.v $(RTL)
+	@mkdir -p build/cosim
+	@rm -rf build/cosim/$*_obj_dir $@
+	cd build/cosim && ngspice vlnggen ../../rtl/$*.v ../../rtl/sar_ctrl.sv > $*.log 2>&1
+	@test -s $@ || { cat build/cosim/$*.log; exit 1; }
 
 # abc hangs where TERM is unset or dumb and TMPDIR is long
 build/synth/sar_ctrl.v: synth/sar_ctrl.ys $(RTL)

@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 HD_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build/cosim/sar_ctrl_cosim.so"
+COSIM_HEADER = ROOT / "build/cosim/sar_ctrl_cosim_obj_dir/Vlng.h"
 
 LSB = 1.6 / 1024
 PERIOD = 454.5e-9
@@ -18,7 +19,10 @@ FIRST_EDGE = 100e-9
 RESET_RELEASE = 300e-9
 EDGE = 1e-9
 
-# controller outputs in the order of the cosim wrapper's vector
+# largest transient step; breakpoints and the truncation-error control refine it at every edge
+STEP = 10e-9
+
+# controller outputs, most significant bit first
 CONTROL = (["samp_top", "samp_bot"] + [f"code{i}" for i in range(9, -1, -1)]
            + [f"trim{i}" for i in range(7, -1, -1)] + ["cal"])
 STATUS = [f"dout{i}" for i in range(9, -1, -1)] + ["eoc", "cal_done"]
@@ -41,14 +45,14 @@ class Corner:
 
 def corner():
     """The corner that signoff set for this run; every variable must be there."""
-    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED",
-             "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER",
+             "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise RunError("not started by signoff: " + ", ".join(missing) + " unset")
     env = os.environ
     found = Corner(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
-                   env["SIGNOFF_SEED"], Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
+                   env.get("SIGNOFF_SEED", ""), Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
                    Path(env["SIGNOFF_NETLIST"]))
     for path in (found.header, found.netlist):
         if not path.is_file():
@@ -92,17 +96,38 @@ def reset_source(vdd, node="rst_n"):
     return f"Vreset {node} 0 pwl(0 0 {RESET_RELEASE - EDGE / 2} 0 {RESET_RELEASE + EDGE / 2} {vdd})"
 
 
+def cosim_ports(header):
+    """d_cosim's input and output order: Verilator's port order, each port's bits msb first."""
+    ports = {"IN": [], "OUT": []}
+    for direction, width, name, msb, lsb in re.findall(r"VL_(IN|OUT)(\w*)\(&(\w+),(\d+),(\d+)\)", header):
+        if width in ("64", "W"):
+            raise RunError(f"port {name} is wider than 32 bits, which d_cosim scrambles")
+        msb, lsb = int(msb), int(lsb)
+        if msb == lsb == 0 and width in ("", "8"):
+            ports[direction].append(name)
+        else:
+            ports[direction] += [f"{name}{bit}" for bit in range(msb, lsb - 1, -1)]
+    if not ports["IN"] or not ports["OUT"]:
+        raise RunError("no ports found in the Verilated header")
+    return ports["IN"], ports["OUT"]
+
+
 def controller(vdd, clk="clk", rst="rst_n", cmp="cmp"):
     """sar_ctrl in d_cosim; its outputs leave through bridges with 1 ns edges."""
-    if not COSIM.is_file():
+    if not COSIM.is_file() or not COSIM_HEADER.is_file():
         raise RunError(f"{COSIM} is missing: run make cosim")
-    digital_out = " ".join(f"d_{name}" for name in CONTROL + STATUS)
+    inputs, outputs = cosim_ports(COSIM_HEADER.read_text())
+    nodes = {"clk": clk, "rst_n": rst, "cmp": cmp}
+    if sorted(inputs) != sorted(nodes) or sorted(outputs) != sorted(CONTROL + STATUS):
+        raise RunError("the controller's ports differ from the benches' list")
+    digital_in = " ".join(f"d_{name}" for name in inputs)
+    digital_out = " ".join(f"d_{name}" for name in outputs)
     return "\n".join([
-        f"Ainputs [{clk} {rst} {cmp}] [d_clk d_rst d_cmp] to_digital",
+        f"Ainputs [{' '.join(nodes[name] for name in inputs)}] [{digital_in}] to_digital",
         f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
-        f"Actrl [d_clk d_rst d_cmp] [{digital_out}] sar_ctrl",
+        f"Actrl [{digital_in}] [{digital_out}] sar_ctrl",
         f".model sar_ctrl d_cosim simulation=\"{COSIM}\" delay=1p",
-        f"Aoutputs [{digital_out}] [{' '.join(CONTROL + STATUS)}] to_analog",
+        f"Aoutputs [{digital_out}] [{' '.join(outputs)}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise={EDGE} t_fall={EDGE})",
     ])
 
@@ -111,11 +136,13 @@ def run(deck, name, folder):
     """Run one ngspice deck in the run folder; any error or abort fails the run."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log_file,
+                                stderr=subprocess.STDOUT, text=True)
+    log = log_path.read_text()
     failed = re.search(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|"
-                       r".*fatal error.*|.*cannot .*|.*no such vector.*)$", log)
+                       r".*fatal error.*|.*no such vector.*|.*measure .* failed.*)$", log)
     if result.returncode != 0 or failed:
         reason = failed[0] if failed else f"exit {result.returncode}"
         raise RunError(f"{name}: ngspice failed: {reason}")

@@ -110,3 +110,27 @@ def test_table_columns_by_node_name(tmp_path):
     data = rig.read_table(path)
     assert list(data["eoc"]) == [0, 0.9, 1.8]
     assert list(data["dout9"]) == [1.8, 1.8, 0]
+
+
+HEADER = """
+    VL_IN8(&clk,0,0);
+    VL_IN8(&rst_n,0,0);
+    VL_OUT8(&trim,7,0);
+    VL_OUT16(&code,9,0);
+    VL_OUT8(&eoc,0,0);
+"""
+
+
+def test_cosim_ports_follow_the_header_msb_first():
+    inputs, outputs = rig.cosim_ports(HEADER)
+    assert inputs == ["clk", "rst_n"]
+    assert outputs[:8] == [f"trim{bit}" for bit in range(7, -1, -1)]
+    assert outputs[8:18] == [f"code{bit}" for bit in range(9, -1, -1)]
+    assert outputs[18] == "eoc"
+
+
+def test_wide_or_missing_cosim_ports_fail():
+    with pytest.raises(rig.RunError):
+        rig.cosim_ports(HEADER + "    VL_OUT64(&wide,32,0);\n")
+    with pytest.raises(rig.RunError):
+        rig.cosim_ports("class Vlng {};\n")
