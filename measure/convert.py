@@ -22,7 +22,7 @@ def vin_source(vdd):
 
 
 def deck(run):
-    stop = rig.edge_time(CAL_EDGES + CYCLES * len(LEVELS)) + 120e-9
+    stop = rig.edge_time(CAL_EDGES + CYCLES * len(LEVELS)) + rig.PERIOD
     ports = " ".join(rig.CONTROL)
     saved = " ".join(f"v({name})" for name in ["rst_n", "vin"] + rig.STATUS)
     return f"""* gurvtc conversion at {run.name}
@@ -41,7 +41,7 @@ Xadc vin vref clk {ports} cmp vdd 0 adc_core
 .control
 set num_threads=1
 save {saved}
-tran 1n {stop:.6g}
+tran {rig.STEP} {stop:.6g}
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt {saved}

@@ -51,7 +51,7 @@ def search_deck(run):
 .control
 set num_threads=1
 save v(cal_done) {trims}
-tran 1n {stop:.6g}
+tran {rig.STEP} {stop:.6g}
 set wr_singlescale
 set wr_vecnames
 wrdata search.txt v(cal_done) {trims}
@@ -94,7 +94,7 @@ repeat {STEPS}
   let middle = ($low + $high) / 2
   set value = $&middle
   alter vdiff dc = $value
-  tran 1n {stop:.6g}
+  tran {rig.STEP} {stop:.6g}
 {measures}
   let votes = {votes}
   echo bisect $value $&votes

@@ -48,7 +48,7 @@ Xadc vin vref clk {ports} cmp vdd 0 adc_core
 .control
 set num_threads=1
 save v(cmp) v(cal_done) v(vref) i(vdd) i(vref)
-tran 1n {stop:.6g}
+tran {rig.STEP} {stop:.6g}
 meas tran supply_amps avg i(vdd) from={start:.9g} to={end:.9g}
 let reference_power = v(vref) * i(vref)
 meas tran reference_watts avg reference_power from={start:.9g} to={end:.9g}
@@ -113,7 +113,7 @@ Xctrl clk rst_n cmp {outputs} vdd_ctrl 0 sar_ctrl
 .control
 set num_threads=1
 save i(vctrl) v(cal_done)
-tran 1n {stop:.6g}
+tran {rig.STEP} {stop:.6g}
 meas tran control_amps avg i(vctrl) from={offset - LEAD:.9g} to={offset + WINDOW * rig.PERIOD - LEAD:.9g}
 meas tran done_at when v(cal_done)={vdd / 2} rise=1
 echo control_watts $&control_amps {vdd}
