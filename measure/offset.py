@@ -11,9 +11,15 @@ from measure import rig
 
 CAL_EDGES = 82
 MID_CODE = 128
-STEPS = 18
-SPAN = 0.1
-GROUP = 4
+GROUP = 2
+
+# bisection spans and steps: 16 uV resolution after trim, 31 uV before
+TRIMMED = (4e-3, 9)
+UNTRIMMED = (64e-3, 12)
+
+
+class OutsideSpan(rig.RunError):
+    pass
 
 
 def frontend(run):
@@ -37,6 +43,7 @@ Xdac top bot10 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 sb vref vdd 0 cdac
 Vdiff inn hold dc 0
 Xcomparator top inn clk_buf t7 t6 t5 t4 t3 t2 t1 t0 cal_buf cmp vdd 0 comparator
+.ic v(xcomparator.q)=0
 """
 
 
@@ -61,7 +68,7 @@ wrdata search.txt v(cal_done) {trims}
 
 
 def held_sources(vdd, trim):
-    """Calibration's sequence with the trim held: one sampling cycle, three comparisons."""
+    """Calibration's sequence with the trim held: one sampling cycle, then comparisons."""
     lines = []
     for index in range(7, -1, -1):
         level = vdd if (trim >> index) & 1 else 0
@@ -75,8 +82,8 @@ def held_sources(vdd, trim):
     return "\n".join(lines)
 
 
-def bisect_deck(run, trim):
-    """Bisect the series voltage for the point where cmp changes."""
+def bisect_deck(run, trim, span, steps):
+    """Bisect the series voltage for the point where cmp changes; each step samples anew."""
     stop = rig.edge_time(GROUP) + 20e-9
     reads = [rig.edge_time(edge) - 10e-9 for edge in range(2, GROUP + 1)]
     measures = "\n".join(f"  meas tran vote{index} find v(cmp) at={when:.9g}" for index, when in enumerate(reads))
@@ -88,9 +95,9 @@ def bisect_deck(run, trim):
 .control
 set num_threads=1
 save v(cmp)
-set low = {-SPAN}
-set high = {SPAN}
-repeat {STEPS}
+set low = {-span}
+set high = {span}
+repeat {steps}
   let middle = ($low + $high) / 2
   set value = $&middle
   alter vdiff dc = $value
@@ -110,7 +117,7 @@ end
 """
 
 
-def residual(log, steps=STEPS, comparisons=GROUP - 1):
+def residual(log, steps, comparisons=GROUP - 1):
     """Offset from the bisection's record: where cmp turns from 1 to 0 as inn falls."""
     records = re.findall(r"(?m)^bisect\s+(\S+)\s+(\S+)\s*$", log)
     if len(records) != steps:
@@ -125,7 +132,7 @@ def residual(log, steps=STEPS, comparisons=GROUP - 1):
             raise rig.RunError(f"vote count {votes} out of range")
         (ones if votes > comparisons / 2 else zeros).append(value)
     if not ones or not zeros:
-        raise rig.RunError("the comparator never changed its decision: offset outside the span")
+        raise OutsideSpan("the comparator never changed its decision: offset outside the span")
     high, low = min(ones), max(zeros)
     if high <= low:
         raise rig.RunError("decisions are not monotonic in the series voltage")
@@ -144,8 +151,12 @@ def main():
     run = rig.corner()
     rig.run(search_deck(run), "search", run.folder)
     trim = trim_code(rig.read_table(run.folder / "search.txt"), run.vdd)
-    trimmed = residual(rig.run(bisect_deck(run, trim), "trimmed", run.folder))
-    untrimmed = residual(rig.run(bisect_deck(run, MID_CODE), "untrimmed", run.folder))
+    try:
+        trimmed = residual(rig.run(bisect_deck(run, trim, *TRIMMED), "trimmed", run.folder), TRIMMED[1])
+    except OutsideSpan:
+        trimmed = residual(rig.run(bisect_deck(run, trim, *UNTRIMMED), "trimmed_wide", run.folder),
+                           UNTRIMMED[1])
+    untrimmed = residual(rig.run(bisect_deck(run, MID_CODE, *UNTRIMMED), "untrimmed", run.folder), UNTRIMMED[1])
     print(f"trim code after the search: {trim}")
     print(f"trimmed_mv = {abs(trimmed) * 1e3:.4g}")
     print(f"untrimmed_mv = {abs(untrimmed) * 1e3:.4g}")

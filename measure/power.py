@@ -43,6 +43,7 @@ Rref vref_source vref 50
 {vin_source()}
 
 Xadc vin vref clk {ports} cmp vdd 0 adc_core
+.ic v(xadc.xcomparator.q)=0
 {rig.controller(run.vdd)}
 
 .control

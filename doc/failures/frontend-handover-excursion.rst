@@ -40,7 +40,8 @@ as the minimum. The bottom-switch NMOS and PMOS gate areas were brought close
 to each other (16 um / 0.15 um against 8 um / 0.35 um for the MSB), which
 removed a 0.16 V kick of every plate when the bottom switches open.
 
-The benchmark now reports the top plate within 0.057 to 1.745 V at all three
-corners. The margins are small (7 mV at ss_cold, 5 mV at ff_hot) and have not
-been checked with mismatch. A driver whose turn-on current is limited
-independently of its on-resistance would remove the trade-off.
+The testbench now reports the top plate within 0.057 to 1.746 V at the three
+corners. The margins are small (7 mV at ss_cold, 4 mV at ff_hot), and the
+``vbias`` divider mismatch alone moves the low end by several millivolts.
+A driver whose turn-on current is limited independently of its on-resistance
+would remove the trade-off.
