@@ -17,6 +17,7 @@ CAL_EDGES = 82
 WINDOW = 22
 FAST_PERIOD = 20e-9
 LEAD = 10e-9
+REPLAY_STEP = 20e-9
 LEVELS = (515, 259)
 NETLIST = rig.ROOT / "build/synth/sar_ctrl.spice"
 
@@ -111,10 +112,13 @@ Vcmp cmp 0 pwl({pwl(stimulus)})
 Xctrl clk rst_n cmp {outputs} vdd_ctrl 0 sar_ctrl
 {loads}
 
+* the replayed decisions are fixed, so the default tolerance serves the energy of the logic
+.option reltol=1e-3
+
 .control
 set num_threads=1
 save i(vctrl) v(cal_done)
-tran {rig.STEP} {stop:.6g}
+tran {REPLAY_STEP} {stop:.6g}
 meas tran control_amps avg i(vctrl) from={offset - LEAD:.9g} to={offset + WINDOW * rig.PERIOD - LEAD:.9g}
 meas tran done_at when v(cal_done)={vdd / 2} rise=1
 echo control_watts $&control_amps {vdd}
