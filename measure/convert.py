@@ -23,22 +23,9 @@ def vin_source(vdd):
 
 def deck(run):
     stop = rig.edge_time(CAL_EDGES + CYCLES * len(LEVELS)) + rig.PERIOD
-    ports = " ".join(rig.CONTROL)
     saved = " ".join(f"v({name})" for name in ["rst_n", "vin"] + rig.STATUS)
     return f"""* gurvtc conversion at {run.name}
-{rig.includes(run)}
-
-Vdd vdd 0 {run.vdd}
-Vref vref_source 0 1.6
-Rref vref_source vref 50
-{rig.clock_source(run.vdd)}
-{rig.reset_source(run.vdd)}
-{vin_source(run.vdd)}
-
-Xadc vin vref clk {ports} cmp vdd 0 adc_core
-.ic v(xadc.xcomparator.q)=0
-{rig.controller(run.vdd)}
-
+{rig.converter(run, vin_source(run.vdd))}
 .control
 set num_threads=1
 save {saved}

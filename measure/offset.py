@@ -23,7 +23,12 @@ class OutsideSpan(rig.RunError):
 
 
 def frontend(run):
-    """Blocks of the converter with a source between hold and the comparator's inn."""
+    """The comparator behind the sampler and the capacitor array, with a source between hold and inn.
+
+    During calibration samp_bot stays low and the DAC holds code 512, so the array is placed
+    here as its capacitors with the MSB plate on vref and the others on vss, and the DAC
+    drivers, which would only hold those plates, are left out.
+    """
     control = " ".join(rig.CONTROL)
     return f"""{rig.includes(run)}
 
@@ -38,9 +43,9 @@ Xinputs {control}
 + st sb c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 t7 t6 t5 t4 t3 t2 t1 t0 cal_buf vdd 0 ctrl_inputs
 Xbuf_clk clk 0 0 vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_2
 Xbias st vbias vdd 0 vbias
-Xsampler vin vbias top hold bot10 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 st sb vdd 0 sampler
-Xdac top bot10 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0
-+ c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 sb vref vdd 0 cdac
+Xsampler vin vbias top hold vref 0 0 0 0 0 0 0 0 0 0 st sb vdd 0 sampler
+Xmsb top vref sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 mult=512 m=512
+Xrest top 0 sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 mult=513 m=513
 Vdiff inn hold dc 0
 Xcomparator top inn clk_buf t7 t6 t5 t4 t3 t2 t1 t0 cal_buf cmp vdd 0 comparator
 .ic v(xcomparator.q)=0

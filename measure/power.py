@@ -32,21 +32,8 @@ def vin_source():
 def converter_deck(run):
     stop = rig.edge_time(CAL_EDGES + WINDOW) + 20e-9
     start, end = (rig.edge_time(CAL_EDGES) - LEAD, rig.edge_time(CAL_EDGES + WINDOW) - LEAD)
-    ports = " ".join(rig.CONTROL)
     return f"""* gurvtc power at {run.name}
-{rig.includes(run)}
-
-Vdd vdd 0 {run.vdd}
-Vref vref_source 0 1.6
-Rref vref_source vref 50
-{rig.clock_source(run.vdd)}
-{rig.reset_source(run.vdd)}
-{vin_source()}
-
-Xadc vin vref clk {ports} cmp vdd 0 adc_core
-.ic v(xadc.xcomparator.q)=0
-{rig.controller(run.vdd)}
-
+{rig.converter(run, vin_source())}
 .control
 set num_threads=1
 save v(cmp) v(cal_done) v(vref) i(vdd) i(vref)

@@ -132,6 +132,23 @@ def controller(vdd, clk="clk", rst="rst_n", cmp="cmp"):
     ])
 
 
+def converter(run, vin):
+    """The whole converter in its bench: supply, reference, clock and reset sources, vin and the controller."""
+    return f"""{includes(run)}
+
+Vdd vdd 0 {run.vdd}
+Vref vref_source 0 1.6
+Rref vref_source vref 50
+{clock_source(run.vdd)}
+{reset_source(run.vdd)}
+{vin}
+
+Xadc vin vref clk {' '.join(CONTROL)} cmp vdd 0 adc_core
+.ic v(xadc.xcomparator.q)=0
+{controller(run.vdd)}
+"""
+
+
 def run(deck, name, folder):
     """Run one ngspice deck in the run folder; any error or abort fails the run."""
     path = folder / f"{name}.sp"
