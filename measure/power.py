@@ -52,13 +52,21 @@ wrdata power.txt v(cmp) v(cal_done)
 
 
 def decisions(data, vdd):
-    """cmp as the controller saw it at each rising edge, and its switching times in the window."""
+    """cmp as the controller saw it at each rising edge, and its edges within the window."""
     time, cmp = data["time"], data["cmp"]
     seen = [rig.value_at(time, cmp, rig.edge_time(edge) - 2e-9) > vdd / 2
             for edge in range(1, CAL_EDGES + WINDOW + 1)]
     start, end = rig.edge_time(CAL_EDGES), rig.edge_time(CAL_EDGES + WINDOW)
-    inside = (time >= start) & (time <= end)
-    return seen, time[inside] - start, cmp[inside]
+
+    # each recorded edge is replayed as a 1 ns ramp rather than as every recorded sample,
+    # which would put a breakpoint on each of them
+    edges = sorted([(when, vdd) for when in rig.crossings(time, cmp, vdd / 2, True)]
+                   + [(when, 0.0) for when in rig.crossings(time, cmp, vdd / 2, False)])
+    points = [(0.0, vdd * (rig.value_at(time, cmp, start) > vdd / 2))]
+    for when, after in edges:
+        if start < when < end:
+            points += [(when - start - rig.EDGE / 2, vdd - after), (when - start + rig.EDGE / 2, after)]
+    return seen, np.array([when for when, _ in points]), np.array([level for _, level in points])
 
 
 def replay_deck(run, seen, window_time, window_cmp):

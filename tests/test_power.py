@@ -54,8 +54,10 @@ def test_decisions_read_just_before_each_edge():
     seen, window_time, window_cmp = power.decisions({"time": time, "cmp": cmp}, 1.8)
     assert len(seen) == power.CAL_EDGES + power.WINDOW
     assert [index + 1 for index, value in enumerate(seen) if value] == [3, 90]
-    assert window_time[0] == pytest.approx(0, abs=1e-9)
-    assert window_time[-1] == pytest.approx(power.WINDOW * rig.PERIOD, abs=1e-9)
+    rise = rig.edge_time(90) - 200e-9 - rig.edge_time(power.CAL_EDGES)
+    fall = rig.edge_time(90) + 50e-9 - rig.edge_time(power.CAL_EDGES)
+    assert list(window_cmp) == [0.0, 0.0, 1.8, 1.8, 0.0]
+    assert window_time[1:] == pytest.approx([rise - 0.5e-9, rise + 0.5e-9, fall - 0.5e-9, fall + 0.5e-9], abs=1e-9)
 
 
 def test_replay_clock_has_fast_then_bench_edges(tmp_path):

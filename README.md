@@ -30,7 +30,46 @@ sequence.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one sign-off run, `bash .ci/run` on a clean clone of this
+repository on 2026-12-19 (`signoff run signoff/gurvtc.toml`), and all are simulations of the
+schematic: no block is drawn yet, so none is extracted, and the behavioural model does not
+exist yet. Limits are the specification's.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| conversion_typical: worst of five DC levels after calibration | 1 LSB | 0 LSB | | | met |
+| conversion_corners: same | 3 LSB | 0 LSB | 0 LSB | 1 LSB | met |
+| calibration_time: reset release to cal_done | 40 us | 37.07 us | 37.07 us | 37.07 us | met |
+| power at 200 kS/s, reference and controller included | 120 uW | POWER_FIGURE | | | POWER_STATUS |
+| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.194 | 0.143 | 0.244 | met |
+| comparator_noise_stretch | 0.4 mV rms | 0.194 | 0.143 | 0.244 | met |
+| offset_trimmed, worst of 8 mismatch seeds | 0.8 mV | 1.07 mV | 0.133 mV | 0.680 mV | open: missed on one tt seed |
+| offset_untrimmed, worst of 8 seeds (reported) | none | 11.7 mV | 10.9 mV | 14.0 mV | reported |
+| delay_half_bit: zero-input decision delay | 227.2 ns | 106.1 ns | 155.9 ns | 74.3 ns | met |
+| delay_drift at tt, -40 C and 85 C against 27 C | 25% | 5.92% at -40 C, 4.33% at 85 C | | | met |
+| trim_range_negative | at least 30 mV | 46.97 mV | 36.64 mV | 54.14 mV | met |
+| trim_range_positive | at least 30 mV | 46.97 mV | 36.65 mV | 54.14 mV | met |
+| trim_step: largest step | 1.2 mV | 0.371 mV | 0.290 mV | 0.428 mV | met |
+| trim_monotonic: smallest signed step | above 0 | 0.367 mV | 0.286 mV | 0.422 mV | met |
+| enob, enob_stretch (model) | 8.8 bit, 9.3 bit | | | | open: model not built |
+| model_agreement (model against transistors) | 1 LSB | | | | open: model not built |
+| logic_bench, logic_reset (Icarus) | 0, 0 | 0 failures, 0 unknown outputs | | | met |
+| flow_routing, sky130hd OpenROAD flow | 0 | 0 violations | | | met |
+| flow setup and hold slack, 5% derate | at least 0 | slow 360.34 ns and 0.874 ns, fast 362.60 ns and 0.236 ns | | | met |
+
+The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that order
+with full-scale steps between them and changed in the middle of the preceding conversion. At
+ff_hot three of them read one code high (16, 1008 and 764 read 17, 1009 and 765).
+
+The sampler bench holds the front-end rules of the design review as goals of the sign-off
+configuration at every corner.
+
+| goal (sampler bench) | bound | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sampled error after a full-scale step | 0.2 LSB | SAMPLER_ERR |
+| sampling loop time constant | 50 ns | SAMPLER_TAU |
+| DAC settling error at the end of the reset phase | 0.1 LSB | SAMPLER_DAC |
+| top plate range | 0.05 to 1.75 V | SAMPLER_TOP |
 
 ## Use
 
@@ -63,10 +102,14 @@ prints `signoff/pending`.
 | adc_core | `spice/adc_core.spice` | sampler, cdac, vbias, comparator, standard-cell input and clock buffers |
 | sar_ctrl | `rtl/sar_ctrl.sv` | reset, trim search, conversion |
 
-The temperature compensation differs from the source paper's follower scheme in where the
-drift is removed. In this process the MP3 source voltage cannot rise with temperature, so the
-threshold device MN2 is long and narrow with a capacitive drain and trips where its threshold
-moves least (`doc/failures/comparator-v1-temperature.rst`).
+The temperature compensation differs from the follower scheme of "A cryogenic SAR ADC for
+infrared readout circuits" (Section 3) in where the drift is removed. In this process the MP3
+source voltage cannot rise with temperature, because the |Vgs| of pfet_01v8 falls faster than
+the follower can raise its output. The threshold device MN2 is therefore long and narrow with a
+MIM-loaded drain, so it trips at a current density where its threshold moves least (design
+failure note "Converter delay drift from the MP3 source voltage"). The ramp capacitor is
+0.6 pF rather than 2 pF, because the small headroom-to-trip ratio already keeps the
+input-referred kT/C small.
 
 ### Timing
 
@@ -119,5 +162,6 @@ reach the end of calibration, then the two conversions at the bench clock.
 
 ## Documents
 
-- `doc/design_review.rst`: faults found in the plan, their fixes and the runs that cover them
-- `doc/failures/`: each design failure met, with its cause and fix
+The design review of the architecture, with the run that covers each finding, is in
+`doc/design_review.rst`. Each design failure met so far has a short note in `doc/failures/`
+with what was seen, its cause and its fix.
