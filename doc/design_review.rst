@@ -29,19 +29,22 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
        ``vbias`` up to 0.3 V off after a large code step.
      - ``vbias`` is a switched res_high_po divider with a Thevenin resistance of at most
        5 kOhm and no transistor in its path.
-     - ``sampler`` bench at ss_cold; ``convert`` bench at every corner
+     - ``sampler`` bench, row ``frontend_sample_error`` at every corner; ``convert`` bench at
+       every corner
    * - R3
      - serious
      - The sampling loop still carries current when the switches open, and the drop
        across the source and switches is sampled as an input error of several LSB.
      - Loop time constant at most 50 ns at ss_cold and cap-high. Full-scale steps in the
        ``convert`` bench's level sequence.
-     - ``sampler`` bench (sampled error after a full-scale step); ``convert`` bench
+     - ``sampler`` bench, rows ``frontend_loop_tau`` and ``frontend_sample_error``;
+       ``convert`` bench
    * - R4
      - serious
      - Regular-threshold transmission gates at mid-rail nearly turn off at ss_cold.
      - LVT transmission gates with bulks at the rails.
-     - ``sampler`` bench at ss_cold; level 515.5 LSB of the ``convert`` bench
+     - ``sampler`` bench, row ``frontend_loop_tau`` at ss_cold; level 515.5 LSB of the
+       ``convert`` bench
    * - R5
      - serious
      - A plain binary trim search stops up to one full step from zero, and small

@@ -40,7 +40,7 @@ exist yet. Limits are the specification's.
 | conversion_typical: worst of five DC levels after calibration | 1 LSB | 0 LSB | | | met |
 | conversion_corners: same | 3 LSB | 0 LSB | 0 LSB | 1 LSB | met |
 | calibration_time: reset release to cal_done | 40 us | 37.07 us | 37.07 us | 37.07 us | met |
-| power at 200 kS/s, reference and controller included | 120 uW | POWER_FIGURE | | | POWER_STATUS |
+| power at 200 kS/s: supply 45.31, reference 1.56, controller 2.91 uW | 120 uW | 49.77 uW | | | met |
 | comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.194 | 0.143 | 0.244 | met |
 | comparator_noise_stretch | 0.4 mV rms | 0.194 | 0.143 | 0.244 | met |
 | offset_trimmed, worst of 8 mismatch seeds | 0.8 mV | 1.07 mV | 0.133 mV | 0.680 mV | open: missed on one tt seed |
@@ -61,15 +61,18 @@ The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied i
 with full-scale steps between them and changed in the middle of the preceding conversion. At
 ff_hot three of them read one code high (16, 1008 and 764 read 17, 1009 and 765).
 
-The sampler bench holds the front-end rules of the design review as goals of the sign-off
-configuration at every corner.
+The sampler bench holds the front-end rules of the design review as the project's own rows,
+held at every corner (schematic, same run).
 
-| goal (sampler bench) | bound | tt | ss_cold | ff_hot |
+| project row (sampler bench) | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sampled error after a full-scale step | 0.2 LSB | SAMPLER_ERR |
-| sampling loop time constant | 50 ns | SAMPLER_TAU |
-| DAC settling error at the end of the reset phase | 0.1 LSB | SAMPLER_DAC |
-| top plate range | 0.05 to 1.75 V | SAMPLER_TOP |
+| frontend_sample_error: sampled error after a full-scale step | 0.2 LSB | 0.0043 | 0.0032 | 0.0125 |
+| frontend_loop_tau: sampling loop time constant | 50 ns | 29.1 | 49.7 | 20.3 |
+| frontend_dac_settle: DAC error at the end of the reset phase | 0.1 LSB | 0.0007 | 0.0007 | 0.0106 |
+| frontend_top_low and frontend_top_high: top-plate range | 0.05 to 1.75 V | 0.108 to 1.697 | 0.057 to 1.641 | 0.162 to 1.746 |
+| frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.32 | 0.46 | 0.27 |
+
+The loop time constant at ss_cold and both ends of the top-plate range have little margin.
 
 ## Use
 
@@ -126,7 +129,9 @@ cmp is 1 when the DAC-side converter fires first (V(top) < V(hold)), and the tri
 then kept. After reset release the controller waits two cycles, then decides each trim bit
 from one sampling cycle (samp_top alone, bottom plates held at code 512) and nine
 comparisons, keeping the bit on a majority of five. A higher trim code slows the DAC-side
-converter. The half-step cell is on during the search, so it ends within half a step of zero.
+converter. The half-step cell is on during the search so that it ends within half a step of
+zero. In this first cut the cell carries a quarter of a step, which is listed in
+`signoff/pending`.
 Calibration takes 82 cycles, and cal_done rises 37.3 us after reset release at the latest.
 
 ### Controller ports
@@ -146,7 +151,25 @@ Calibration takes 82 cycles, and cal_done rises 37.3 us after reset release at t
 
 ## Benches
 
-BENCH_TABLE
+Times are the wall-clock times of single-threaded runs within one sign-off run, with eight
+runs in parallel on eight cores, read from each run folder of the sign-off run of 2026-12-19.
+
+| bench | kind | rows | runs | time a run |
+|---|---|---|---|---|
+| convert | command (`measure.convert`), controller in d_cosim | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 24 to 27 min |
+| power | command (`measure.power`) | power | tt | 20 min for the converter, 23 min for the controller replay |
+| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed | 8 seeds at 3 corners | 7 to 12 min |
+| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 21 to 35 s |
+| delay | deck | delay_half_bit, delay_drift | 3 corners and tt at -40 and 85 C | 21 to 31 s |
+| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic | 3 corners | 4 to 5 min |
+| sampler | deck | frontend rows | 3 corners | 1 to 1.5 min |
+| logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | 1 s |
+| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 3 min |
+
+The whole sign-off run takes about an hour on eight cores, twice the 30 minutes aimed at. The
+offset bench (24 runs) and the power bench dominate it. Every transient runs with reltol=1e-4,
+because the converters' race is decided by tens of picoseconds in a 100 ns ramp (design failure
+note "Comparator race lost at the default transient tolerance").
 
 Noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise bench applies `.noise` to each converter in its charging state,
