@@ -166,7 +166,7 @@ runs in parallel on eight cores, read from each run folder of the sign-off run o
 | logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | 1 s |
 | flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 3 min |
 
-The whole sign-off run takes about an hour on eight cores, twice the 30 minutes aimed at. The
+The whole of `.ci/run` took 45 minutes (2,673 s) on eight cores, half again the 30 minutes aimed at. The
 offset bench (24 runs) and the power bench dominate it. Every transient runs with reltol=1e-4,
 because the converters' race is decided by tens of picoseconds in a 100 ns ramp (design failure
 note "Comparator race lost at the default transient tolerance").
