@@ -37,7 +37,6 @@ class Corner:
     name: str
     vdd: float
     temp: float
-    seed: str
     folder: Path
     header: Path
     netlist: Path
@@ -52,7 +51,7 @@ def corner():
         raise RunError("not started by signoff: " + ", ".join(missing) + " unset")
     env = os.environ
     found = Corner(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
-                   env.get("SIGNOFF_SEED", ""), Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
+                   Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
                    Path(env["SIGNOFF_NETLIST"]))
     for path in (found.header, found.netlist):
         if not path.is_file():

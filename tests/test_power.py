@@ -61,7 +61,7 @@ def test_decisions_read_just_before_each_edge():
 
 
 def test_replay_clock_has_fast_then_bench_edges(tmp_path):
-    run = rig.Corner("tt", 1.8, 27.0, "", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    run = rig.Corner("tt", 1.8, 27.0, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     seen = [index % 3 == 0 for index in range(power.CAL_EDGES + power.WINDOW)]
     deck = power.replay_deck(run, seen, np.array([0.0, 1e-6]), np.array([0.0, 1.8]))
     line = next(line for line in deck.splitlines() if line.startswith("Vclk"))
