@@ -1,5 +1,8 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := sampler cdac vtc saff trimdac vbias
+CELLS := sampler cdac vtc_pair saff trimdac vbias
+DRAWN := vtc_pair saff trimdac
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -8,7 +11,7 @@ RTL := rtl/sar_ctrl.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim synth convert logic check test signoff clean
+.PHONY: transfer crossed all build netlists layout pictures cosim synth convert logic check test signoff clean
 
 # typical conversion: five codes and the calibration time
 all: convert
@@ -19,7 +22,13 @@ convert: build
 	@grep -q "^max_error_lsb" build/signoff/typical/spec/convert/tt/command.log
 	@cat build/signoff/typical/spec/convert/tt/command.log
 
-build: netlists cosim synth
+build: netlists layout cosim synth
+
+layout: $(DRAWN:%=build/layout/%.gds) build/merged/trimdac.spice
+
+# committed pictures of the drawn cells, in doc/plots
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py $(DRAWN)
 
 netlists: $(NETLISTS)
 
@@ -32,6 +41,18 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# each script draws its cell with the kit's generators and writes build/layout/CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# the trim DAC's 320 unit cells simulate as one merged device a bit, with the kit's mult
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl layout/merged_netlist.py
+	@mkdir -p build/merged
+	cd build/merged && CELL=$* ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > $*.log 2>&1
+	python3 layout/merged_netlist.py build/merged/$*.raw.spice build/xschem/$*.spice $@ $*
 
 # vlnggen names the library after the first .v file and builds in the current folder
 build/cosim/%.so: rtl/%.v $(RTL)
@@ -64,6 +85,17 @@ signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# trim transfer on the eight mismatch seeds at tt, outside CI; recorded in doc/trim_transfer.rst
+transfer: build
+	-signoff sim sweeps/transfer.toml trim --corner tt --samples 8 --out build/signoff/transfer
+	cat build/signoff/transfer/spec/table.md
+
+# block benches at the crossed corners, outside CI; the table is recorded in doc/crossed_corners.rst
+CROSSED := ss_hot,ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
+crossed: build
+	-signoff sim sweeps/crossed.toml delay noise sampler skew trim --corner $(CROSSED) --out build/signoff/crossed
+	cat build/signoff/crossed/spec/table.md
 
 clean:
 	rm -rf build

@@ -29,16 +29,16 @@ Xnext cmp 0 0 vdd vdd next sky130_fd_sc_hd__inv_1
 Btemp celsius 0 V=temper
 
 * ramp and dynamic-node holders: open (1 TOhm) in the transient, 1 Ohm for .noise, both noiseless
-Rholda xcmp.xa.ramp holda 1e12 noisy=0
+Rholda xcmp.xvtc.rampa holda 1e12 noisy=0
 Vholda holda 0 0 ac 1
 Hsensea sensea 0 Vholda 1
-Rholdb xcmp.xb.ramp holdb 1e12 noisy=0
+Rholdb xcmp.xvtc.rampb holdb 1e12 noisy=0
 Vholdb holdb 0 0 ac 1
 Hsenseb senseb 0 Vholdb 1
-Rholdxa xcmp.xa.x holdxa 1e12 noisy=0
+Rholdxa xcmp.xvtc.xa holdxa 1e12 noisy=0
 Vholdxa holdxa 0 0
 Hsensexa sensexa 0 Vholdxa 1
-Rholdxb xcmp.xb.x holdxb 1e12 noisy=0
+Rholdxb xcmp.xvtc.xb holdxb 1e12 noisy=0
 Vholdxb holdxb 0 0
 Hsensexb sensexb 0 Vholdxb 1
 
@@ -46,7 +46,7 @@ Hsensexb sensexb 0 Vholdxb 1
 
 .control
 set num_threads=1
-save clk vdd xcmp.outa xcmp.outb xcmp.xa.ramp xcmp.xb.ramp
+save clk vdd xcmp.outa xcmp.outb xcmp.xvtc.rampa xcmp.xvtc.rampb
 
 * charging interval and trip voltage, second cycle
 tran 0.1n 1250n
@@ -55,8 +55,8 @@ meas tran interval_a trig v(clk) val=$&half fall=2 targ v(xcmp.outa) val=$&half 
 meas tran interval_b trig v(clk) val=$&half fall=2 targ v(xcmp.outb) val=$&half rise=2
 meas tran fire_a when v(xcmp.outa)=$&half rise=2
 meas tran fire_b when v(xcmp.outb)=$&half rise=2
-meas tran trip_a find v(xcmp.xa.ramp) at=fire_a
-meas tran trip_b find v(xcmp.xb.ramp) at=fire_b
+meas tran trip_a find v(xcmp.xvtc.rampa) at=fire_a
+meas tran trip_b find v(xcmp.xvtc.rampb) at=fire_b
 let hold_a = trip_a / 2
 let hold_b = trip_b / 2
 set half = $&half

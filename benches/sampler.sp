@@ -57,7 +57,7 @@ xbc1 code1_in vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
 xbc0 code0_in vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
 
 * front end
-xsamp vin vbias top hold bot10 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 samp_top samp_bot vdd vss sampler
+xsamp vin vbias top hold bot10 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 samp_top samp_bot top_sense vdd vss sampler
 xdac top bot10 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + samp_bot vref vdd vss cdac
 xbias samp_top vbias vdd vss vbias

@@ -58,7 +58,7 @@ option numdgt=12
 
 * at the default reltol the ramp crossings scatter by 10 to 20 ps, a sixth of a step at ff_hot
 option reltol=1e-4
-save v(clk) v(vdd) v(inp) v(inn) v(xdut.outa) v(xdut.outb) v(xdut.xa.ramp) v(xdut.xb.ramp)
+save v(clk) v(vdd) v(inp) v(inn) v(xdut.outa) v(xdut.outb) v(xdut.xvtc.rampa) v(xdut.xvtc.rampb)
 tran 1n 118.64u 0 2n
 
 * per-period delays of both converters from the falling clock edge
@@ -87,8 +87,8 @@ while p < periods
   let fire_a = -1
   let fire_b = -1
   let input_step = 1
-  meas tran ramp_a trig v(clk) val=$&half fall=1 td=$&start targ v(xdut.xa.ramp) val=$&level rise=1 td=$&start
-  meas tran ramp_b trig v(clk) val=$&half fall=1 td=$&start targ v(xdut.xb.ramp) val=$&level rise=1 td=$&start
+  meas tran ramp_a trig v(clk) val=$&half fall=1 td=$&start targ v(xdut.xvtc.rampa) val=$&level rise=1 td=$&start
+  meas tran ramp_b trig v(clk) val=$&half fall=1 td=$&start targ v(xdut.xvtc.rampb) val=$&level rise=1 td=$&start
   meas tran fire_a trig v(clk) val=$&half fall=1 td=$&start targ v(xdut.outa) val=$&half cross=1 td=$&start
   meas tran fire_b trig v(clk) val=$&half fall=1 td=$&start targ v(xdut.outb) val=$&half cross=1 td=$&start
   meas tran input_step find input_pair at=$&sample
@@ -121,5 +121,6 @@ setscale period
 set wr_singlescale
 set wr_vecnames
 wrdata trim_codes.txt code sweep vdiff delay_a delay_b output_a output_b
+rusage time
 .endc
 .end

@@ -33,6 +33,7 @@ tran {rig.STEP} {stop:.6g}
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt {saved}
+rusage all
 .endc
 .end
 """

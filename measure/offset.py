@@ -1,21 +1,31 @@
-"""Comparator offset before and after the controller's trim search.
+"""Comparator offset before and after the controller's trim search, under the converter's own timing.
 
-The comparator sits behind the sampler's top and hold switches with the capacitor array
-as load. The controller runs its trim search in d_cosim; then, with the trim code held,
-the residual is bisected with a differential voltage in series with the hold node.
+The comparator sits behind the sampler's top and hold switches with the capacitor array as
+load, clocked through the same interlock as in the converter core. The controller runs its trim
+search in d_cosim and then one conversion, during which the top-to-hold difference is read in
+each of the ten reset phases. With the trim code held, the residual at the first comparison is
+bisected with a differential voltage in series with the hold node, each step sampling anew with
+the controller's edges.
 """
 import re
 import sys
 
+import numpy as np
+
 from measure import rig
 
 CAL_EDGES = 82
+COMPARISONS = 10
+FIRST_TRIM_EDGE = 2
+VOTES = 9
 MID_CODE = 128
-GROUP = 2
 
-# bisection spans and steps: 16 uV resolution after trim, 31 uV before
-TRIMMED = (4e-3, 9)
-UNTRIMMED = (64e-3, 12)
+# bisection spans and steps: 31 uV after trim, 94 uV before
+TRIMMED = (2e-3, 7)
+UNTRIMMED = (48e-3, 10)
+
+# the top-to-hold difference is read this long before each reset phase ends
+READ_BEFORE_RELEASE = 5e-9
 
 
 class OutsideSpan(rig.RunError):
@@ -27,9 +37,11 @@ def frontend(run):
 
     During calibration samp_bot stays low and the DAC holds code 512, so the array is placed
     here as its capacitors with the MSB plate on vref and the others on vss, and the DAC
-    drivers, which would only hold those plates, are left out.
+    drivers, which would only hold those plates, are left out. The sampler's bottom plates are
+    separate nodes, so its bottom switches load vin as in the converter and move no plate.
     """
     control = " ".join(rig.CONTROL)
+    bottoms = " ".join(f"bottom{index}" for index in range(10, -1, -1))
     return f"""{rig.includes(run)}
 
 Vdd vdd 0 {run.vdd}
@@ -41,106 +53,122 @@ Rin vin_source vin 1k
 
 Xinputs {control}
 + st sb c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 t7 t6 t5 t4 t3 t2 t1 t0 cal_buf vdd 0 ctrl_inputs
-Xbuf_clk clk 0 0 vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_2
+Xclock clk top_sense clk_cmp vdd 0 comparator_clock
 Xbias st vbias vdd 0 vbias
-Xsampler vin vbias top hold vref 0 0 0 0 0 0 0 0 0 0 st sb vdd 0 sampler
+Xsampler vin vbias top hold {bottoms} st sb top_sense vdd 0 sampler
 Xmsb top vref sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 mult=512 m=512
 Xrest top 0 sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 mult=513 m=513
 Vdiff inn hold dc 0
-Xcomparator top inn clk_buf t7 t6 t5 t4 t3 t2 t1 t0 cal_buf cmp vdd 0 comparator
+Xcomparator top inn clk_cmp t7 t6 t5 t4 t3 t2 t1 t0 cal_buf cmp vdd 0 comparator
 .ic v(xcomparator.q)=0
 """
 
 
+def reads():
+    """Instants near the end of the reset phases of the ten comparisons after calibration."""
+    return [rig.edge_time(CAL_EDGES + index) + rig.HIGH - READ_BEFORE_RELEASE
+            for index in range(1, COMPARISONS + 1)]
+
+
 def search_deck(run):
-    stop = rig.edge_time(CAL_EDGES) + 50e-9
+    stop = rig.edge_time(CAL_EDGES + COMPARISONS + 1) + 20e-9
     trims = " ".join(f"v(trim{i})" for i in range(7, -1, -1))
-    return f"""* gurvtc trim search at {run.name}
+    saved = f"v(cal_done) {trims} v(cmp) v(top) v(hold)"
+    return f"""* gurvtc trim search and one conversion at {run.name}
 {frontend(run)}
 {rig.reset_source(run.vdd)}
 {rig.controller(run.vdd)}
 
 .control
 set num_threads=1
-save v(cal_done) {trims}
+save {saved}
 tran {rig.STEP} {stop:.6g}
 set wr_singlescale
 set wr_vecnames
-wrdata search.txt v(cal_done) {trims}
+wrdata search.txt {saved}
+rusage time
 .endc
 .end
 """
 
 
 def held_sources(vdd, trim):
-    """Calibration's sequence with the trim held: one sampling cycle, then comparisons."""
+    """One sampling cycle with the controller's edges, then one comparison, trim held."""
     lines = []
     for index in range(7, -1, -1):
         level = vdd if (trim >> index) & 1 else 0
         lines.append(f"Vtrim{index} trim{index} 0 {level}")
     for index in range(9, -1, -1):
         lines.append(f"Vcode{index} code{index} 0 {vdd if index == 9 else 0}")
-    start = rig.FIRST_EDGE - rig.EDGE / 2
-    lines.append(f"Vsamp_top samp_top 0 pulse(0 {vdd} {start} {rig.EDGE} {rig.EDGE} "
-                 f"{rig.PERIOD - rig.EDGE} {GROUP * rig.PERIOD})")
+    rise, fall = rig.edge_time(0), rig.edge_time(1)
+    lines.append(f"Vsamp_top samp_top 0 pwl(0 0 {rise:.9g} 0 {rise + rig.EDGE:.9g} {vdd} "
+                 f"{fall:.9g} {vdd} {fall + rig.EDGE:.9g} 0)")
     lines += ["Vsamp_bot samp_bot 0 0", "Vcal cal 0 0"]
     return "\n".join(lines)
 
 
-def bisect_deck(run, trim, span, steps):
-    """Bisect the series voltage for the point where cmp changes; each step samples anew."""
-    stop = rig.edge_time(GROUP) + 20e-9
-    reads = [rig.edge_time(edge) - 10e-9 for edge in range(2, GROUP + 1)]
-    measures = "\n".join(f"  meas tran vote{index} find v(cmp) at={when:.9g}" for index, when in enumerate(reads))
-    votes = " + ".join(f"(vote{index} gt {run.vdd / 2})" for index in range(len(reads)))
-    return f"""* gurvtc residual offset at {run.name}, trim {trim}
-{frontend(run)}
-{held_sources(run.vdd, trim)}
-
-.control
-set num_threads=1
-save v(cmp)
-set low = {-span}
+def bisection(run, trim, span, steps, name):
+    """Control lines that bisect the series voltage for the point where cmp changes."""
+    when = rig.edge_time(2) - 10e-9
+    stop = rig.edge_time(2) + 20e-9
+    held = "\n".join(f"alter vtrim{index} dc = {run.vdd if (trim >> index) & 1 else 0}"
+                      for index in range(7, -1, -1))
+    return f"""set low = {-span}
 set high = {span}
+{held}
 repeat {steps}
   let middle = ($low + $high) / 2
   set value = $&middle
   alter vdiff dc = $value
   tran {rig.STEP} {stop:.6g}
-{measures}
-  let votes = {votes}
-  echo bisect $value $&votes
-  if votes gt {len(reads) / 2}
+  meas tran vote find v(cmp) at={when:.9g}
+  let fired = vote gt {run.vdd / 2}
+  echo {name} $value $&fired
+  if fired
     set high = $value
   else
     set low = $value
   end
   destroy all
-end
+end"""
+
+
+def bisect_deck(run, loops):
+    """loops: (trim, span, steps, name) for each bisection, all in one ngspice session."""
+    body = "\n".join(bisection(run, *loop) for loop in loops)
+    return f"""* gurvtc offset bisection at {run.name}
+{frontend(run)}
+{held_sources(run.vdd, MID_CODE)}
+
+.control
+set num_threads=1
+save v(cmp)
+{body}
+rusage time
 .endc
 .end
 """
 
 
-def residual(log, steps, comparisons=GROUP - 1):
-    """Offset from the bisection's record: where cmp turns from 1 to 0 as inn falls."""
-    records = re.findall(r"(?m)^bisect\s+(\S+)\s+(\S+)\s*$", log)
+def residual(log, name, steps):
+    """Offset from one bisection's record: where cmp turns from 1 to 0 as inn falls."""
+    records = re.findall(rf"(?m)^{name}\s+(\S+)\s+(\S+)\s*$", log)
     if len(records) != steps:
-        raise rig.RunError(f"{len(records)} bisection steps recorded, {steps} expected")
+        raise rig.RunError(f"{len(records)} steps of {name} recorded, {steps} expected")
     ones, zeros = [], []
-    for value, votes in records:
+    for value, fired in records:
         try:
-            value, votes = float(value), float(votes)
+            value, fired = float(value), float(fired)
         except ValueError:
-            raise rig.RunError(f"unreadable bisection step: {value} {votes}") from None
-        if votes not in range(comparisons + 1):
-            raise rig.RunError(f"vote count {votes} out of range")
-        (ones if votes > comparisons / 2 else zeros).append(value)
+            raise rig.RunError(f"unreadable bisection step: {value} {fired}") from None
+        if fired not in (0, 1):
+            raise rig.RunError(f"decision {fired} is neither 0 nor 1")
+        (ones if fired else zeros).append(value)
     if not ones or not zeros:
-        raise OutsideSpan("the comparator never changed its decision: offset outside the span")
+        raise OutsideSpan(f"{name}: the comparator never changed its decision, offset outside the span")
     high, low = min(ones), max(zeros)
     if high <= low:
-        raise rig.RunError("decisions are not monotonic in the series voltage")
+        raise rig.RunError(f"{name}: decisions are not monotonic in the series voltage")
     return (high + low) / 2
 
 
@@ -152,18 +180,54 @@ def trim_code(data, vdd):
     return rig.word(data, names, data["time"][-1], vdd)
 
 
+def votes(data, vdd):
+    """Comparisons that voted for keeping each trim bit, msb first, read just before each voting edge."""
+    counts = []
+    for position in range(8):
+        first = FIRST_TRIM_EDGE + (VOTES + 1) * position + 2
+        edges = range(first, first + VOTES)
+        counts.append(sum(rig.value_at(data["time"], data["cmp"], rig.edge_time(edge) - 10e-9) > vdd / 2
+                          for edge in edges))
+    return counts
+
+
+def drift(data, instants):
+    """Top-to-hold difference at each instant against the first one, in volts."""
+    difference = data["top"] - data["hold"]
+    values = np.array([rig.value_at(data["time"], difference, when) for when in instants])
+    return values - values[0]
+
+
+def worst(residual_first, drifts):
+    """Largest |offset| over the comparisons, the first one's residual moved by each drift."""
+    return float(np.max(np.abs(residual_first + np.asarray(drifts))))
+
+
 def main():
     run = rig.corner()
     rig.run(search_deck(run), "search", run.folder)
-    trim = trim_code(rig.read_table(run.folder / "search.txt"), run.vdd)
+    data = rig.read_table(run.folder / "search.txt")
+    trim = trim_code(data, run.vdd)
+    drifts = drift(data, reads())
+    counts = votes(data, run.vdd)
+
+    loops = [(trim, *TRIMMED, "trimmed"), (MID_CODE, *UNTRIMMED, "untrimmed")]
+    log = rig.run(bisect_deck(run, loops), "bisect", run.folder)
     try:
-        trimmed = residual(rig.run(bisect_deck(run, trim, *TRIMMED), "trimmed", run.folder), TRIMMED[1])
+        trimmed = residual(log, "trimmed", TRIMMED[1])
     except OutsideSpan:
-        trimmed = residual(rig.run(bisect_deck(run, trim, *UNTRIMMED), "trimmed_wide", run.folder),
-                           UNTRIMMED[1])
-    untrimmed = residual(rig.run(bisect_deck(run, MID_CODE, *UNTRIMMED), "untrimmed", run.folder), UNTRIMMED[1])
+        wide = [(trim, *UNTRIMMED, "trimmed_wide")]
+        trimmed = residual(rig.run(bisect_deck(run, wide), "bisect_wide", run.folder),
+                           "trimmed_wide", UNTRIMMED[1])
+    untrimmed = residual(log, "untrimmed", UNTRIMMED[1])
+
     print(f"trim code after the search: {trim}")
-    print(f"trimmed_mv = {abs(trimmed) * 1e3:.4g}")
+    print("votes to keep each trim bit, bit 7 first: " + " ".join(f"{count}/{VOTES}" for count in counts))
+    print("top-to-hold drift over the comparisons, mV: "
+          + " ".join(f"{value * 1e3:+.4f}" for value in drifts))
+    print(f"residual at the first comparison: {trimmed * 1e3:+.4f} mV")
+    print(f"trimmed_mv = {worst(trimmed, drifts) * 1e3:.4g}")
+    print(f"index_drift_mv = {np.max(np.abs(drifts)) * 1e3:.4g}")
     print(f"untrimmed_mv = {abs(untrimmed) * 1e3:.4g}")
 
 

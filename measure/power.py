@@ -46,6 +46,7 @@ echo reference_draw $&reference_watts
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt v(cmp) v(cal_done)
+rusage all
 .endc
 .end
 """
@@ -108,7 +109,7 @@ Xctrl clk rst_n cmp {outputs} vdd_ctrl 0 sar_ctrl
 {loads}
 
 * the replayed decisions are fixed, so the default tolerance serves the energy of the logic
-.option reltol=1e-3
+.option reltol=1e-3 klu
 
 .control
 set num_threads=1
@@ -118,6 +119,7 @@ meas tran control_amps avg i(vctrl) from={offset - LEAD:.9g} to={offset + WINDOW
 meas tran done_at when v(cal_done)={vdd / 2} rise=1
 echo control_watts $&control_amps {vdd}
 echo control_done $&done_at {offset:.9g}
+rusage all
 .endc
 .end
 """

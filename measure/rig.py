@@ -22,6 +22,12 @@ EDGE = 1e-9
 # largest transient step; breakpoints and the truncation-error control refine it at every edge
 STEP = 10e-9
 
+# Transient settings of the decks that hold the whole converter. KLU factors its 3,000
+# equations in a third of Sparse's time. The truncation error of small charges, not reltol,
+# sets most steps, so the charge floor is three times ngspice's 1e-14 C: that cuts a quarter of
+# the steps and moves a close race by under 1 ps against a run at reltol=1e-5.
+OPTIONS = ".option klu chgtol=3e-14"
+
 # controller outputs, most significant bit first
 CONTROL = (["samp_top", "samp_bot"] + [f"code{i}" for i in range(9, -1, -1)]
            + [f"trim{i}" for i in range(7, -1, -1)] + ["cal"])
@@ -145,22 +151,30 @@ Rref vref_source vref 50
 Xadc vin vref clk {' '.join(CONTROL)} cmp vdd 0 adc_core
 .ic v(xadc.xcomparator.q)=0
 {controller(run.vdd)}
+{OPTIONS}
 """
 
 
 def run(deck, name, folder):
-    """Run one ngspice deck in the run folder; any error or abort fails the run."""
+    """Run one ngspice deck in the run folder; any error or abort fails the run.
+
+    The CPU time of the ngspice process is printed as 'cpu NAME SECONDS s', which the sign-off
+    summary adds up.
+    """
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log_file,
-                                stderr=subprocess.STDOUT, text=True)
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"cpu {name} {usage.ru_utime + usage.ru_stime:.1f} s", flush=True)
     log = log_path.read_text()
     failed = re.search(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|"
                        r".*fatal error.*|.*no such vector.*|.*measure .* failed.*)$", log)
-    if result.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit {result.returncode}"
+    if process.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit {process.returncode}"
         raise RunError(f"{name}: ngspice failed: {reason}")
     return log
 

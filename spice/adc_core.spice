@@ -28,6 +28,14 @@ Xbuf_t0 trim0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_1
 Xbuf_cal cal vss vss vdd vdd cal_buf sky130_fd_sc_hd__buf_1
 .ends ctrl_inputs
 
+* The converters' reset kicks top and hold through the followers' gates, so it must not
+* start before the top and hold switches are open: the reset waits for the sampler's own
+* sense of its top switch, whatever the skew of samp_top against clk.
+.subckt comparator_clock clk top_sense clk_cmp vdd vss
+Xbuf clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_2
+Xgate top_sense clk_buf vss vss vdd vdd clk_cmp sky130_fd_sc_hd__and2b_1
+.ends comparator_clock
+
 .subckt adc_core vin vref clk samp_top samp_bot
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal cmp vdd vss
@@ -36,14 +44,13 @@ Xinputs samp_top samp_bot code9 code8 code7 code6 code5 code4 code3 code2 code1 
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal
 + st sb c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 t7 t6 t5 t4 t3 t2 t1 t0 cal_buf vdd vss ctrl_inputs
 
-* comparator clock
-Xbuf_clk clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_2
+Xclock clk top_sense clk_cmp vdd vss comparator_clock
 
 * analog blocks
 Xbias st vbias vdd vss vbias
-Xsampler vin vbias top hold bot10 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 st sb vdd vss sampler
+Xsampler vin vbias top hold bot10 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 st sb top_sense vdd vss sampler
 Xdac top bot10 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 sb vref vdd vss cdac
-Xcomparator top hold clk_buf t7 t6 t5 t4 t3 t2 t1 t0 cal_buf cmp vdd vss comparator
+Xcomparator top hold clk_cmp t7 t6 t5 t4 t3 t2 t1 t0 cal_buf cmp vdd vss comparator
 
 .ends adc_core

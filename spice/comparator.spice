@@ -4,8 +4,7 @@
 Xclkbuf clk vss vss vdd vdd clkv sky130_fd_sc_hd__buf_2
 
 * converter a on the dac top plate, b on the hold node
-Xa inp clkv v1a outa vdd vss vtc
-Xb inn clkv v1b outb vdd vss vtc
+Xvtc inp inn clkv v1a v1b outa outb vdd vss vtc_pair
 
 * converter b clocks the flip-flop, so it samples whether a has already fired
 Xdb outa vss vss vdd vdd outab sky130_fd_sc_hd__inv_1

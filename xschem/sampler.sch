@@ -21,6 +21,7 @@ C {devices/iopin.sym} -600 520 0 0 {name=p14 lab=bot1}
 C {devices/iopin.sym} -600 560 0 0 {name=p15 lab=bot0}
 C {devices/ipin.sym} -600 600 0 0 {name=p16 lab=samp_top}
 C {devices/ipin.sym} -600 640 0 0 {name=p17 lab=samp_bot}
+C {devices/opin.sym} -560 660 0 0 {name=p20 lab=top_sense}
 C {devices/iopin.sym} -600 680 0 0 {name=p18 lab=vdd}
 C {devices/iopin.sym} -600 720 0 0 {name=p19 lab=vss}
 T {top and hold switch drivers} -200 -260 0 0 0.3 0.3 {}

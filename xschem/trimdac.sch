@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} -380 -80 0 1 {name=l17 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -380 -20 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -420 -50 0 0 {name=l19 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -380 -50 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {64 units, so one unit carries 1/64 of the replica current} -360 -30 0 0 0.3 0.3 {}
+T {64 diode units, so one unit carries 1/64 of the replica current} -360 -30 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MCELL7
 L=14
 W=1.5
@@ -817,9 +817,9 @@ C {devices/lab_pin.sym} 3020 20 0 1 {name=l177 sig_type=std_logic lab=off0}
 C {devices/lab_pin.sym} 3020 80 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2980 50 0 0 {name=l179 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 3020 50 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {one instance per bit, so every bit draws its own mismatch. mult scales its sigma with area, 21 um2 a unit} 200 460 0 0 0.3 0.3 {}
+T {one instance a bit, mult = 2^k, 21 um2 a unit. the kit divides the threshold sigma by sqrt(w l mult), so each bit draws the mismatch of its 2^k drawn units at a fifth of the cpu time of separate instances} 200 460 0 0 0.3 0.3 {}
 T {switches scale with the bit, so every cell drain sits at the same voltage} 200 490 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 300 0 0 {name=MHALF1
+C {sky130_fd_pr/nfet_01v8.sym} 3400 300 0 0 {name=MHALF
 L=14
 W=1.5
 nf=1
@@ -834,28 +834,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3420 270 0 1 {name=l181 sig_type=std_logic lab=half}
-C {devices/lab_pin.sym} 3420 330 0 1 {name=l182 sig_type=std_logic lab=halfmid}
+C {devices/lab_pin.sym} 3420 330 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 300 0 0 {name=l183 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 3420 300 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 400 0 0 {name=MHALF2
-L=14
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3420 370 0 1 {name=l185 sig_type=std_logic lab=halfmid}
-C {devices/lab_pin.sym} 3420 430 0 1 {name=l186 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3380 400 0 0 {name=l187 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 3420 400 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {two units in series give half a unit} 3440 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 200 0 0 {name=MSWH
 L=0.15
 W=0.42
@@ -928,28 +909,3 @@ C {devices/lab_pin.sym} 3420 20 0 1 {name=l201 sig_type=std_logic lab=calb}
 C {devices/lab_pin.sym} 3420 80 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 50 0 0 {name=l203 sig_type=std_logic lab=cal}
 C {devices/lab_pin.sym} 3420 50 0 1 {name=l204 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 200 700 0 0 {name=CWA
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 200 670 0 0 {name=l205 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 200 730 0 0 {name=l206 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 700 0 0 {name=CWB
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l207 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 400 730 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 700 0 0 {name=CWBIAS
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 600 670 0 0 {name=l209 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 600 730 0 0 {name=l210 sig_type=std_logic lab=vss}
-T {wire-load estimates: outa and outb run to the vtcs, bias spans the array} 200 780 0 0 0.3 0.3 {}
