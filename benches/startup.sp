@@ -1,6 +1,8 @@
 gurvtc trim dac bias start-up from supply ramp to the first trim decision
 .include spice/comparator.spice
 
+* reset is released twait after supply-good, and the controller decides its first trim bit
+* 12 clock periods later (two waits, one sampling cycle, nine comparisons)
 .param tramp=1u
 .param twait=100u
 .param tclk={1/2.2meg}

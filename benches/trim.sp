@@ -26,16 +26,21 @@ xarray inp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=2 m=2
 xhold inn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
 * staggered bit edges keep ngspice from meeting nearly coincident breakpoints
-* trim code counts up once a period from 128 through 255 and 0 to 127, changing 5 to 19 ns after the
-* rising clock edge. The sources give the inverted bits, because the controller cells invert
-vbit7 bit7_n 0 pulse(0 {vdd} {tsweep+128*tclk+19n} 1n 1n {128*tclk-1n} {256*tclk})
-vbit6 bit6_n 0 pulse({vdd} 0 {tsweep+64*tclk+17n} 1n 1n {64*tclk-1n} {128*tclk})
-vbit5 bit5_n 0 pulse({vdd} 0 {tsweep+32*tclk+15n} 1n 1n {32*tclk-1n} {64*tclk})
-vbit4 bit4_n 0 pulse({vdd} 0 {tsweep+16*tclk+13n} 1n 1n {16*tclk-1n} {32*tclk})
-vbit3 bit3_n 0 pulse({vdd} 0 {tsweep+8*tclk+11n} 1n 1n {8*tclk-1n} {16*tclk})
-vbit2 bit2_n 0 pulse({vdd} 0 {tsweep+4*tclk+9n} 1n 1n {4*tclk-1n} {8*tclk})
-vbit1 bit1_n 0 pulse({vdd} 0 {tsweep+2*tclk+7n} 1n 1n {2*tclk-1n} {4*tclk})
-vbit0 bit0_n 0 pulse({vdd} 0 {tsweep+tclk+5n} 1n 1n {tclk-1n} {2*tclk})
+* trim code counts up once a period from 128 through 255 and 0 to 127. Each code is applied
+* 305 to 319 ns after the rising edge of the period before the one that reads it, once both
+* converters of that period have fired, because the drawn cell nodes need most of a period to
+* settle after a carry. The controller likewise holds a trim code for a whole sampling cycle
+* before the first comparison that uses it. The sources give the inverted bits, because the
+* controller cells invert
+.param tchange={300n-tclk}
+vbit7 bit7_n 0 pulse(0 {vdd} {tsweep+128*tclk+tchange+19n} 1n 1n {128*tclk-1n} {256*tclk})
+vbit6 bit6_n 0 pulse({vdd} 0 {tsweep+64*tclk+tchange+17n} 1n 1n {64*tclk-1n} {128*tclk})
+vbit5 bit5_n 0 pulse({vdd} 0 {tsweep+32*tclk+tchange+15n} 1n 1n {32*tclk-1n} {64*tclk})
+vbit4 bit4_n 0 pulse({vdd} 0 {tsweep+16*tclk+tchange+13n} 1n 1n {16*tclk-1n} {32*tclk})
+vbit3 bit3_n 0 pulse({vdd} 0 {tsweep+8*tclk+tchange+11n} 1n 1n {8*tclk-1n} {16*tclk})
+vbit2 bit2_n 0 pulse({vdd} 0 {tsweep+4*tclk+tchange+9n} 1n 1n {4*tclk-1n} {8*tclk})
+vbit1 bit1_n 0 pulse({vdd} 0 {tsweep+2*tclk+tchange+7n} 1n 1n {2*tclk-1n} {4*tclk})
+vbit0 bit0_n 0 pulse({vdd} 0 {tsweep+tclk+tchange+5n} 1n 1n {tclk-1n} {2*tclk})
 vcal cal_n 0 {vdd}
 
 * controller output cells

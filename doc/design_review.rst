@@ -3,7 +3,8 @@ Design review
 
 The architecture was read against the specification before any circuit was drawn, by
 readers who had no part in it and who worked concrete cases by hand. A second reading
-later added two cases (S1 and S2). Each finding below is listed with the fix taken and
+later added two cases (S1 and S2), and a reading of the landed converter added
+seven more (T1 to T7). Each finding below is listed with the fix taken and
 the bench run or test that covers it. A run named here is a ``signoff`` bench of the
 configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
 
@@ -104,3 +105,85 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
      - Nine comparisons a trim bit. Calibration takes 82 cycles (37.3 us).
      - ``convert`` bench, row ``calibration_time``; ngspice devices are silent in
        transient, so no bench shows the error rate itself
+   * - T1
+     - serious
+     - The converters' reset kicked ``top`` and ``hold`` while their switches were still
+       closed, so the offset after calibration moved with the skew of ``samp_top``
+       against the clock: -0.888 mV for the sampling edges 2 ns late at tt (``skew``
+       bench, schematic, before the fix).
+     - The reset waits for the sampler's sense of its top switch (``comparator_clock``
+       interlock). The ``offset`` bench drives the sampling edges with the controller's
+       timing. Failure note "Offset moved by the sampling instant".
+     - ``skew`` bench, project row ``sampling_skew`` at every corner; ``offset`` bench
+   * - T2
+     - serious
+     - At ff_hot the top-to-hold difference fell by 0.72 and 1.54 mV (seeds 1 and 2)
+       over the ten comparisons after one sampling, because the switched-off ``vbias``
+       floated towards the supply and the open top and hold switches leaked.
+     - A 300 kOhm keeper divider holds ``vbias`` near mid-rail while the main divider is
+       off. ``offset_trimmed`` is read at the worst of the ten comparisons. Failure note
+       "Top and hold drift at 85 C from a floating vbias".
+     - ``offset`` bench, project row ``offset_index_drift`` and row ``offset_trimmed``,
+       8 seeds at three corners
+   * - T3
+     - serious
+     - The cycles that the rows need cost about 330 CPU-minutes at the first cut's cost
+       per simulated microsecond, and Magic's own extraction of the trim DAC lists every
+       one of its 320 unit cells, which made the comparator benches six times slower.
+     - Cheaper simulated cycles in the command benches, and the trim DAC simulated from
+       a Magic extraction with its parallel units merged, each bit carrying the kit's
+       ``mult`` so that its mismatch scales with its units.
+     - CPU totals printed by ``.ci/run`` and recorded in the README
+   * - T4
+     - moderate
+     - The trim DAC's bias node carries about 6,700 um2 of gate fed by 0.33 uA, while
+       every bench starts from a settled operating point.
+     - A start-up bench with a supply ramp and reset release at the stated least time.
+     - ``startup`` bench, project row ``startup_trim_bias`` at every corner
+   * - T5
+     - moderate
+     - The converters' W=1 res_high_po cannot be drawn by the kit's generators.
+     - R1 and R2 moved to res_high_po_1p41 segments of the same resistance, drawn
+       interdigitated.
+     - ``delay``, ``noise`` and ``trim`` benches; LVS of ``vtc_pair`` in
+       ``signoff/comparator.toml``
+   * - T6
+     - moderate
+     - Trim steps of 0.13 and 0.69 mV on one seed where 0.37 mV is nominal.
+     - The trim transfer on the eight seeds at tt is a make target (``make transfer``),
+       recorded in "Trim transfer on the mismatch seeds".
+     - ``make transfer``, outside CI
+   * - T7
+     - moderate
+     - Thin margins of the front-end rows at the locked corners could be lost at the
+       crossings of process, supply, temperature and passives.
+     - Each block's shortest bench at five crossed corners (``make crossed``), recorded
+       in "Crossed corners".
+     - ``make crossed``, outside CI
+
+
+Planted faults
+--------------
+
+Each planted fault is a patch that ``signoff run`` applies to a copy of the project, after
+which the named row must fail. The patches are in ``tests/faults``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``trim_majority_off_by_one``
+     - The trim vote needs one agreeing comparison more than a majority.
+     - ``logic`` bench, row ``logic_bench``
+   * - ``sampler_top_pmos_width``
+     - The PMOS of the top-plate switch is entered as 1.2 um instead of 12 um. The
+       ``sampler`` bench read a loop time constant of 78.7 ns at ss_cold (schematic).
+     - ``sampler`` bench, row ``frontend_loop_tau``
+   * - ``trimdac_tracks_every_row``
+     - Every drain track of the trim DAC runs through every row of the unit array. LVS
+       still matches, but the tracks couple into the bias gate lines, and the ``startup``
+       bench read 0.109% at ss_cold (extracted, merged trim DAC).
+     - ``startup`` bench, row ``startup_trim_bias``

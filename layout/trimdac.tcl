@@ -63,6 +63,8 @@ for {set c 0} {$c < $cols} {incr c} {
         set role($c,$r) dummy
     }
 }
+
+# bit 0 takes the centre and the half-step unit its right neighbour, whose mirror stays a dummy
 set role($cc,$rc) cell0
 set role([expr {$cc+1}],$rc) half
 set reps {}

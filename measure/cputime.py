@@ -63,11 +63,11 @@ def summary(outs):
             except Missing as error:
                 missing.append(str(error))
     if missing:
-        raise Missing("no CPU time for " + "; ".join(missing))
+        raise Missing("no CPU time for these runs, which must print one:\n" + "\n".join(missing))
     longest = max(times, key=times.get)
     lines = [f"{name:48s} {minutes:7.1f}" for name, minutes in times.items()]
-    lines.append(f"total {sum(times.values()):.1f} CPU-minutes in {len(times)} runs, "
-                 f"longest {longest} {times[longest]:.1f}")
+    lines.append(f"total {sum(times.values()):.1f} CPU-minutes over {len(times)} runs, "
+                 f"longest {longest} at {times[longest]:.1f}")
     return lines, sum(times.values()), longest
 
 

@@ -1,5 +1,5 @@
-Traps met in the trim DAC and flip-flop layouts
-===============================================
+Traps met in the trim DAC layout
+===============================
 
 Each trap below was seen in the first cuts of ``layout/trimdac.tcl``, found by
 ``signoff extract`` or by the DRC of the analog configuration, and is fixed in
@@ -27,3 +27,18 @@ via now sits on explicit pads: metal1 0.26 x 0.36 um on a column, metal2
 0.4 um square in the array and 0.32 x 0.32 um beside each switch finger (the
 fingers are 0.48 um apart), metal3 0.5 um square in a via stack for the
 0.24 um2 minimum area.
+
+Drain tracks in every row
+-------------------------
+
+The first array ran a metal4 track for each of the ten drain nets through
+every row. On the extracted netlist the start-up testbench missed its row at
+ss_cold (0.49% against 0.1%, startup bench, ss_cold, extracted), although the
+schematic settled within 0.01%. Each cell node and the half-step node carried
+1.4 pF of track, and the half-step track ran beside the bias track for 5.9 mm
+(0.68 pF between them). After power-up these high nodes fall to their
+operating level only at the unit current, about 90 us for one unit, and the
+half-step node pulled 2 nA through that coupling from the 0.33 uA bias
+branch. A row now carries only the tracks of the nets that it holds, each from
+its first unit to its own bus. The half-step node then has 76 fF, the bias
+coupling 28 fF, and the same run gives 0.0039%.

@@ -1,0 +1,114 @@
+Crossed corners
+===============
+
+The locked corners pair slow process with low supply and cold, and fast process with high
+supply and hot. ``make crossed`` runs the shortest bench of each block once at the crossings
+that the specification's ranges also allow, outside CI, from ``sweeps/crossed.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 85 C
+     - high
+   * - ss_cold_high_supply
+     - ss
+     - 1.89 V
+     - -40 C
+     - high
+   * - ff_hot_low_supply
+     - ff
+     - 1.71 V
+     - 85 C
+     - low
+   * - ss_passives_low
+     - ss
+     - 1.71 V
+     - -40 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.89 V
+     - 85 C
+     - high
+
+Results
+-------
+
+Run of 2026-12-20, ``signoff sim sweeps/crossed.toml delay noise sampler skew`` at the five
+corners, with the comparator core extracted (vtc_pair, saff and the merged trim DAC) and the
+sampler, DAC and bias divider as schematics. The trim DAC's own bench (``trim``) and the
+start-up bench were not part of this run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - comparator_noise
+     - 0.6 mV rms
+     - 0.203
+     - ss_hot
+     - met
+   * - delay_half_bit
+     - 227.2 ns
+     - 153.2
+     - ss_hot
+     - met
+   * - delay_drift (reported, the row holds at tt)
+     - 25 %
+     - 10.1
+     - ff_hot_low_supply at -40 C
+     - met
+   * - frontend_sample_error
+     - 0.2 LSB
+     - 0.308
+     - ff_hot_low_supply
+     - missed
+   * - frontend_loop_tau
+     - 50 ns
+     - 43.4
+     - ss_hot
+     - met
+   * - frontend_dac_settle
+     - 0.1 LSB
+     - 0.201
+     - ff_hot_low_supply
+     - missed
+   * - frontend_top_low
+     - at least 0.05 V
+     - 0.0617
+     - ss_hot
+     - met
+   * - frontend_top_high
+     - 1.75 V
+     - 1.770 (ss_hot), 1.768 (ff_passives_high)
+     - ss_hot
+     - missed
+   * - frontend_switch_order
+     - above 0 ns
+     - 0.265
+     - ff_passives_high
+     - met
+   * - sampling_skew
+     - 0.1 mV
+     - 0.0043
+     - ff_hot_low_supply
+     - met
+
+Three front-end rows miss. At ff_hot_low_supply the sampled error after a full-scale step
+(0.31 LSB) and the DAC's settling error at the end of the reset phase (0.20 LSB) are both over
+their bounds, and at ss_hot and ff_passives_high the top plate reaches 1.77 V, 20 mV over its
+upper bound. The converter's own rows at these corners were not run. The three misses are
+listed in ``signoff/pending`` until the sampler and the DAC drivers are mended, and the crossed
+corners are not gates of CI.
