@@ -71,8 +71,9 @@ build/synth/sar_ctrl.spice: build/synth/sar_ctrl.v synth/netlist_spice.py
 	python3 synth/netlist_spice.py $< $(HD_SPICE) $@
 
 # self-checking controller bench in Icarus; prints failures and unknown_outputs
+# the bench's CPU time goes into its log for the CI summary
 logic: build/logic/sar_ctrl_tb.vvp
-	vvp -n $<
+	@bash -c 'TIMEFORMAT="cpu logic %3U s"; { time vvp -n $< ; } 2>&1'
 
 build/logic/sar_ctrl_tb.vvp: $(RTL) rtl/tb/sar_ctrl_tb.sv
 	@mkdir -p build/logic

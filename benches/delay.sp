@@ -68,6 +68,7 @@ if $delay_here > 0
     echo "drift_pct = $&drift"
   end
 end
+rusage time
 .endc
 
 .end

@@ -109,6 +109,7 @@ wrdata threshold_a.dat onoise_spectrum inoise_spectrum
 noise v(sensexb) vholdb dec 20 10 1g
 setplot noise7
 wrdata threshold_b.dat onoise_spectrum inoise_spectrum
+rusage time
 .endc
 
 .end

@@ -215,6 +215,7 @@ else
   echo "front-end measurement failed"
 end
 echo "info: rising step $&err_up LSB, falling step $&err_down LSB, top-plate gain $&gain"
+rusage time
 .endc
 
 .end

@@ -1,5 +1,6 @@
 """Controller through the sky130hd OpenROAD flow, then worst slack at each Liberty corner alone."""
 import os
+import resource
 import re
 import shutil
 import subprocess
@@ -67,6 +68,9 @@ def main():
         setup, hold = worst_slacks(report)
         print(f"{corner}_setup_slack_ns = {setup:g}")
         print(f"{corner}_hold_slack_ns = {hold:g}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu flow {usage.ru_utime + usage.ru_stime:.1f} s")
 
 
 if __name__ == "__main__":

@@ -30,3 +30,12 @@ after the rising edge, once both converters of that period have fired. The same 
 then read steps from 0.133 to 0.476 mV (``trim`` bench, extracted core). The remaining spread
 around the carries is the part of the disturbance that has not settled after one period, and
 is within the step rows.
+
+Open
+----
+
+On the mismatch seeds the same bench still reads non-monotonic steps at the carries, from
+-0.05 to -0.94 mV, and a largest step of 1.56 mV on seed 2 (``make transfer``, recorded in
+"Trim transfer on the mismatch seeds"). The cell nodes settle with C / gm of up to 0.7 us,
+because each is held only by a switch that carries a few nanoamperes. The fix in the DAC
+itself is not made yet.

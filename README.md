@@ -114,6 +114,29 @@ failure note "Converter delay drift from the MP3 source voltage"). The ramp capa
 0.6 pF rather than 2 pF, because the small headroom-to-trip ratio already keeps the
 input-referred kT/C small.
 
+### Layout
+
+The comparator core is drawn: `vtc_pair`, `saff` and `trimdac`, each by a short Magic Tcl
+script in `layout/` that places the kit's device generators and writes the GDS at build time.
+`signoff/comparator.toml` checks the three leaves (DRC with the kit's KLayout deck and Magic's
+full rules, LVS with netgen) and holds the core's zero-input delay on the extracted netlist.
+In `signoff/gurvtc.toml` the same three leaves are simulated extracted in every row that
+involves the comparator, while the sampler, the DAC and the bias divider stay schematics.
+
+| cell | area | matching |
+|---|---|---|
+| vtc_pair | 27,689 um2 | R1 and R2 of both sides as res_high_po_1p41 segments interdigitated a b b a, ramp capacitors in one row dummy a b b a dummy, MN2, MP3 and MN3 of both sides as pairs in one orientation, MP3 in its own n-well |
+| saff | 834 um2 | input pair and latch mirrored about the centre axis |
+| trimdac | 95,467 um2 | all 320 units (cells, 64 diode units, the half-step unit) in a 17 x 19 common-centroid array inside a ring of dummies, each bit's centroid at the centre |
+
+Areas are the sign-off run's `CELL.area_um2`. Magic's extraction lists each of the trim DAC's
+units as its own device, which made the comparator benches about six times slower. The trim
+DAC is therefore simulated from a second Magic extraction of the same layout
+(`layout/extract.tcl`) in which parallel units are merged, and `layout/merged_netlist.py`
+gives each merged group the kit's `mult`, whose mismatch scales with the number of units.
+Its parasitic capacitances are kept, and sign-off checks that it matches the schematic.
+Pictures of the three cells are in `doc/plots` (`make pictures`).
+
 ### Timing
 
 The bit clock is 2.2 MHz with a 25% high phase: 113.6 ns of reset, when the DAC settles and
@@ -208,4 +231,7 @@ reach the end of calibration, then the two conversions at the bench clock.
 
 The design review of the architecture, with the run that covers each finding, is in
 `doc/design_review.rst`. Each design failure met so far has a short note in `doc/failures/`
-with what was seen, its cause and its fix.
+with what was seen, its cause and its fix. Two records are kept outside CI, each made by a make
+target: the trim transfer on the eight mismatch seeds (`make transfer`, recorded in "Trim transfer on
+the mismatch seeds") and the block benches at five crossed corners of process, supply,
+temperature and passives (`make crossed`, recorded in "Crossed corners"), both in `doc/`.
