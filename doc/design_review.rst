@@ -124,7 +124,9 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
        off. ``offset_trimmed`` is read at the worst of the ten comparisons. Failure note
        "Top and hold drift at 85 C from a floating vbias".
      - ``offset`` bench, project row ``offset_index_drift`` and row ``offset_trimmed``,
-       8 seeds at three corners
+       8 seeds at three corners. In the run of 2026-12-20 the drift is at most 0.001 mV,
+       and ``offset_trimmed`` still misses on three seeds (failure note "Trim search
+       stopped below the threshold on three seeds")
    * - T3
      - serious
      - The cycles that the rows need cost about 330 CPU-minutes at the first cut's cost

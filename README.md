@@ -31,65 +31,86 @@ sequence.
 ## Results
 
 All figures below come from one sign-off run, `bash .ci/run` on a clean clone of this
-repository on 2026-12-19 (`signoff run signoff/gurvtc.toml`), and all are simulations of the
-schematic: no block is drawn yet, so none is extracted, and the behavioural model does not
-exist yet. Limits are the specification's.
+repository on 2026-12-20 (`signoff run` on `signoff/gurvtc.toml` and `signoff/comparator.toml`).
+The comparator core (vtc_pair, saff and trimdac) is simulated extracted, the trim DAC from its
+merged extraction (see Layout), and the sampler, the DAC, the bias divider and the standard
+cells are schematics. The behavioural model does not exist yet. Limits are the
+specification's.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | conversion_typical: worst of five DC levels after calibration | 1 LSB | 0 LSB | | | met |
-| conversion_corners: same | 3 LSB | 0 LSB | 0 LSB | 1 LSB | met |
+| conversion_corners: same | 3 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | calibration_time: reset release to cal_done | 40 us | 37.07 us | 37.07 us | 37.07 us | met |
-| power at 200 kS/s: supply 45.31, reference 1.56, controller 2.91 uW | 120 uW | 49.77 uW | | | met |
-| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.194 | 0.143 | 0.244 | met |
-| comparator_noise_stretch | 0.4 mV rms | 0.194 | 0.143 | 0.244 | met |
-| offset_trimmed, worst of 8 mismatch seeds | 0.8 mV | 1.07 mV | 0.133 mV | 0.680 mV | open: missed on one tt seed |
-| offset_untrimmed, worst of 8 seeds (reported) | none | 11.7 mV | 10.9 mV | 14.0 mV | reported |
-| delay_half_bit: zero-input decision delay | 227.2 ns | 106.1 ns | 155.9 ns | 74.3 ns | met |
-| delay_drift at tt, -40 C and 85 C against 27 C | 25% | 5.92% at -40 C, 4.33% at 85 C | | | met |
-| trim_range_negative | at least 30 mV | 46.97 mV | 36.64 mV | 54.14 mV | met |
-| trim_range_positive | at least 30 mV | 46.97 mV | 36.65 mV | 54.14 mV | met |
-| trim_step: largest step | 1.2 mV | 0.371 mV | 0.290 mV | 0.428 mV | met |
-| trim_monotonic: smallest signed step | above 0 | 0.367 mV | 0.286 mV | 0.422 mV | met |
+| power at 200 kS/s: supply 50.65, reference 1.56, controller 2.80 uW | 120 uW | 55.01 uW | | | met |
+| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.174 | 0.131 | 0.212 | met |
+| comparator_noise_stretch | 0.4 mV rms | 0.174 | 0.131 | 0.212 | met |
+| offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 1.078 mV | 0.266 mV | 1.891 mV | open: missed on 3 of 24 seeds |
+| offset_untrimmed, worst of 8 seeds (reported) | none | 6.89 mV | 7.64 mV | 8.11 mV | reported |
+| delay_half_bit: zero-input decision delay | 227.2 ns | 119.4 ns | 173.3 ns | 85.2 ns | met |
+| delay_drift at tt, -40 C and 85 C against 27 C | 25% | 5.31% at -40 C, 3.85% at 85 C | | | met |
+| trim_range_negative | at least 30 mV | 46.76 mV | 36.76 mV | 53.48 mV | met |
+| trim_range_positive | at least 30 mV | 46.75 mV | 36.76 mV | 53.46 mV | met |
+| trim_step: largest step | 1.2 mV | 0.476 mV | 0.388 mV | 0.508 mV | met |
+| trim_monotonic: smallest signed step | above 0 | 0.133 mV | 0.086 mV | 0.214 mV | met |
 | enob, enob_stretch (model) | 8.8 bit, 9.3 bit | | | | open: model not built |
 | model_agreement (model against transistors) | 1 LSB | | | | open: model not built |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0 failures, 0 unknown outputs | | | met |
 | flow_routing, sky130hd OpenROAD flow | 0 | 0 violations | | | met |
 | flow setup and hold slack, 5% derate | at least 0 | slow 360.34 ns and 0.874 ns, fast 362.60 ns and 0.236 ns | | | met |
+| core_delay_half_bit (`signoff/comparator.toml`, core alone) | 227.2 ns | 119.4 ns | 173.5 ns | 85.3 ns | met |
 
-The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that order
-with full-scale steps between them and changed in the middle of the preceding conversion. At
-ff_hot three of them read one code high (16, 1008 and 764 read 17, 1009 and 765).
+The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in the same
+run. The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that
+order with full-scale steps between them and changed in the middle of the preceding conversion,
+and every level reads its own code at every corner.
 
-The sampler bench holds the front-end rules of the design review as the project's own rows,
-held at every corner (schematic, same run).
+`offset_trimmed` misses on three seeds: tt seed 4 (1.078 mV), ff_hot seed 4 (1.173 mV) and
+ff_hot seed 5 (1.891 mV). The other 21 read 0.016 to 0.453 mV. On each of the three the
+search ended at a code between 108 and 113 with unanimous votes, one to four steps below the
+threshold that the bisection finds with the code held, so the drawn trim DAC's behaviour around
+the carry from 111 to 112 is suspected (see "Trim transfer on the mismatch seeds"). The row
+stays in `signoff/pending`.
 
-| project row (sampler bench) | bound | tt | ss_cold | ff_hot |
+The project's own rows, held at every corner in the same run:
+
+| project row | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| frontend_sample_error: sampled error after a full-scale step | 0.2 LSB | 0.0043 | 0.0032 | 0.0125 |
-| frontend_loop_tau: sampling loop time constant | 50 ns | 29.1 | 49.7 | 20.3 |
-| frontend_dac_settle: DAC error at the end of the reset phase | 0.1 LSB | 0.0007 | 0.0007 | 0.0106 |
-| frontend_top_low and frontend_top_high: top-plate range | 0.05 to 1.75 V | 0.108 to 1.697 | 0.057 to 1.641 | 0.162 to 1.746 |
-| frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.32 | 0.46 | 0.27 |
+| frontend_sample_error: sampled error after a full-scale step | 0.2 LSB | 0.0034 | 0.0012 | 0.0166 |
+| frontend_loop_tau: sampling loop time constant | 50 ns | 28.5 | 48.9 | 19.9 |
+| frontend_dac_settle: DAC error at the end of the reset phase | 0.1 LSB | 0.0009 | 0.0012 | 0.0152 |
+| frontend_top_low and frontend_top_high: top-plate range | 0.05 to 1.75 V | 0.109 to 1.698 | 0.058 to 1.641 | 0.162 to 1.746 |
+| frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.32 | 0.45 | 0.27 |
+| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0011 | 0.0031 | 0.0031 |
+| offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0001 | 0.0010 | 0.0007 |
+| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0065 | 0.0039 | 0.0046 |
 
-The loop time constant at ss_cold and both ends of the top-plate range have little margin.
+The front-end rows come from the sampler bench (schematic). The loop time constant at ss_cold
+and both ends of the top-plate range have little margin, and three of these rows miss at
+crossed corners ("Crossed corners").
 
 ## Use
 
 The project needs the tools of this machine kind: ngspice 45 with d_cosim and vlnggen,
-Verilator, Icarus Verilog, xschem, Yosys with read_slang, OpenROAD-flow-scripts in
-`$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`,
+Verilator, Icarus Verilog, xschem, Magic, Netgen, KLayout, Yosys with read_slang,
+OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, Python 3 with numpy and
+pytest, and `signoff`,
 the project's sign-off command (`signoff help`). Only a run that ends in `SIGNOFF PASS` is
 signed off. Items that are not met yet are listed, with their reasons, in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists, the Verilated controller and the synthesised controller, then runs the typical conversion and prints the five codes and the calibration time |
+| `make` | builds the netlists, the layouts of the comparator core, the Verilated controller and the synthesised controller, then runs the typical conversion and prints the five codes and the calibration time |
+| `make layout` | draws `vtc_pair`, `saff` and `trimdac` into `build/layout` and makes the trim DAC's merged extraction |
+| `make pictures` | the PNG pictures of the drawn cells in `doc/plots` ($PYTHON_EXE with the klayout module) |
+| `make transfer` | the trim transfer on the eight mismatch seeds at tt, outside CI |
+| `make crossed` | the block benches at the five crossed corners, outside CI |
 | `make check` | the unit tests (`pytest`) and `signoff run` on every configuration in `signoff/`, as CI does |
 | `make logic` | the controller's self-checking Icarus bench |
 
-`.ci/run` installs the Python packages, builds everything from source, runs `make check` and
-prints `signoff/pending`.
+`.ci/run` installs the Python packages, builds everything from source, runs `make check`,
+prints `signoff/pending` and ends with the CPU minutes of every sign-off run, their sum and the
+longest run.
 
 ## Design
 
@@ -195,31 +216,64 @@ requirement is placed on the reset timing instead.
 
 ## Benches
 
-Times are the wall-clock times of single-threaded runs within one sign-off run, with eight
-runs in parallel on eight cores, read from each run folder of the sign-off run of 2026-12-19.
+CPU minutes are those that `.ci/run` printed for each run of the clean-clone sign-off of
+2026-12-20. For command benches they are the ngspice processes' CPU time, for decks the time
+that ngspice's `rusage` reports, which in this ngspice build is the analysis's elapsed time.
 
-| bench | kind | rows | runs | time a run |
+| bench | kind | rows | runs | CPU minutes a run |
 |---|---|---|---|---|
-| convert | command (`measure.convert`), controller in d_cosim | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 24 to 27 min |
-| power | command (`measure.power`) | power | tt | 20 min for the converter, 23 min for the controller replay |
-| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed | 8 seeds at 3 corners | 7 to 12 min |
-| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 21 to 35 s |
-| delay | deck | delay_half_bit, delay_drift | 3 corners and tt at -40 and 85 C | 21 to 31 s |
-| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic | 3 corners | 4 to 5 min |
-| sampler | deck | frontend rows | 3 corners | 1 to 1.5 min |
-| logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | 1 s |
-| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 3 min |
+| convert | command (`measure.convert`), controller in d_cosim | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 14.9 to 15.7 |
+| power | command (`measure.power`) | power | tt | 20.0 for both decks |
+| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 9.9 to 11.8 |
+| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.4 to 0.5 |
+| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.5 to 0.7 |
+| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic | 3 corners | 6.4 to 6.9 |
+| sampler | deck | frontend rows | 3 corners | 0.8 to 1.1 |
+| skew | deck | sampling_skew | 3 corners | 0.5 to 0.6 |
+| startup | deck | startup_trim_bias | 3 corners | 0.1 |
+| logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | under 0.1 |
+| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 7.0 |
 
-The whole of `.ci/run` took 45 minutes (2,673 s) on eight cores, half again the 30 minutes aimed at. The
-offset bench (24 runs) and the power bench dominate it. Every transient runs with reltol=1e-4,
-because the converters' race is decided by tens of picoseconds in a 100 ns ramp (design failure
-note "Comparator race lost at the default transient tolerance").
+The whole of `.ci/run` took 52 minutes (3,142 s) on eight cores and 370 CPU-minutes over 53
+runs, the longest being the power bench at 20.0 minutes. The aim is 240 CPU-minutes with no
+run over 25 minutes: the second part is met, the first is missed by 130 CPU-minutes. The
+offset bench takes 267 of them, 24 runs of a 42 us trim search and one conversion in d_cosim
+followed by 17 bisection steps of two cycles each, and its per-cycle cost was not lowered.
+
+The converter decks of the convert and power benches use KLU and a charge tolerance of
+5e-14 C (`rig.OPTIONS`): the truncation error of small charges, not the 1 ps delays of d_cosim
+and its bridges, sets most time steps, and this setting cuts a third of the iterations while it
+moves a close race by about 1 ps against a run at reltol=1e-5. The controller replay of the
+power bench runs at the default tolerance with KLU. The offset decks keep the plain settings,
+because the charge tolerance moved the sampled top-to-hold difference by 0.01 mV in a hand run
+at ff_hot and gained only 13%.
+
+| bench, deck | netlist | CPU minutes a simulated us, before | after | runs |
+|---|---|---|---|---|
+| convert, whole converter | schematic core | 0.40 | 0.22 | `signoff sim` at tt before, and the same deck with the new options, on one netlist |
+| convert | extracted core | | 0.17 | `signoff sim` at tt with the final code |
+| power, converter deck, first 10 us | extracted core | 0.43 | 0.21 | hand runs of the bench's deck |
+| power, controller replay, per us of replay | synthesised netlist | 4.66 | 2.00 | hand runs of a 3.58 us stretch |
+| power bench, whole run | | 42 min | 20.0 min | clean-clone runs of 2026-12-19 and 2026-12-20 |
+
+Every transient runs with reltol=1e-4, because the converters' race is decided by tens of
+picoseconds in a 100 ns ramp (design failure note "Comparator race lost at the default
+transient tolerance").
 
 Noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise bench applies `.noise` to each converter in its charging state,
 weights it by the charging interval and adds the reset kT/C. For the same reason no bench
 shows how often a noisy comparison misleads the trim search. The controller takes nine votes
 per trim bit to keep that rate low at the noise that the noise row allows.
+
+The offset bench measures the offset that a conversion sees. The comparator sits behind the
+sampler and the capacitor array, clocked through the reset interlock. The controller in d_cosim
+runs its trim search and one conversion, and the top-to-hold difference is read at the end of
+each of the ten reset phases after that conversion's sampling. With the trim code held, a
+series voltage on the hold side is then bisected, each step a sampling cycle with the
+controller's edge timing and one comparison. `offset_trimmed` is the residual at the first
+comparison moved by the drift to each later comparison, the worst of the ten, and
+`offset_index_drift` is that drift. The votes of every trim bit are printed in the run's log.
 
 The power bench takes the analog power from its own converter run over two conversions after
 calibration. The controller's power comes from `synth/sar_ctrl.ys` (Yosys with read_slang and
