@@ -14,15 +14,23 @@ four steps higher.
 Cause
 -----
 
-Not found yet. The sampled nodes are not the cause: the top-to-hold difference moved by at
-most 0.001 mV over the ten comparisons on every seed. The codes lie around the carry from
-111 to 112, and the drawn trim DAC's transfer on the mismatch seeds is non-monotonic at such
-carries while its cell nodes settle (see "Trim transfer on the mismatch seeds"). Unanimous
-votes over nine comparisons, the last about 4 us after the code changed, point to a static
-error at the carry in the search's conditions (half-step cell on, sampled inputs) rather than
-to settling alone. This was not separated in this run.
+Not fixed yet, but narrowed down. The sampled nodes are not the cause: the top-to-hold
+difference moved by at most 0.001 mV over the ten comparisons on every seed. A hand run on tt
+seed 4 (the sign-off run's bisection deck, each code held from the operating point) put the
+threshold at -1.371, -1.207, -1.090, -0.902, -0.691, -0.480 and -0.199 mV for codes 110 to
+116, and at -1.020 mV for code 113 with the half-step cell on. Held still, the transfer is
+monotonic with steps of 0.12 to 0.28 mV and crosses zero near code 117. The search, however,
+rejected code 116 with none of nine votes, although the held threshold there is -0.32 mV with
+the half-step cell on. While the search runs, the offset at a freshly set code is therefore
+at least 0.3 mV higher than when the code is held, and it stays so for all nine comparisons
+(about 4 us). The settling of the cell nodes (up to 0.7 us) is too short for that. The bias
+node of the unit cells, which recovers in several microseconds and couples to the cell tracks
+(228 fF to bit 7's track in the merged extraction), is the likely path: a code change kicks it
+and the whole DAC's current is off until it has recovered.
 
 Fix
 ---
 
-None yet. The row stays in ``signoff/pending`` with these figures.
+None yet. The next step is to confirm the bias-node kick in the search deck (probe the bias
+node across a code change) and then shield the bias gate lines from the drain tracks or lower
+the node's impedance. The row stays in ``signoff/pending`` with these figures.

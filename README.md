@@ -150,7 +150,7 @@ involves the comparator, while the sampler, the DAC and the bias divider stay sc
 | saff | 834 um2 | input pair and latch mirrored about the centre axis |
 | trimdac | 95,467 um2 | all 320 units (cells, 64 diode units, the half-step unit) in a 17 x 19 common-centroid array inside a ring of dummies, each bit's centroid at the centre |
 
-Areas are the sign-off run's `CELL.area_um2`. Magic's extraction lists each of the trim DAC's
+Areas are `CELL.area_um2` of the clean-clone sign-off run of 2026-12-20. Magic's extraction lists each of the trim DAC's
 units as its own device, which made the comparator benches about six times slower. The trim
 DAC is therefore simulated from a second Magic extraction of the same layout
 (`layout/extract.tcl`) in which parallel units are merged, and `layout/merged_netlist.py`
