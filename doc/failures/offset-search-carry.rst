@@ -23,14 +23,21 @@ monotonic with steps of 0.12 to 0.28 mV and crosses zero near code 117. The sear
 rejected code 116 with none of nine votes, although the held threshold there is -0.32 mV with
 the half-step cell on. While the search runs, the offset at a freshly set code is therefore
 at least 0.3 mV higher than when the code is held, and it stays so for all nine comparisons
-(about 4 us). The settling of the cell nodes (up to 0.7 us) is too short for that. The bias
-node of the unit cells, which recovers in several microseconds and couples to the cell tracks
-(228 fF to bit 7's track in the merged extraction), is the likely path: a code change kicks it
-and the whole DAC's current is off until it has recovered.
+(about 4 us).
+
+A second hand run repeated the search deck of tt seed 4 with the trim DAC's bias node and both
+V1 nodes saved. After each trim bit was set, the bias node stayed within 0.03 mV of its value
+at the decision from the second vote on, about 0.1% of the cell current, and the difference of
+V1a and V1b settled to within 0.01 mV by the third vote for bits 4 to 1 and by the seventh for
+bit 0. Neither the bias node nor the settling of the cell nodes explains a shift of 0.3 mV that
+lasts through all nine votes, so the cause is still open. What differs between the two decks
+is how the comparator and the sampled nodes reach the comparison: the search runs the
+converter cycle after cycle under the controller, while the bisection starts each step from an
+operating point with one sampling cycle.
 
 Fix
 ---
 
-None yet. The next step is to confirm the bias-node kick in the search deck (probe the bias
-node across a code change) and then shield the bias gate lines from the drain tracks or lower
-the node's impedance. The row stays in ``signoff/pending`` with these figures.
+None yet. The next step is a bisection that runs under the same sequence as the search (a
+series voltage changed between sampling cycles of one long transient), to find which of the
+two readings the conversion sees. The row stays in ``signoff/pending`` with these figures.
