@@ -87,12 +87,12 @@ signoff: build
 
 check: test signoff
 
-# trim transfer on the eight mismatch seeds at tt, outside CI; recorded in doc/trim_transfer.rst
+# trim transfer on the eight mismatch seeds at tt, outside CI; recorded in "Trim transfer on the mismatch seeds"
 transfer: build
 	-signoff sim sweeps/transfer.toml trim --corner tt --samples 8 --out build/signoff/transfer
 	cat build/signoff/transfer/spec/table.md
 
-# block benches at the crossed corners, outside CI; the table is recorded in doc/crossed_corners.rst
+# block benches at the crossed corners, outside CI; recorded in "Crossed corners"
 CROSSED := ss_hot,ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
 crossed: build
 	-signoff sim sweeps/crossed.toml delay noise sampler skew trim --corner $(CROSSED) --out build/signoff/crossed

@@ -31,7 +31,7 @@ def rewrite(raw, schematic, cell):
         if "#" in line:
             raise ValueError(f"unexpected name in: {line}")
         if line[0] in "Xx":
-            line, count = re.subn(r"\s[Mm]=(\d+)\b", r" mult=\1 m=\1", line)
+            line = re.sub(r"\s[Mm]=(\d+)\b", r" mult=\1 m=\1", line)
         body.append(line)
     if not body:
         raise ValueError("the extraction holds no device")

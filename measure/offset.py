@@ -92,12 +92,9 @@ rusage time
 """
 
 
-def held_sources(vdd, trim):
-    """One sampling cycle with the controller's edges, then one comparison, trim held."""
-    lines = []
-    for index in range(7, -1, -1):
-        level = vdd if (trim >> index) & 1 else 0
-        lines.append(f"Vtrim{index} trim{index} 0 {level}")
+def held_sources(vdd):
+    """One sampling cycle with the controller's edges, then one comparison; each bisection sets the trim."""
+    lines = [f"Vtrim{index} trim{index} 0 0" for index in range(7, -1, -1)]
     for index in range(9, -1, -1):
         lines.append(f"Vcode{index} code{index} 0 {vdd if index == 9 else 0}")
     rise, fall = rig.edge_time(0), rig.edge_time(1)
@@ -138,7 +135,7 @@ def bisect_deck(run, loops):
     body = "\n".join(bisection(run, *loop) for loop in loops)
     return f"""* gurvtc offset bisection at {run.name}
 {frontend(run)}
-{held_sources(run.vdd, MID_CODE)}
+{held_sources(run.vdd)}
 
 .control
 set num_threads=1
