@@ -100,3 +100,25 @@ crossed: build
 
 clean:
 	rm -rf build
+
+# datasheet plots in doc/plots, each drawn from its own run
+.PHONY: linearity spectrum delay-temperature trim-transfer
+PLOT_CORES ?= 2
+DELAY_TEMPERATURES := -40,-20,0,27,50,85
+
+# signoff sim exits 1 when a row misses, and the plot is still drawn from the run's files
+linearity: build
+	-signoff sim signoff/gurvtc.toml model --corner tt --samples 2 -j $(PLOT_CORES) --out build/signoff/linearity
+	python3 -m plots.linearity build/signoff/linearity/spec/model/tt_sample_1/blocks.json doc/plots/model_linearity.png
+
+# the lowest ENOB of the last sign-off, or BLOCKS=path/blocks.json SEED=n
+spectrum:
+	python3 -m plots.spectrum $(if $(BLOCKS),--blocks $(BLOCKS) $(if $(SEED),--seed $(SEED)),--run build/signoff/gurvtc) doc/plots/model_spectrum.png
+
+delay-temperature: build
+	-signoff sim signoff/gurvtc.toml delay --corner tt --at temp=$(DELAY_TEMPERATURES) -j $(PLOT_CORES) --out build/signoff/delay-temperature
+	python3 -m plots.delay_temperature build/signoff/delay-temperature/spec/values.csv doc/plots/delay_temperature.png
+
+trim-transfer: build
+	-signoff sim signoff/gurvtc.toml trim --corner tt --out build/signoff/trim-transfer
+	python3 -m plots.trim_transfer build/signoff/trim-transfer/spec/trim/tt doc/plots/trim_transfer.png

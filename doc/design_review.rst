@@ -3,8 +3,8 @@ Design review
 
 The architecture was read against the specification before any circuit was drawn, by
 readers who had no part in it and who worked concrete cases by hand. A second reading
-later added two cases (S1 and S2), and a reading of the landed converter added
-seven more (T1 to T7). Each finding below is listed with the fix taken and
+later added two cases (S1 and S2), a reading of the landed converter added
+seven more (T1 to T7), and the behavioural model's work added two (T8 and T9). Each finding below is listed with the fix taken and
 the bench run or test that covers it. A run named here is a ``signoff`` bench of the
 configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
 
@@ -162,6 +162,25 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
      - Each block's shortest bench at five crossed corners (``make crossed``), recorded
        in "Crossed corners".
      - ``make crossed``, outside CI
+   * - T8
+     - serious
+     - The command benches' decks let the transient step grow to 10 ns while the ramps
+       rise, which moved a converter's firing by about 0.3 ns (2 mV at the input). The
+       held-code bisection then disagreed with the trim search, and ``offset_trimmed``
+       read 1.078 to 1.891 mV on three seeds.
+     - Largest step of the offset, convert and model decks 3 ns, where the firing skew
+       holds within 10 ps of a 0.2 ns run. Failure note "Trim search stopped below the
+       threshold on three seeds".
+     - ``offset`` bench, row ``offset_trimmed``, 8 seeds at three corners
+   * - T9
+     - moderate
+     - The model's bit weights, taken as the step of a floating top plate, carried a
+       0.7% error from the voltage dependence of the comparator input and switch
+       junctions, which the converter does not see because it decides with the top
+       plate at ``vbias``.
+     - Each bit's weight is its charge into the top plate held at ``vbias``, divided by
+       the top plate's capacitance, as the input gain is.
+     - ``model`` bench; ``convert`` bench, row ``model_agreement``
 
 
 Planted faults
@@ -189,3 +208,7 @@ which the named row must fail. The patches are in ``tests/faults``.
        still matches, but the tracks couple into the bias gate lines, and the ``startup``
        bench read 0.109% at ss_cold (extracted, merged trim DAC).
      - ``startup`` bench, row ``startup_trim_bias``
+   * - ``cdac_bit2_units``
+     - The bit 2 capacitor is entered with MF=8, the unit count of the bit above, so
+       bit 2 weighs eight LSB instead of four.
+     - ``model`` bench, row ``enob``

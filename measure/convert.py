@@ -1,7 +1,10 @@
 """Whole-converter bench: start-up calibration, then five DC levels, controller in d_cosim."""
 import sys
 
-from measure import rig
+import numpy as np
+
+from measure import enob, rig
+from model import sar
 
 # codes 515, 259 and 764 rather than 512, 256 and 768, so that a wrong decision at the
 # large DAC steps costs several LSB instead of hiding behind a code that ends in zeros
@@ -59,14 +62,33 @@ def analyse(data, vdd):
             "max_error_lsb": float(max(abs(error) for error in errors))}
 
 
+def model_codes(found):
+    """The model's codes for the same levels, noise-free as the transient is."""
+    vin = (np.array(LEVELS) + 0.5) * rig.LSB
+    return [int(code) for code in sar.convert_given(found, vin, sar.noise_free_threshold(found), 0.0, 0.0)]
+
+
+def disagreement(codes, modelled):
+    if len(codes) != len(modelled) or not codes:
+        raise rig.RunError(f"{len(codes)} transistor codes against {len(modelled)} from the model")
+    return float(max(abs(code - model) for code, model in zip(codes, modelled)))
+
+
 def main():
     run = rig.corner()
     rig.run(deck(run), "convert", run.folder)
     result = analyse(rig.read_table(run.folder / "convert.txt"), run.vdd)
-    for level, code in zip(LEVELS, result["codes"]):
-        print(f"level {level + 0.5} LSB: code {code} (error {code - level:+d})")
+
+    found = enob.collect(run)
+    sar.write_blocks(found, run.folder / "blocks.json")
+    enob.report(found)
+    modelled = model_codes(found)
+
+    for level, code, model in zip(LEVELS, result["codes"], modelled):
+        print(f"level {level + 0.5} LSB: code {code} (error {code - level:+d}), model {model}")
     print(f"max_error_lsb = {result['max_error_lsb']:g}")
     print(f"cal_time_us = {result['cal_time_us']:.4g}")
+    print(f"model_error_lsb = {disagreement(result['codes'], modelled):g}")
 
 
 if __name__ == "__main__":

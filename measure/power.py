@@ -18,6 +18,10 @@ WINDOW = 22
 FAST_PERIOD = 20e-9
 LEAD = 10e-9
 REPLAY_STEP = 20e-9
+
+# The supply current does not follow a race decided by picoseconds, so the converter deck keeps
+# the 10 ns step that the other converter decks refine to rig.STEP.
+CONVERTER_STEP = 10e-9
 LEVELS = (515, 259)
 NETLIST = rig.ROOT / "build/synth/sar_ctrl.spice"
 
@@ -37,7 +41,7 @@ def converter_deck(run):
 .control
 set num_threads=1
 save v(cmp) v(cal_done) v(vref) i(vdd) i(vref)
-tran {rig.STEP} {stop:.6g}
+tran {CONVERTER_STEP} {stop:.6g}
 meas tran supply_amps avg i(vdd) from={start:.9g} to={end:.9g}
 let reference_power = v(vref) * i(vref)
 meas tran reference_watts avg reference_power from={start:.9g} to={end:.9g}

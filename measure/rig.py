@@ -19,8 +19,10 @@ FIRST_EDGE = 100e-9
 RESET_RELEASE = 300e-9
 EDGE = 1e-9
 
-# largest transient step; breakpoints and the truncation-error control refine it at every edge
-STEP = 10e-9
+# largest transient step. The truncation-error control lets the step grow to 10 ns in the
+# evaluation phase, which moves a converter's firing by 0.3 ns (2 mV at the input); from 5 ns
+# down the firing skew holds within 10 ps.
+STEP = 3e-9
 
 # Transient settings of the decks that hold the whole converter. KLU factors its thousands of
 # equations in a third of Sparse's time. The truncation error of small charges sets most steps,

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import convert, rig
+from model import sar
 
 VDD = 1.8
 NAMES = [f"dout{i}" for i in range(9, -1, -1)]
@@ -134,3 +135,37 @@ def test_wide_or_missing_cosim_ports_fail():
         rig.cosim_ports(HEADER + "    VL_OUT64(&wide,32,0);\n")
     with pytest.raises(rig.RunError):
         rig.cosim_ports("class Vlng {};\n")
+
+
+def model_blocks(offset_v=0.0, weights=None):
+    blocks = sar.ideal_blocks(input_gain=0.95, noise_v=0.0, top_cap_f=1.0, hold_cap_f=1.0,
+                              trim_step_v=0.37e-3, offset_v=offset_v, temperature_c=-273.15)
+    if weights is None:
+        return blocks
+    data = blocks.to_dict()
+    data["weights_v"] = weights
+    return sar.Blocks.from_dict(data)
+
+
+def test_ideal_model_codes_are_the_levels():
+    assert convert.model_codes(model_blocks()) == list(convert.LEVELS)
+
+
+def test_model_codes_follow_a_wrong_bit_weight():
+    weights = list(model_blocks().weights_v)
+    weights[9] *= 3
+    # bit 0 worth three LSB is never kept half an LSB above a level
+    assert convert.model_codes(model_blocks(weights=weights)) == [514, 16, 1008, 258, 764]
+
+
+def test_disagreement_is_the_largest_difference_in_either_order():
+    assert convert.disagreement([515, 16, 1008], [515, 18, 1007]) == 2
+    assert convert.disagreement([515, 18, 1007], [515, 16, 1008]) == 2
+    assert convert.disagreement([10, 20], [13, 19]) == 3
+
+
+def test_disagreement_needs_matching_lists():
+    with pytest.raises(rig.RunError):
+        convert.disagreement([1, 2, 3], [1, 2])
+    with pytest.raises(rig.RunError):
+        convert.disagreement([], [])

@@ -11,33 +11,46 @@ each of the three the search ended at a code from 108 to 113, every trim bit dec
 of nine or none of nine votes, and the bisection with that code held put the threshold one to
 four steps higher.
 
+A hand run on tt seed 4 (the sign-off run's bisection deck, each code held from the operating
+point) put the threshold at -1.371, -1.207, -1.090, -0.902, -0.691, -0.480 and -0.199 mV for
+codes 110 to 116. The search, however, rejected codes 116, 114 and 113 with none of nine
+votes. A second hand run of the search deck saved the sampled nodes, the trim DAC's bias node
+and both V1 nodes: none of them differed between the search and the held bisection by more
+than 0.01 mV at the end of a reset phase.
+
 Cause
 -----
 
-Not fixed yet, but narrowed down. The sampled nodes are not the cause: the top-to-hold
-difference moved by at most 0.001 mV over the ten comparisons on every seed. A hand run on tt
-seed 4 (the sign-off run's bisection deck, each code held from the operating point) put the
-threshold at -1.371, -1.207, -1.090, -0.902, -0.691, -0.480 and -0.199 mV for codes 110 to
-116, and at -1.020 mV for code 113 with the half-step cell on. Held still, the transfer is
-monotonic with steps of 0.12 to 0.28 mV and crosses zero near code 117. The search, however,
-rejected code 116 with none of nine votes, although the held threshold there is -0.32 mV with
-the half-step cell on. While the search runs, the offset at a freshly set code is therefore
-at least 0.3 mV higher than when the code is held, and it stays so for all nine comparisons
-(about 4 us).
+The time step, not the circuit. The decks of the command benches ran with a largest step of
+10 ns, and in the evaluation phase the truncation-error control let the step grow to that
+size while the ramps rise. The converters' firing was then integrated too coarsely. Hand runs
+of the bisection deck of tt seed 4 at code 113 with the half-step cell on, the comparison
+repeated three times, gave these firing skews (DAC side minus hold side) for the largest step
+shown:
 
-A second hand run repeated the search deck of tt seed 4 with the trim DAC's bias node and both
-V1 nodes saved. After each trim bit was set, the bias node stayed within 0.03 mV of its value
-at the decision from the second vote on, about 0.1% of the cell current, and the difference of
-V1a and V1b settled to within 0.01 mV by the third vote for bits 4 to 1 and by the seventh for
-bit 0. Neither the bias node nor the settling of the cell nodes explains a shift of 0.3 mV that
-lasts through all nine votes, so the cause is still open. What differs between the two decks
-is how the comparator and the sampled nodes reach the comparison: the search runs the
-converter cycle after cycle under the controller, while the bisection starts each step from an
-operating point with one sampling cycle.
+==========  ============  ========
+largest     firing skew   decision
+step
+==========  ============  ========
+10 ns       10 ps         keep
+5 ns        331 ps        reject
+3 ns        328 ps        reject
+2 ns        331 ps        reject
+1 ns        334 ps        reject
+0.5 ns      339 ps        reject
+0.2 ns      328 ps        reject
+==========  ============  ========
+
+At about 170 ps a millivolt the 10 ns step moved the threshold by about 2 mV. The search deck
+also holds the controller in d_cosim, whose events add breakpoints at every clock edge, so its
+steps were finer (skew 250 to 310 ps) and it was closer to the converged answer than the
+bisection that judged it. The search was right and the bisection was wrong.
 
 Fix
 ---
 
-None yet. The next step is a bisection that runs under the same sequence as the search (a
-series voltage changed between sampling cycles of one long transient), to find which of the
-two readings the conversion sees. The row stays in ``signoff/pending`` with these figures.
+``rig.STEP``, the largest step of the offset, convert and model decks, is 3 ns. With it the
+offset bench at tt read 0.016 to 0.266 mV on the eight seeds (``signoff sim`` of the offset
+bench at tt, eight samples), tt seed 4 reading 0.141 mV at code 112, the code at which the search
+had also ended with the 10 ns step. The power bench keeps 10 ns for its converter deck, because its supply current
+does not depend on a race decided by picoseconds.

@@ -1,0 +1,386 @@
+import json
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from model import sar
+
+LSB = 1.6 / 1024
+ABSOLUTE_ZERO = -273.15
+STEP = 0.4e-3
+
+
+def blocks_for(input_gain=1.0, noise_v=0.0, top_cap_f=1e-12, hold_cap_f=1e-12, offset_v=0.0,
+               trim_step_v=STEP, temperature_c=ABSOLUTE_ZERO):
+    return sar.ideal_blocks(input_gain=input_gain, noise_v=noise_v, top_cap_f=top_cap_f,
+                            hold_cap_f=hold_cap_f, trim_step_v=trim_step_v, offset_v=offset_v,
+                            temperature_c=temperature_c)
+
+
+def with_units(blocks, units):
+    """Blocks whose bit weights are the given numbers of units, bit 9 first."""
+    return replace(blocks, weights_v=[blocks.input_gain * LSB * unit for unit in units])
+
+
+def ideal_units():
+    return [2.0 ** bit for bit in range(9, -1, -1)]
+
+
+def valid_dict():
+    return blocks_for(input_gain=0.9, noise_v=0.2e-3, temperature_c=27.0).to_dict()
+
+
+def sine_power_lsb():
+    return (0.8 * 10 ** (-1 / 20) / LSB) ** 2 / 2
+
+
+def enob_of(noise_lsb2):
+    return (10 * np.log10(sine_power_lsb() / noise_lsb2) - 1.76) / 6.02
+
+
+# sampled noise
+
+def test_sampled_noise_known_value():
+    blocks = blocks_for(top_cap_f=2e-12, hold_cap_f=1e-12, temperature_c=27.0)
+    assert sar.sampled_noise_v(blocks) == pytest.approx(78.842e-6, rel=1e-4)
+
+
+def test_sampled_noise_vanishes_at_absolute_zero():
+    assert sar.sampled_noise_v(blocks_for()) == 0.0
+
+
+# enob
+
+def test_ideal_enob():
+    blocks = blocks_for(input_gain=0.8)
+    for seed in (1, 2, 3):
+        assert sar.enob(blocks, seed) == pytest.approx(9.83, abs=0.02)
+
+
+def test_enob_repeatable_from_seed():
+    blocks = blocks_for(noise_v=LSB, temperature_c=27.0)
+    assert sar.enob(blocks, 7) == sar.enob(blocks, 7)
+    assert sar.enob(blocks, 7) != sar.enob(blocks, 8)
+
+
+def test_held_noise_enob():
+    # kT/C set so that the held noise is 1 LSB rms at the input, through a gain of 0.5
+    gain = 0.5
+    capacitance = 2 * sar.BOLTZMANN * (27.0 + 273.15) / (gain * LSB) ** 2
+    blocks = blocks_for(input_gain=gain, top_cap_f=capacitance, hold_cap_f=capacitance, temperature_c=27.0)
+    measured = np.mean([sar.enob(blocks, seed) for seed in (1, 2, 3, 4)])
+    assert measured == pytest.approx(enob_of(1 / 12 + 1), abs=0.05)
+
+
+def code_moments(v, sigma):
+    """Mean and variance of the code of an ideal converter, input v in LSB, comparator noise sigma in LSB."""
+    paths = {0: 1.0}
+    for bit in range(9, -1, -1):
+        following = {}
+        for partial, probability in paths.items():
+            trial = partial | 1 << bit
+            keep = 0.5 * (1 + math.erf((v - trial) / (sigma * math.sqrt(2))))
+            for code, share in ((trial, probability * keep), (partial, probability * (1 - keep))):
+                if share > 1e-15:
+                    following[code] = following.get(code, 0.0) + share
+        paths = following
+    codes = np.array(list(paths))
+    weights = np.array(list(paths.values()))
+    mean = np.sum(weights * codes) / np.sum(weights)
+    return mean, np.sum(weights * (codes - mean) ** 2) / np.sum(weights)
+
+
+def test_comparator_noise_enob_matches_decision_tree():
+    # a noisy comparison only costs its own residue, so the expected SINAD comes from the decision tree
+    gain = 0.5
+    blocks = blocks_for(input_gain=gain, noise_v=gain * LSB)
+    rng = np.random.default_rng(5)
+    vin = sar.sine_input(rng)
+
+    moments = np.array([code_moments(v / LSB, 1.0) for v in vin])
+    spectrum = np.abs(np.fft.fft(moments[:, 0])) ** 2 + np.sum(moments[:, 1])
+    signal = spectrum[2047] + spectrum[4096 - 2047]
+    expected = (10 * np.log10(signal / (np.sum(spectrum) - spectrum[0] - signal)) - 1.76) / 6.02
+
+    measured = np.mean([sar.sinad_db(sar.convert(blocks, vin, 0.0, rng), 2047) for _ in range(4)])
+    assert (measured - 1.76) / 6.02 == pytest.approx(expected, abs=0.05)
+    assert expected < 8.4
+
+
+def test_sinad_of_known_record():
+    n = np.arange(64)
+    record = 100 * np.sin(2 * np.pi * 5 * n / 64) + 3 * np.sin(2 * np.pi * 11 * n / 64) + 7
+    assert sar.sinad_db(record, 5) == pytest.approx(20 * np.log10(100 / 3), abs=1e-9)
+    assert sar.sinad_db(record, 11) == pytest.approx(20 * np.log10(3 / 100), abs=1e-9)
+
+
+def test_sinad_counts_nyquist_bin_once():
+    n = np.arange(64)
+    record = 100 * np.sin(2 * np.pi * 5 * n / 64) + 3 * np.cos(np.pi * n)
+    assert sar.sinad_db(record, 5) == pytest.approx(10 * np.log10(100 ** 2 / 2 / 3 ** 2), abs=1e-9)
+
+
+def test_sinad_rejects_cycles_beyond_nyquist():
+    with pytest.raises(ValueError):
+        sar.sinad_db(np.arange(64.0), 32)
+
+
+# conversion
+
+def test_codes_rise_with_input():
+    blocks = blocks_for(input_gain=0.5)
+    levels = np.array([3, 200, 517, 1000])
+    codes = sar.convert(blocks, (levels + 0.5) * LSB, 0.0, np.random.default_rng(0))
+    assert codes.tolist() == levels.tolist()
+
+
+def test_threshold_sign_in_conversion():
+    gain = 0.5
+    blocks = blocks_for(input_gain=gain)
+    rng = np.random.default_rng(0)
+    assert sar.convert(blocks, [(517 + 0.9) * LSB], 0.25 * gain * LSB, rng)[0] == 518
+    assert sar.convert(blocks, [(517 + 0.1) * LSB], -0.25 * gain * LSB, rng)[0] == 516
+
+
+def test_input_on_a_level_gives_the_code_below():
+    unit = 2.0 ** -10
+    blocks = replace(blocks_for(), weights_v=[unit * weight for weight in ideal_units()])
+    codes = sar.convert(blocks, [5 * unit, 5.5 * unit, 6 * unit], 0.0, np.random.default_rng(0))
+    assert codes.tolist() == [4, 5, 5]
+
+
+def test_convert_rejects_garbled_input():
+    blocks = blocks_for()
+    rng = np.random.default_rng(0)
+    with pytest.raises(ValueError):
+        sar.convert(blocks, [0.5, np.nan], 0.0, rng)
+    with pytest.raises(ValueError):
+        sar.convert(blocks, [0.5], np.nan, rng)
+    with pytest.raises(ValueError):
+        sar.convert(blocks, [], 0.0, rng)
+
+
+# static linearity
+
+def test_transition_levels_of_ideal_converter():
+    # the ramp starts a whole LSB below the first level, so every ideal level lies midway between two points
+    gain = 0.6
+    levels = sar.transition_levels(blocks_for(input_gain=gain), 0.3 * gain * LSB)
+    assert levels == pytest.approx((np.arange(1, 1024) - 0.3) * LSB, abs=1e-3 * LSB)
+
+
+def test_ideal_linearity_ignores_noise():
+    result = sar.linearity(blocks_for(noise_v=10 * LSB, temperature_c=85.0))
+    assert result.codes.tolist() == list(range(1, 1023))
+    assert np.max(np.abs(result.dnl)) < 0.02
+    assert np.max(np.abs(result.inl)) < 0.02
+
+
+def test_swapped_bits_four_and_five():
+    units = ideal_units()
+    units[9 - 4], units[9 - 5] = units[9 - 5], units[9 - 4]
+    result = sar.linearity(with_units(blocks_for(input_gain=0.7), units))
+
+    # in every 64 codes, 16 to 31 are missing and 47 spans 17 LSB
+    offset = result.codes % 64
+    dnl = np.where((offset >= 16) & (offset <= 31), -1.0, 0.0)
+    dnl[offset == 47] = 16.0
+    assert result.dnl == pytest.approx(dnl, abs=0.05)
+    assert result.worst_dnl == pytest.approx(16.0, abs=0.05)
+
+    # codes 32 to 47 sit 16 LSB low, the missing ones ramp down to them
+    inl = np.zeros(result.codes.size)
+    ramp = (offset >= 17) & (offset <= 31)
+    inl[ramp] = 16 - offset[ramp]
+    inl[(offset >= 32) & (offset <= 47)] = -16.0
+    assert result.inl == pytest.approx(inl, abs=0.05)
+    assert result.worst_inl == pytest.approx(-16.0, abs=0.05)
+
+
+def test_low_bits_with_missing_code():
+    # bits 1 and 0 of 1.4 and 1.5 units give widths 1.4, 0, 1.5 and 1.1 in every four codes
+    units = ideal_units()
+    units[8], units[9] = 1.4, 1.5
+    result = sar.linearity(with_units(blocks_for(), units))
+
+    width = (1022.9 - 1.4) / 1022
+    expected = np.array([1.4, 0.0, 1.5, 1.1])[result.codes % 4] / width - 1
+    assert result.dnl == pytest.approx(expected, abs=0.05)
+    assert result.worst_dnl == pytest.approx(-1.0, abs=0.01)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert sar.worst([0.5, -1.0]) == -1.0
+    assert sar.worst([-1.0, 0.5]) == -1.0
+    assert sar.worst([-0.5, 1.0]) == 1.0
+    assert sar.worst([1.0, -0.5]) == 1.0
+
+
+# trim search
+
+def quiet_search(blocks):
+    return sar.search_given(blocks, np.zeros(8), np.zeros((8, 9)))
+
+
+@pytest.mark.parametrize("offset_steps, code", [
+    (0.0, 128), (3.3, 131), (-3.3, 125), (0.6, 129), (-0.6, 127), (127.0, 255), (-127.6, 0),
+])
+def test_search_lands_within_half_step(offset_steps, code):
+    final, residual = quiet_search(blocks_for(offset_v=offset_steps * STEP))
+    assert final == code
+    assert residual == pytest.approx((offset_steps - (code - 128)) * STEP, abs=1e-12)
+    assert -STEP / 2 < residual <= STEP / 2
+
+
+def test_search_half_step_edges():
+    step = 2.0 ** -11
+    assert quiet_search(blocks_for(offset_v=step / 2, trim_step_v=step)) == (128, step / 2)
+    assert quiet_search(blocks_for(offset_v=-step / 2, trim_step_v=step)) == (127, step / 2)
+
+
+@pytest.mark.parametrize("offset_steps, code, residual_steps", [(200.0, 255, 73.0), (-200.0, 0, -72.0)])
+def test_search_saturates(offset_steps, code, residual_steps):
+    final, residual = quiet_search(blocks_for(offset_v=offset_steps * STEP))
+    assert final == code
+    assert residual == pytest.approx(residual_steps * STEP, rel=1e-9)
+
+
+def test_search_with_rng_matches_noise_free():
+    blocks = blocks_for(offset_v=3.3 * STEP)
+    assert sar.search(blocks, np.random.default_rng(0)) == quiet_search(blocks)
+
+
+@pytest.mark.parametrize("keeping, code", [(4, 127), (5, 128)])
+def test_search_majority(keeping, code):
+    blocks = blocks_for()
+    for votes in (np.arange(9) < keeping, np.arange(9) >= 9 - keeping):
+        compare = np.zeros((8, 9))
+        compare[0] = np.where(votes, -1.0, 1.0)
+        assert sar.search_given(blocks, np.zeros(8), compare)[0] == code
+
+
+def test_search_held_noise_moves_every_vote():
+    blocks = blocks_for()
+    held = np.zeros(8)
+    held[0] = 1.0
+    assert sar.search_given(blocks, held, np.zeros((8, 9)))[0] == 127
+    held[0] = -1.0
+    assert sar.search_given(blocks, held, np.zeros((8, 9)))[0] == 128
+
+
+def residual_spread(keep_probability):
+    """Exact rms of the residual of a search at zero offset, given P(keep) as a function of the threshold."""
+    paths = {0: 1.0}
+    for bit in range(7, -1, -1):
+        following = {}
+        for partial, probability in paths.items():
+            trial = partial | 1 << bit
+            keep = keep_probability((128 - trial + 0.5) * STEP)
+            following[trial] = following.get(trial, 0.0) + probability * keep
+            following[partial] = following.get(partial, 0.0) + probability * (1 - keep)
+        paths = following
+    residuals = (128 - np.array(list(paths))) * STEP
+    weights = np.array(list(paths.values()))
+    mean = np.sum(weights * residuals)
+    return math.sqrt(np.sum(weights * (residuals - mean) ** 2))
+
+
+def normal_below(threshold, sigma):
+    return 0.5 * (1 + math.erf(threshold / (sigma * math.sqrt(2))))
+
+
+def majority_below(threshold, sigma):
+    vote = normal_below(threshold, sigma)
+    return sum(math.comb(9, count) * vote ** count * (1 - vote) ** (9 - count) for count in range(5, 10))
+
+
+def search_residuals(blocks):
+    return np.array([sar.search(blocks, np.random.default_rng(seed))[1] for seed in range(400)])
+
+
+def test_search_spread_from_held_noise():
+    # one held sample is shared by the nine votes of a trim bit, so the votes cannot average it
+    sigma = 16 * STEP
+    capacitance = 2 * sar.BOLTZMANN * (27.0 + 273.15) / sigma ** 2
+    blocks = blocks_for(top_cap_f=capacitance, hold_cap_f=capacitance, temperature_c=27.0)
+    expected = residual_spread(lambda threshold: normal_below(threshold, sigma))
+    assert np.std(search_residuals(blocks)) == pytest.approx(expected, rel=0.12)
+
+
+def test_search_spread_from_comparator_noise():
+    sigma = 16 * STEP
+    expected = residual_spread(lambda threshold: majority_below(threshold, sigma))
+    assert np.std(search_residuals(blocks_for(noise_v=sigma))) == pytest.approx(expected, rel=0.12)
+
+
+def test_search_rejects_wrong_noise_shape():
+    with pytest.raises(ValueError):
+        sar.search_given(blocks_for(), np.zeros(8), np.zeros((8, 8)))
+
+
+# block results
+
+def test_round_trip(tmp_path):
+    blocks = sar.Blocks.from_dict(valid_dict())
+    path = tmp_path / "blocks.json"
+    sar.write_blocks(blocks, path)
+    assert sar.read_blocks(path) == blocks
+
+
+def test_negative_offset_is_accepted():
+    data = valid_dict()
+    data["offset_v"] = -5e-3
+    assert sar.Blocks.from_dict(data).offset_v == -5e-3
+
+
+@pytest.mark.parametrize("name, value", [
+    ("weights_v", [1e-3] * 9),
+    ("weights_v", [1e-3] * 9 + [float("nan")]),
+    ("weights_v", [1e-3] * 9 + [-1e-3]),
+    ("weights_v", "0.001"),
+    ("input_gain", 0.0),
+    ("top_cap_f", -1e-12),
+    ("hold_cap_f", float("inf")),
+    ("noise_v", -1e-6),
+    ("noise_v", "0.0002"),
+    ("offset_v", float("nan")),
+    ("trim_step_v", 0.0),
+    ("temperature_c", -300.0),
+    ("temperature_c", None),
+    ("sources", {"weight": "typo in the name"}),
+    ("sources", {"noise_v": "two\nlines"}),
+])
+def test_garbled_field_fails(name, value):
+    data = valid_dict()
+    data[name] = value
+    with pytest.raises(ValueError):
+        sar.Blocks.from_dict(data)
+
+
+@pytest.mark.parametrize("name", sar.PARAMETERS + ("sources",))
+def test_missing_field_fails(name):
+    data = valid_dict()
+    del data[name]
+    with pytest.raises(ValueError, match=name):
+        sar.Blocks.from_dict(data)
+
+
+def test_unknown_field_fails():
+    data = valid_dict()
+    data["gain"] = 1.0
+    with pytest.raises(ValueError, match="gain"):
+        sar.Blocks.from_dict(data)
+
+
+def test_unreadable_file_fails(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(valid_dict())[:-5])
+    with pytest.raises(ValueError):
+        sar.read_blocks(path)
+    path.write_text("NaN")
+    with pytest.raises(ValueError):
+        sar.read_blocks(path)
+    with pytest.raises(OSError):
+        sar.read_blocks(tmp_path / "absent.json")

@@ -93,8 +93,8 @@ crossed corners ("Crossed corners").
 
 The project needs the tools of this machine kind: ngspice 45 with d_cosim and vlnggen,
 Verilator, Icarus Verilog, xschem, Magic, Netgen, KLayout, Yosys with read_slang,
-OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, Python 3 with numpy and
-pytest, and `signoff`,
+OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, Python 3 with numpy,
+pytest and matplotlib (for the plots), and `signoff`,
 the project's sign-off command (`signoff help`). Only a run that ends in `SIGNOFF PASS` is
 signed off. Items that are not met yet are listed, with their reasons, in `signoff/pending`.
 
@@ -104,6 +104,10 @@ signed off. Items that are not met yet are listed, with their reasons, in `signo
 | `make layout` | draws `vtc_pair`, `saff` and `trimdac` into `build/layout` and makes the trim DAC's merged extraction |
 | `make pictures` | the PNG pictures of the drawn cells in `doc/plots` ($PYTHON_EXE with the klayout module) |
 | `make transfer` | the trim transfer on the eight mismatch seeds at tt, outside CI |
+| `make linearity` | the model's DNL and INL at tt with seed 1, `doc/plots/model_linearity.png` |
+| `make spectrum` | the model's spectrum at the corner and seed of lowest ENOB in the last sign-off, `doc/plots/model_spectrum.png` |
+| `make delay-temperature` | the comparator's zero-input delay at tt from -40 to 85 C, `doc/plots/delay_temperature.png` |
+| `make trim-transfer` | the trim transfer at tt, `doc/plots/trim_transfer.png` |
 | `make crossed` | the block benches at the five crossed corners, outside CI |
 | `make check` | the unit tests (`pytest`) and `signoff run` on every configuration in `signoff/`, as CI does |
 | `make logic` | the controller's self-checking Icarus bench |
@@ -125,6 +129,7 @@ longest run.
 | comparator | `spice/comparator.spice` | vtc_pair, saff, trimdac, clock and output buffers |
 | adc_core | `spice/adc_core.spice` | sampler, cdac, vbias, comparator, standard-cell input and clock buffers, and the reset interlock `comparator_clock` |
 | sar_ctrl | `rtl/sar_ctrl.sv` | reset, trim search, conversion |
+| model | `model/sar.py` | behavioural model of the converter: sampled kT/C, comparator noise and threshold, the trim search, the array's bit weights, the SAR loop |
 
 The temperature compensation differs from the follower scheme of "A cryogenic SAR ADC for
 infrared readout circuits" (Section 3) in where the drift is removed. In this process the MP3
@@ -275,6 +280,28 @@ controller's edge timing and one comparison. `offset_trimmed` is the residual at
 comparison moved by the drift to each later comparison, the worst of the ten, and
 `offset_index_drift` is that drift. The votes of every trim bit are printed in the run's log.
 
+The model bench (`measure/enob.py`) simulates the blocks that feed the behavioural model at
+the run's corner and mismatch seed, through the same header and netlist as every other bench,
+and prints where each parameter came from:
+
+| parameter | simulation |
+|---|---|
+| bit weights, input gain, top-plate and hold capacitance | a transient of the real `adc_core` with the switches open and the clock held: each bit's charge into the top plate held at `vbias`, the top-plate step per volt on all bottom plates, and known charges into top and hold |
+| comparator noise | the noise bench's deck and analysis |
+| untrimmed threshold and trim step | the offset bench's held-code bisection at codes 128 and 192 |
+
+The model (`model/sar.py`) then runs a copy of the controller's search (one sampling, nine
+votes, a majority of five, the half-step cell) on that threshold, step and noise, and converts
+a -1 dBFS sine of 2047 cycles in 4096 samples with fresh kT/C and comparator noise for every
+sample. ENOB comes from the SINAD of the windowless record. The convert bench makes the same
+block simulations at its corner and converts its five levels in the model without noise, as
+the transient has none, and `model_error_lsb` is the largest difference between the two codes.
+
+Every deck of the offset, convert and model benches runs with a largest step of 3 ns
+(`rig.STEP`). With 10 ns the truncation-error control let the step grow while the ramps rise,
+which moved a converter's firing by 0.3 ns and the threshold by about 2 mV (failure note "Trim
+search stopped below the threshold on three seeds").
+
 The power bench takes the analog power from its own converter run over two conversions after
 calibration. The controller's power comes from `synth/sar_ctrl.ys` (Yosys with read_slang and
 the tt Liberty of sky130_fd_sc_hd) written as SPICE by `synth/netlist_spice.py` with the kit's
@@ -283,7 +310,8 @@ reach the end of calibration, then the two conversions at the bench clock.
 
 ## Documents
 
-The design review of the architecture, with the run that covers each finding, is in
+The datasheet, with the pins, operating conditions, the specification table over corners and
+seeds, timing, area and the main curves, is `doc/datasheet.md`. The design review of the architecture, with the run that covers each finding, is in
 `doc/design_review.rst`. Each design failure met so far has a short note in `doc/failures/`
 with what was seen, its cause and its fix. Two records are kept outside CI, each made by a make
 target: the trim transfer on the eight mismatch seeds (`make transfer`, recorded in "Trim transfer on

@@ -1,0 +1,293 @@
+# gurvtc datasheet (draft)
+
+gurvtc is a 10-bit successive-approximation ADC for the column outputs of an infrared
+focal-plane readout chip, built on SKY130. It converts a single-ended input of 0 to 1.6 V
+against a 1.6 V reference at 200 kS/s. The capacitor DAC is binary-weighted (1025 MIM units,
+512 down to 1 and a dummy) and samples the input on its bottom plates, while the top plate and
+a 1 pF hold capacitor are sampled from a mid-rail bias.
+
+The comparator is time-based. Two RC voltage-to-time converters turn the DAC top plate and the
+held bias into charging delays, and a sense-amplifier flip-flop decides which delay ends first.
+The threshold device of each converter is long and narrow with a MIM-loaded drain, so it trips
+at a current density where its threshold moves least. This keeps the comparator's delay steady
+from -40 to 85 C (see "Comparator delay against temperature"). After reset the controller trims
+the comparator offset with an 8-bit current-steering DAC, running a binary search through the
+converter's own sampling sequence. The trim code is then held for every conversion.
+
+The IP consists of the analog converter core (`adc_core`) and the controller (`sar_ctrl`),
+which is synthesised to sky130_fd_sc_hd standard cells.
+
+## Pins
+
+The converter core:
+
+| pin | direction | function |
+|---|---|---|
+| vin | analog in | input, 0 to 1.6 V, sampled onto the bottom plates |
+| vref | analog in | DAC reference, 1.6 V |
+| clk | in | bit clock, 2.2 MHz |
+| samp_top | in | closes the top-plate and hold switches |
+| samp_bot | in | connects the bottom plates to vin |
+| code9 to code0 | in | DAC code, code9 the most significant bit |
+| trim7 to trim0 | in | comparator trim code |
+| cal | in | half-step trim cell enable |
+| cmp | out | comparator decision, 1 when V(top) < V(hold) |
+| vdd, vss | supply | 1.8 V supply and ground |
+
+The controller:
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | bit clock |
+| rst_n | in | asynchronous reset, active low |
+| cmp | in | comparator decision |
+| samp_top, samp_bot | out | sampling switches, to the converter core |
+| code[9:0] | out | DAC code, to the converter core |
+| trim[7:0] | out | trim code, to the converter core |
+| cal | out | high during calibration |
+| dout[9:0] | out | result of the last conversion |
+| eoc | out | one-cycle pulse when dout is updated |
+| cal_done | out | high from the end of calibration until the next reset |
+
+The controller outputs that drive the core are connected port to port. Inside the core they pass
+through standard-cell buffers.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.71 | 1.8 | 1.89 | V |
+| temperature | -40 | 27 | 85 | C |
+| reference vref | | 1.6 | | V |
+| input vin | 0 | | 1.6 | V |
+| clock frequency | | 2.2 | | MHz |
+| clock high time | | 113.6 | | ns |
+| conversion rate | | 200 | | kS/s |
+| reset release after supply-good | 100 | | | us |
+
+One LSB is 1.5625 mV. The converter benches drive vin through 1 kOhm and vref and clk through
+50 Ohm, with clock edges of 1 ns. Sources of higher impedance have not been simulated.
+
+Reset must be released at least 100 us after the supply is good. The bias node of the trim DAC
+carries the gates of every unit cell and is charged only by a 0.33 uA replica branch. Released
+later than that, the unit current is within 0.1% of its settled value at the first trim
+decision at every corner (row `startup_trim_bias`, `startup` bench).
+
+The sign-off corners are:
+
+| corner | process | vdd | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot | ff | 1.89 V | 85 C | low |
+
+## Electrical characteristics
+
+Limits are the specification's. Minimum and maximum are taken over the three corners and, in
+rows with mismatch, over the eight mismatch seeds at each corner. Typical is the tt corner, or
+the mean of its eight seeds in rows with mismatch. The figures will be taken from the final
+sign-off run (`signoff run signoff/gurvtc.toml`, its `spec/values.csv`), which has not been
+made for this draft.
+
+The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
+saff and trimdac) from its extraction, the trim DAC from its merged extraction. "Extracted core,
+schematic front end" adds the sampler, the capacitor DAC and the bias divider as schematics
+and the standard cells from the kit's netlists. "Model" is the behavioural model fed from block
+simulations of the same corner and seed.
+
+| parameter | conditions | min | typ | max | limit | unit | netlist | row, bench |
+|---|---|---|---|---|---|---|---|---|
+| DC level error | worst of five levels after calibration, tt only | | {{FIGURE: conversion_typical at tt, convert bench of the final sign-off}} | | 1 | LSB | extracted core, schematic front end | conversion_typical, convert |
+| DC level error | worst of five levels after calibration | {{FIGURE: conversion_corners least of three corners, convert bench of the final sign-off}} | {{FIGURE: conversion_corners at tt, convert bench of the final sign-off}} | {{FIGURE: conversion_corners greatest of three corners, convert bench of the final sign-off}} | 3 | LSB | extracted core, schematic front end | conversion_corners, convert |
+| calibration time | reset release to cal_done | {{FIGURE: calibration_time least of three corners, convert bench of the final sign-off}} | {{FIGURE: calibration_time at tt, convert bench of the final sign-off}} | {{FIGURE: calibration_time greatest of three corners, convert bench of the final sign-off}} | 40 | us | extracted core, schematic front end | calibration_time, convert |
+| power | 200 kS/s, supply, reference and controller, tt only | | {{FIGURE: power at tt, power bench of the final sign-off}} | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
+| comparator noise | input-referred, estimate from .noise over the charging interval | {{FIGURE: comparator_noise least of three corners, noise bench of the final sign-off}} | {{FIGURE: comparator_noise at tt, noise bench of the final sign-off}} | {{FIGURE: comparator_noise greatest of three corners, noise bench of the final sign-off}} | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
+| offset after calibration | magnitude, worst of ten comparisons after a sampling | {{FIGURE: offset_trimmed least of 24 seeds, offset bench of the final sign-off}} | {{FIGURE: offset_trimmed mean of 8 tt seeds, offset bench of the final sign-off}} | {{FIGURE: offset_trimmed greatest of 24 seeds, offset bench of the final sign-off}} | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
+| offset before calibration | magnitude, reported | {{FIGURE: offset_untrimmed least of 24 seeds, offset bench of the final sign-off}} | {{FIGURE: offset_untrimmed mean of 8 tt seeds, offset bench of the final sign-off}} | {{FIGURE: offset_untrimmed greatest of 24 seeds, offset bench of the final sign-off}} | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
+| comparator delay | zero differential input | {{FIGURE: delay_half_bit least of three corners, delay bench of the final sign-off}} | {{FIGURE: delay_half_bit at tt, delay bench of the final sign-off}} | {{FIGURE: delay_half_bit greatest of three corners, delay bench of the final sign-off}} | 227.2 | ns | extracted | delay_half_bit, delay |
+| comparator delay drift | tt at -40 C, against 27 C | | {{FIGURE: delay_drift at tt -40 C, delay bench of the final sign-off}} | | 25 | % | extracted | delay_drift, delay |
+| comparator delay drift | tt at 85 C, against 27 C | | {{FIGURE: delay_drift at tt 85 C, delay bench of the final sign-off}} | | 25 | % | extracted | delay_drift, delay |
+| trim range, negative | correction at code 0, magnitude | {{FIGURE: trim_range_negative least of three corners, trim bench of the final sign-off}} | {{FIGURE: trim_range_negative at tt, trim bench of the final sign-off}} | {{FIGURE: trim_range_negative greatest of three corners, trim bench of the final sign-off}} | at least 30 | mV | extracted | trim_range_negative, trim |
+| trim range, positive | correction at code 255 | {{FIGURE: trim_range_positive least of three corners, trim bench of the final sign-off}} | {{FIGURE: trim_range_positive at tt, trim bench of the final sign-off}} | {{FIGURE: trim_range_positive greatest of three corners, trim bench of the final sign-off}} | at least 30 | mV | extracted | trim_range_positive, trim |
+| trim step, largest | between adjacent codes | {{FIGURE: trim_step least of three corners, trim bench of the final sign-off}} | {{FIGURE: trim_step at tt, trim bench of the final sign-off}} | {{FIGURE: trim_step greatest of three corners, trim bench of the final sign-off}} | 1.2 | mV | extracted | trim_step, trim |
+| trim step, smallest | signed in the direction of the code | {{FIGURE: trim_monotonic least of three corners, trim bench of the final sign-off}} | {{FIGURE: trim_monotonic at tt, trim bench of the final sign-off}} | {{FIGURE: trim_monotonic greatest of three corners, trim bench of the final sign-off}} | above 0 | mV | extracted | trim_monotonic, trim |
+| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | {{FIGURE: enob least of 24 seeds, model bench of the final sign-off}} | {{FIGURE: enob mean of 8 tt seeds, model bench of the final sign-off}} | {{FIGURE: enob greatest of 24 seeds, model bench of the final sign-off}} | at least 8.8 (stretch 9.3) | bit | model | enob, model |
+| model agreement | model against transistor codes, five DC levels | {{FIGURE: model_agreement least of three corners, convert bench of the final sign-off}} | {{FIGURE: model_agreement at tt, convert bench of the final sign-off}} | {{FIGURE: model_agreement greatest of three corners, convert bench of the final sign-off}} | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the noise bench applies `.noise` to each converter in its charging
+state, weights it by the charging interval and adds the reset kT/C. The five DC levels are
+codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that order with full-scale steps
+between them.
+
+## Timing
+
+The bit clock is 2.2 MHz with a 25% high phase. While the clock is high (113.6 ns) the DAC
+settles and both converters are reset, and while it is low (340.9 ns) the converters charge
+and the comparator decides. The controller registers cmp on the next rising edge. A conversion
+takes 11 cycles:
+
+| cycle | at the rising edge | while the clock is low |
+|---|---|---|
+| 0 | previous result registered, dout updated, eoc asserted, samp_top and samp_bot rise, code = 512 | vin is tracked onto the bottom plates |
+| 1 | samp_top and samp_bot fall, the top switch first | bit 9 is compared |
+| 2 to 10 | the previous bit is registered and the next trial bit is set | bits 8 to 0 are compared |
+
+The converters' reset is started by an interlock in the core only after the sampler's own top
+switch has opened, so samp_top may arrive with any skew against the clock. The decision made
+in a sampling cycle is not used.
+
+Calibration starts when rst_n is released, with trim = 128 and cal high. Edges are counted from
+the first rising edge after the release:
+
+| rising edge | event |
+|---|---|
+| 1 | wait |
+| 2 | samp_top rises, bottom plates held at code 512, sampling cycle of trim bit 7 |
+| 3 | samp_top falls, first of nine comparisons |
+| 4 to 12 | one vote registered at each edge. At edge 12 bit 7 is kept on five or more votes of cmp = 1, bit 6 is set on trial and samp_top rises |
+| 12 + 10 n | trim bit 7 - n decided, the next bit set on trial |
+| 82 | trim bit 0 decided, cal falls, cal_done rises, samp_top and samp_bot rise (cycle 0 of the first conversion) |
+
+Each trim bit takes one sampling cycle and nine comparisons, so calibration takes
+2 + 8 x 10 = 82 cycles, 37.3 us at 2.2 MHz. A higher trim code slows the DAC-side converter.
+The half-step cell (half a trim step) is on while cal is high, so that the search ends within
+half a step of zero offset. In the waveform below every signal changes at a rising edge, except
+rst_n, and `..` marks cycles left out.
+
+```
+edge         1   2   3   4       11  12  13      81  82  83      92  93  94
+rst_n    __/----------------- .. ------------ .. ------------ .. ------------
+samp_top ________/---\_______ .. ____/---\___ .. ____/---\___ .. ____/---\___
+cal      -------------------- .. ------------ .. ----\_______ .. ____________
+cal_done ____________________ .. ____________ .. ____/------- .. ------------
+eoc      ____________________ .. ____________ .. ____________ .. ____/---\___
+         wait    |bit 7              |bit 6          |conversion 1   |conversion 2
+```
+
+## Area and layout
+
+Only the comparator core is drawn. Its three leaves pass DRC (the kit's KLayout deck and
+Magic's full rules) and LVS with netgen.
+
+| cell | area | contents |
+|---|---|---|
+| vtc_pair | 27,689 um2 | both voltage-to-time converters, resistors interdigitated, ramp capacitors in common centroid |
+| saff | 834 um2 | sense-amplifier flip-flop and SR latch |
+| trimdac | 95,467 um2 | 320 units in a common-centroid array inside a ring of dummies |
+| comparator core, sum of leaves | 123,990 um2 | |
+
+Areas are `CELL.area_um2` of the sign-off run of 2026-12-20 (`bash .ci/run` on a clean clone),
+from the drawn layouts.
+
+The following parts are not drawn yet and are simulated as schematics (sampler, cdac, vbias)
+or as a standard-cell netlist:
+
+| part | state |
+|---|---|
+| sampler | schematic |
+| cdac, 1025 MIM units and switch drivers | schematic |
+| vbias divider and keeper | schematic |
+| comparator clock and output buffers, core input buffers | kit standard cells, not placed |
+| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of 2026-12-20), not placed beside the core |
+
+No area of the whole converter can be given until the capacitor DAC and the sampler are drawn.
+
+## Plots
+
+Each plot is drawn by a make target from its own run and is committed with its generator in
+`plots/`. The runs below were made on 2026-12-20 with the netlists and code of that date.
+
+| plot | make target | run | netlist |
+|---|---|---|---|
+| `doc/plots/model_linearity.png` | `make linearity` | `signoff sim signoff/gurvtc.toml model --corner tt --samples 2 --out build/signoff/linearity`, tt sample 1 | model |
+| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | `signoff sim signoff/gurvtc.toml model --samples 2 --out build/signoff/model-corners`, ff_hot sample 1, drawn with `BLOCKS` and `SEED` | model |
+| `doc/plots/delay_temperature.png` | `make delay-temperature` | `signoff sim signoff/gurvtc.toml delay --corner tt --at temp=-40,-20,0,27,50,85 --out build/signoff/delay-temperature` | extracted |
+| `doc/plots/trim_transfer.png` | `make trim-transfer` | `signoff sim signoff/gurvtc.toml trim --corner tt --out build/signoff/trim-transfer` | extracted |
+
+### Static linearity (model)
+
+![DNL and INL of the model at tt, seed 1](plots/model_linearity.png)
+
+The model's DNL and INL are noise-free and come from the transition levels of a ramp with 64
+points an LSB, so they are resolved to 1/64 LSB. The bit weights, the input gain, the
+capacitances, the noise and the comparator threshold are taken from block simulations at the
+same corner and seed (capacitor array and sampler as schematics, comparator core extracted).
+Run of 2026-12-20, `make linearity`:
+
+| seed at tt | DNL | INL | ENOB |
+|---|---|---|---|
+| 1 | -0.125 to +0.109 LSB | -0.114 to +0.100 LSB | 9.684 bit |
+| 2 | -0.125 to +0.016 LSB | -0.070 to +0.070 LSB | 9.714 bit |
+
+On both seeds the largest DNL errors are at the major carries (codes 255, 511 and 767). The fine
+pattern of ±0.016 LSB is the ramp's resolution.
+
+### Spectrum (model)
+
+![Model spectrum at the corner and seed of lowest ENOB](plots/model_spectrum.png)
+
+The record is 4096 samples of a -1 dBFS sine with 2047 cycles (99.95 kHz at 200 kS/s), with the
+corner's comparator noise, the sampled kT/C and the seed's capacitor mismatch. The plot redraws
+the record of the ENOB run from its block results and seed, and stops if its ENOB differs from
+the one listed for that run.
+
+The plot shown comes from a model run of 2026-12-20 at the three corners with seeds 1 and 2
+only, `signoff sim signoff/gurvtc.toml model --samples 2 --out build/signoff/model-corners`,
+drawn by `make spectrum BLOCKS=build/signoff/model-corners/spec/model/ff_hot_sample_1/blocks.json SEED=1`.
+
+| corner | seed 1 | seed 2 |
+|---|---|---|
+| tt | 9.684 bit | 9.714 bit |
+| ss_cold | 9.739 bit | 9.763 bit |
+| ff_hot | 9.612 bit | 9.659 bit |
+
+It must be redrawn with `make spectrum` from the eight seeds of the final sign-off, whose lowest
+ENOB is {{FIGURE: lowest ENOB with its corner and seed, model bench of the final sign-off}}.
+
+### Comparator delay against temperature (extracted)
+
+![Zero-input delay of the comparator at tt against temperature](plots/delay_temperature.png)
+
+Run of 2026-12-20, `make delay-temperature`, comparator core extracted, tt process at 1.8 V:
+
+| temperature | -40 C | -20 C | 0 C | 27 C | 50 C | 85 C |
+|---|---|---|---|---|---|---|
+| zero-input delay (ns) | 125.73 | 123.73 | 121.82 | 119.39 | 117.45 | 114.79 |
+| drift against 27 C | +5.31% | +3.64% | +2.04% | 0 | -1.62% | -3.85% |
+
+### Trim transfer (extracted)
+
+![Offset correction against trim code at tt](plots/trim_transfer.png)
+
+The correction is referred to the input and to the middle of codes 127 and 128, and a positive
+correction acts as if inp were raised. The bench applies each code for one clock period and
+refers the delay difference of the two converters to the input through two periods of known
+differential input. Run of 2026-12-20, `make trim-transfer`, comparator core extracted, tt:
+
+| range at code 0 | range at code 255 | largest step | smallest step |
+|---|---|---|---|
+| -46.76 mV | +46.75 mV | 0.476 mV | 0.133 mV |
+
+This run is a single corner without mismatch. The transfer on the eight mismatch seeds, where
+some steps are negative, is recorded in "Trim transfer on the mismatch seeds".
+
+## Comparison with published figures
+
+"A cryogenic SAR ADC for infrared readout circuits" (Section 4) reports a 10-bit 200 kS/s
+converter with a temperature-compensated time-based comparator, made in a 0.35 um process at
+3.3 V. The comparison is for context only and gates nothing.
+
+| | DNL | INL | SNDR or ENOB |
+|---|---|---|---|
+| published, room temperature, measured | -0.89 to +1.7 LSB | -1.1 to +1.1 LSB | 54.1 dB |
+| published, 77 K, measured | -0.12 to +0.64 LSB | -0.59 to +0.37 LSB | 57.7 dB (9.3 bit) |
+| gurvtc model, tt seed 1, noise-free | -0.125 to +0.109 LSB | -0.114 to +0.100 LSB | 9.684 bit with noise |
+
+The model's errors are far smaller than the measured ones. Its bit weights come from the
+schematic array with the kit's mismatch of the MIM units, linearised where the converter
+decides. It has no gradient across a drawn array, no coupling between routed bit lines, no
+incomplete settling of the DAC or the reference, and no change of the array's capacitance with
+the top-plate voltage. The measured figures contain all of these and the test setup. The
+comparison should be repeated once the capacitor DAC is drawn and its extraction feeds the
+model.
