@@ -112,3 +112,37 @@ their bounds, and at ss_hot and ff_passives_high the top plate reaches 1.77 V, 2
 upper bound. The converter's own rows at these corners were not run. The three misses are
 listed in ``signoff/pending`` until the sampler and the DAC drivers are mended, and the crossed
 corners are not gates of CI.
+
+Top-switch leakage at ff_hot_low_supply
+---------------------------------------
+
+Both misses at ff_hot_low_supply come from one leak. With the input at 0 V the first trial code
+(512) lifts the top plate to 1.625 V, so the gate of the top switch's LVT PMOS, at vdd, is only
+85 mV above its source. A hand rerun of that corner's sampler deck, printing the top plate at
+the end of each reset phase and at the end of the cycle, showed the top plate falling by
+0.30 mV during that trial and by less than 0.02 mV during every other trial. An operating-point
+run of the device alone (W = 12 um, L = 0.7 um, 1.625 V to 0.85 V, gate at 1.71 V) gave
+2.4 nA at ff and 85 C, and 11 pA at 1.89 V.
+
+Two changes of the top and hold switches were tried with the sampler bench, each as a
+schematic change that was then reverted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff_hot_low_supply, sample error and DAC settling
+     - ss_cold, loop time constant
+   * - PMOS of both switches as regular-threshold pfet_01v8, NMOS widths 9 and 2.5 um
+     - 0.048 and 0.064 LSB
+     - 94.3 ns
+   * - the same PMOS, NMOS widths 16 and 4.4 um
+     - 0.039 and 0.076 LSB
+     - 78.2 ns
+
+The regular-threshold PMOS removes the leak, but at ss_cold the LVT PMOS carries most of the
+sampling loop's current after a full-scale step, and a doubled NMOS does not replace it, so the
+loop time constant goes far past its 50 ns bound at a locked corner. The two misses stay listed
+until the top switch is reworked (for example a gate driven below vss while on, or a top plate
+range moved away from the supply); the range of the top plate leaves no room to lower ``vbias``,
+because the lowest top-plate voltage is already 0.058 V at ss_cold against its 0.05 V bound.
