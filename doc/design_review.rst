@@ -124,9 +124,8 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
        off. ``offset_trimmed`` is read at the worst of the ten comparisons. Failure note
        "Top and hold drift at 85 C from a floating vbias".
      - ``offset`` bench, project row ``offset_index_drift`` and row ``offset_trimmed``,
-       8 seeds at three corners. In the run of 2026-12-20 the drift is at most 0.001 mV,
-       and ``offset_trimmed`` still misses on three seeds (failure note "Trim search
-       stopped below the threshold on three seeds")
+       8 seeds at three corners. In the clean-clone run of commit 40dbff7 (2026-12-20) the
+       drift is at most 0.0008 mV and ``offset_trimmed`` at most 0.328 mV
    * - T3
      - serious
      - The cycles that the rows need cost about 330 CPU-minutes at the first cut's cost
@@ -210,5 +209,7 @@ which the named row must fail. The patches are in ``tests/faults``.
      - ``startup`` bench, row ``startup_trim_bias``
    * - ``cdac_bit2_units``
      - The bit 2 capacitor is entered with MF=8, the unit count of the bit above, so
-       bit 2 weighs eight LSB instead of four.
+       bit 2 weighs eight LSB instead of four. The ``model`` bench read 7.454 to 7.481 bit
+       on the 24 seeds (model fed from the schematic array) in the clean-clone run of
+       commit 40dbff7.
      - ``model`` bench, row ``enob``

@@ -1,4 +1,4 @@
-# gurvtc datasheet (draft)
+# gurvtc datasheet
 
 gurvtc is a 10-bit successive-approximation ADC for the column outputs of an infrared
 focal-plane readout chip, built on SKY130. It converts a single-ended input of 0 to 1.6 V
@@ -85,9 +85,9 @@ The sign-off corners are:
 
 Limits are the specification's. Minimum and maximum are taken over the three corners and, in
 rows with mismatch, over the eight mismatch seeds at each corner. Typical is the tt corner, or
-the mean of its eight seeds in rows with mismatch. The figures will be taken from the final
-sign-off run (`signoff run signoff/gurvtc.toml`, its `spec/values.csv`), which has not been
-made for this draft.
+the mean of its eight seeds in rows with mismatch. The figures are those of the clean-clone
+sign-off run of 2026-12-20 (`bash .ci/run`, `signoff run signoff/gurvtc.toml`, its
+`spec/values.csv`).
 
 The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
 saff and trimdac) from its extraction, the trim DAC from its merged extraction. "Extracted core,
@@ -97,22 +97,22 @@ simulations of the same corner and seed.
 
 | parameter | conditions | min | typ | max | limit | unit | netlist | row, bench |
 |---|---|---|---|---|---|---|---|---|
-| DC level error | worst of five levels after calibration, tt only | | {{FIGURE: conversion_typical at tt, convert bench of the final sign-off}} | | 1 | LSB | extracted core, schematic front end | conversion_typical, convert |
-| DC level error | worst of five levels after calibration | {{FIGURE: conversion_corners least of three corners, convert bench of the final sign-off}} | {{FIGURE: conversion_corners at tt, convert bench of the final sign-off}} | {{FIGURE: conversion_corners greatest of three corners, convert bench of the final sign-off}} | 3 | LSB | extracted core, schematic front end | conversion_corners, convert |
-| calibration time | reset release to cal_done | {{FIGURE: calibration_time least of three corners, convert bench of the final sign-off}} | {{FIGURE: calibration_time at tt, convert bench of the final sign-off}} | {{FIGURE: calibration_time greatest of three corners, convert bench of the final sign-off}} | 40 | us | extracted core, schematic front end | calibration_time, convert |
-| power | 200 kS/s, supply, reference and controller, tt only | | {{FIGURE: power at tt, power bench of the final sign-off}} | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
-| comparator noise | input-referred, estimate from .noise over the charging interval | {{FIGURE: comparator_noise least of three corners, noise bench of the final sign-off}} | {{FIGURE: comparator_noise at tt, noise bench of the final sign-off}} | {{FIGURE: comparator_noise greatest of three corners, noise bench of the final sign-off}} | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
-| offset after calibration | magnitude, worst of ten comparisons after a sampling | {{FIGURE: offset_trimmed least of 24 seeds, offset bench of the final sign-off}} | {{FIGURE: offset_trimmed mean of 8 tt seeds, offset bench of the final sign-off}} | {{FIGURE: offset_trimmed greatest of 24 seeds, offset bench of the final sign-off}} | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
-| offset before calibration | magnitude, reported | {{FIGURE: offset_untrimmed least of 24 seeds, offset bench of the final sign-off}} | {{FIGURE: offset_untrimmed mean of 8 tt seeds, offset bench of the final sign-off}} | {{FIGURE: offset_untrimmed greatest of 24 seeds, offset bench of the final sign-off}} | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
-| comparator delay | zero differential input | {{FIGURE: delay_half_bit least of three corners, delay bench of the final sign-off}} | {{FIGURE: delay_half_bit at tt, delay bench of the final sign-off}} | {{FIGURE: delay_half_bit greatest of three corners, delay bench of the final sign-off}} | 227.2 | ns | extracted | delay_half_bit, delay |
-| comparator delay drift | tt at -40 C, against 27 C | | {{FIGURE: delay_drift at tt -40 C, delay bench of the final sign-off}} | | 25 | % | extracted | delay_drift, delay |
-| comparator delay drift | tt at 85 C, against 27 C | | {{FIGURE: delay_drift at tt 85 C, delay bench of the final sign-off}} | | 25 | % | extracted | delay_drift, delay |
-| trim range, negative | correction at code 0, magnitude | {{FIGURE: trim_range_negative least of three corners, trim bench of the final sign-off}} | {{FIGURE: trim_range_negative at tt, trim bench of the final sign-off}} | {{FIGURE: trim_range_negative greatest of three corners, trim bench of the final sign-off}} | at least 30 | mV | extracted | trim_range_negative, trim |
-| trim range, positive | correction at code 255 | {{FIGURE: trim_range_positive least of three corners, trim bench of the final sign-off}} | {{FIGURE: trim_range_positive at tt, trim bench of the final sign-off}} | {{FIGURE: trim_range_positive greatest of three corners, trim bench of the final sign-off}} | at least 30 | mV | extracted | trim_range_positive, trim |
-| trim step, largest | between adjacent codes | {{FIGURE: trim_step least of three corners, trim bench of the final sign-off}} | {{FIGURE: trim_step at tt, trim bench of the final sign-off}} | {{FIGURE: trim_step greatest of three corners, trim bench of the final sign-off}} | 1.2 | mV | extracted | trim_step, trim |
-| trim step, smallest | signed in the direction of the code | {{FIGURE: trim_monotonic least of three corners, trim bench of the final sign-off}} | {{FIGURE: trim_monotonic at tt, trim bench of the final sign-off}} | {{FIGURE: trim_monotonic greatest of three corners, trim bench of the final sign-off}} | above 0 | mV | extracted | trim_monotonic, trim |
-| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | {{FIGURE: enob least of 24 seeds, model bench of the final sign-off}} | {{FIGURE: enob mean of 8 tt seeds, model bench of the final sign-off}} | {{FIGURE: enob greatest of 24 seeds, model bench of the final sign-off}} | at least 8.8 (stretch 9.3) | bit | model | enob, model |
-| model agreement | model against transistor codes, five DC levels | {{FIGURE: model_agreement least of three corners, convert bench of the final sign-off}} | {{FIGURE: model_agreement at tt, convert bench of the final sign-off}} | {{FIGURE: model_agreement greatest of three corners, convert bench of the final sign-off}} | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
+| DC level error | worst of five levels after calibration, tt only | | 0 | | 1 | LSB | extracted core, schematic front end | conversion_typical, convert |
+| DC level error | worst of five levels after calibration | 0 | 0 | 0 | 3 | LSB | extracted core, schematic front end | conversion_corners, convert |
+| calibration time | reset release to cal_done | 37.07 | 37.07 | 37.07 | 40 | us | extracted core, schematic front end | calibration_time, convert |
+| power | 200 kS/s, supply, reference and controller, tt only | | 55.01 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
+| comparator noise | input-referred, estimate from .noise over the charging interval | 0.131 | 0.174 | 0.2121 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
+| offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.1406 | 0.3281 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
+| offset before calibration | magnitude, reported | 0.7031 | 4.148 | 8.109 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
+| comparator delay | zero differential input | 85.23 | 119.4 | 173.3 | 227.2 | ns | extracted | delay_half_bit, delay |
+| comparator delay drift | tt at -40 C, against 27 C | | 5.31 | | 25 | % | extracted | delay_drift, delay |
+| comparator delay drift | tt at 85 C, against 27 C | | 3.848 | | 25 | % | extracted | delay_drift, delay |
+| trim range, negative | correction at code 0, magnitude | 36.76 | 46.76 | 53.48 | at least 30 | mV | extracted | trim_range_negative, trim |
+| trim range, positive | correction at code 255 | 36.76 | 46.75 | 53.46 | at least 30 | mV | extracted | trim_range_positive, trim |
+| trim step, largest | between adjacent codes | 0.3875 | 0.4761 | 0.5084 | 1.2 | mV | extracted | trim_step, trim |
+| trim step, smallest | signed in the direction of the code | 0.0854 | 0.1329 | 0.2143 | above 0 | mV | extracted | trim_monotonic, trim |
+| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.612 | 9.692 | 9.763 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
+| model agreement | model against transistor codes, five DC levels | 0 | 0 | 0 | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the noise bench applies `.noise` to each converter in its charging
@@ -201,7 +201,7 @@ Each plot is drawn by a make target from its own run and is committed with its g
 | plot | make target | run | netlist |
 |---|---|---|---|
 | `doc/plots/model_linearity.png` | `make linearity` | `signoff sim signoff/gurvtc.toml model --corner tt --samples 2 --out build/signoff/linearity`, tt sample 1 | model |
-| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | `signoff sim signoff/gurvtc.toml model --samples 2 --out build/signoff/model-corners`, ff_hot sample 1, drawn with `BLOCKS` and `SEED` | model |
+| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of 2026-12-20, ff_hot sample 1 | model |
 | `doc/plots/delay_temperature.png` | `make delay-temperature` | `signoff sim signoff/gurvtc.toml delay --corner tt --at temp=-40,-20,0,27,50,85 --out build/signoff/delay-temperature` | extracted |
 | `doc/plots/trim_transfer.png` | `make trim-transfer` | `signoff sim signoff/gurvtc.toml trim --corner tt --out build/signoff/trim-transfer` | extracted |
 
@@ -232,18 +232,16 @@ corner's comparator noise, the sampled kT/C and the seed's capacitor mismatch. T
 the record of the ENOB run from its block results and seed, and stops if its ENOB differs from
 the one listed for that run.
 
-The plot shown comes from a model run of 2026-12-20 at the three corners with seeds 1 and 2
-only, `signoff sim signoff/gurvtc.toml model --samples 2 --out build/signoff/model-corners`,
-drawn by `make spectrum BLOCKS=build/signoff/model-corners/spec/model/ff_hot_sample_1/blocks.json SEED=1`.
+The plot shows the lowest ENOB of the model bench in the clean-clone sign-off run of
+2026-12-20, 9.612 bit at ff_hot with seed 1, drawn by `make spectrum` from that run's block
+results. ENOB in bits of every seed in that run:
 
-| corner | seed 1 | seed 2 |
-|---|---|---|
-| tt | 9.684 bit | 9.714 bit |
-| ss_cold | 9.739 bit | 9.763 bit |
-| ff_hot | 9.612 bit | 9.659 bit |
+| corner | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 | seed 6 | seed 7 | seed 8 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.684 | 9.714 | 9.697 | 9.681 | 9.685 | 9.675 | 9.701 | 9.700 |
+| ss_cold | 9.739 | 9.763 | 9.744 | 9.734 | 9.732 | 9.732 | 9.744 | 9.737 |
+| ff_hot | 9.612 | 9.659 | 9.621 | 9.620 | 9.624 | 9.618 | 9.643 | 9.641 |
 
-It must be redrawn with `make spectrum` from the eight seeds of the final sign-off, whose lowest
-ENOB is {{FIGURE: lowest ENOB with its corner and seed, model bench of the final sign-off}}.
 
 ### Comparator delay against temperature (extracted)
 
