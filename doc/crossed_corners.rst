@@ -146,3 +146,22 @@ loop time constant goes far past its 50 ns bound at a locked corner. The two mis
 until the top switch is reworked (for example a gate driven below vss while on, or a top plate
 range moved away from the supply); the range of the top plate leaves no room to lower ``vbias``,
 because the lowest top-plate voltage is already 0.058 V at ss_cold against its 0.05 V bound.
+
+Top-plate peak at the hand-over
+-------------------------------
+
+The top-plate maximum at ss_hot is a peak of about 2 ns at the hand-over from sampling to the
+first trial code, not a settled level. A hand rerun of the ss_hot sampler deck with the bottom
+plates saved showed, for the input at 0 V and code 512, the MSB plate rising to vref through
+its 20 um PMOS while the bit 8 plate, which should stay at vss, was pulled up to 0.63 V
+through the array against its 1.5 um NMOS. The top plate peaked at 1.770 V and settled at
+1.634 V within 4 ns.
+
+The NMOS drivers of bits 9, 8 and 7 were then widened by half (4.5, 2.25 and 1.1 um), a
+schematic change that was reverted. The peak fell to 1.742 V at ff_passives_high and 1.733 V
+at ff_hot, but the opposite hand-over (input at 1.6 V, the lower plates falling through those
+NMOS while the MSB PMOS holds) drove the top plate to -0.053 V at ss_cold and -0.091 V at
+ss_cold_high_supply, against the 0.05 V bound. The same drivers move the plates in one case
+and hold them in the other, so their ratio cannot serve both bounds. The row stays listed;
+a slower first edge of the moving drivers after sampling, which would lower both excursions,
+has not been tried.
