@@ -61,6 +61,7 @@ Xrest top 0 sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 mult=513 m=513
 Vdiff inn hold dc 0
 Xcomparator top inn clk_cmp t7 t6 t5 t4 t3 t2 t1 t0 cal_buf cmp vdd 0 comparator
 .ic v(xcomparator.q)=0
+.option klu
 """
 
 

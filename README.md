@@ -257,9 +257,13 @@ The converter decks of the convert and power benches use KLU and a charge tolera
 5e-14 C (`rig.OPTIONS`): the truncation error of small charges, not the 1 ps delays of d_cosim
 and its bridges, sets most time steps, and this setting cuts a third of the iterations while it
 moves a close race by about 1 ps against a run at reltol=1e-5. The controller replay of the
-power bench runs at the default tolerance with KLU. The offset decks keep the plain settings,
-because the charge tolerance moved the sampled top-to-hold difference by 0.01 mV in a hand run
-at ff_hot and gained only 13%.
+power bench runs at the default tolerance with KLU. The offset decks (and the model's threshold
+bisection, which uses the same deck) use KLU but not the charge tolerance, because the charge
+tolerance moved the sampled top-to-hold difference by 0.01 mV in a hand run at ff_hot and
+gained only 13%. KLU alone cut the offset runs at tt by 15% (`signoff sim` of the offset bench
+at tt, eight samples, against the clean-clone run of commit 40dbff7): every seed ended at the
+same trim code, and the bisected figures moved by at most 0.094 mV (two steps of the trimmed
+bisection, one of the untrimmed one), where the solver's rounding decides the last steps.
 
 | bench, deck | netlist | CPU minutes a simulated us, before | after | runs |
 |---|---|---|---|---|
