@@ -124,8 +124,8 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
        off. ``offset_trimmed`` is read at the worst of the ten comparisons. Failure note
        "Top and hold drift at 85 C from a floating vbias".
      - ``offset`` bench, project row ``offset_index_drift`` and row ``offset_trimmed``,
-       8 seeds at three corners. In the clean-clone run of commit 40dbff7 (2026-12-20) the
-       drift is at most 0.0008 mV and ``offset_trimmed`` at most 0.328 mV
+       8 seeds at three corners. In the clean-clone run of commit 925c14a (2026-12-20) the
+       drift is at most 0.0009 mV and ``offset_trimmed`` at most 0.266 mV
    * - T3
      - serious
      - The cycles that the rows need cost about 330 CPU-minutes at the first cut's cost
@@ -200,16 +200,18 @@ which the named row must fail. The patches are in ``tests/faults``.
      - ``logic`` bench, row ``logic_bench``
    * - ``sampler_top_pmos_width``
      - The PMOS of the top-plate switch is entered as 1.2 um instead of 12 um. The
-       ``sampler`` bench read a loop time constant of 78.7 ns at ss_cold (schematic).
+       ``sampler`` bench read a loop time constant of 76.7 ns at ss_cold (schematic) in the
+       clean-clone run of commit 925c14a.
      - ``sampler`` bench, row ``frontend_loop_tau``
    * - ``trimdac_tracks_every_row``
      - Every drain track of the trim DAC runs through every row of the unit array. LVS
        still matches, but the tracks couple into the bias gate lines, and the ``startup``
-       bench read 0.109% at ss_cold (extracted, merged trim DAC).
+       bench read 0.109% at ss_cold (extracted, merged trim DAC) in the clean-clone run
+       of commit 925c14a.
      - ``startup`` bench, row ``startup_trim_bias``
    * - ``cdac_bit2_units``
      - The bit 2 capacitor is entered with MF=8, the unit count of the bit above, so
        bit 2 weighs eight LSB instead of four. The ``model`` bench read 7.454 to 7.481 bit
        on the 24 seeds (model fed from the schematic array) in the clean-clone run of
-       commit 40dbff7.
+       commit 925c14a.
      - ``model`` bench, row ``enob``

@@ -51,6 +51,7 @@ Fix
 
 ``rig.STEP``, the largest step of the offset, convert and model decks, is 3 ns. With it the
 offset bench at tt read 0.016 to 0.266 mV on the eight seeds (``signoff sim`` of the offset
-bench at tt, eight samples), tt seed 4 reading 0.141 mV at code 112, the code at which the search
-had also ended with the 10 ns step. The power bench keeps 10 ns for its converter deck, because its supply current
-does not depend on a race decided by picoseconds.
+bench at tt, eight samples), tt seed 4 reading 0.141 mV at code 112, the code at which the
+search had also ended with the 10 ns step. The power bench keeps 10 ns for its converter deck,
+because its supply current does not depend on a race decided by picoseconds. In the clean-clone
+run of commit 925c14a the row was met on all 24 seeds at the three corners, at most 0.266 mV.

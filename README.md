@@ -31,7 +31,7 @@ sequence. The datasheet is `doc/datasheet.md`.
 ## Results
 
 All figures below come from one sign-off run, `bash .ci/run` on a clean clone of this
-repository at commit 40dbff7 on 2026-12-20 (`signoff run` on `signoff/gurvtc.toml` and `signoff/comparator.toml`).
+repository at commit 925c14a on 2026-12-20 (`signoff run` on `signoff/gurvtc.toml` and `signoff/comparator.toml`).
 The comparator core (vtc_pair, saff and trimdac) is simulated extracted, the trim DAC from its
 merged extraction (see Layout), and the sampler, the DAC, the bias divider and the standard
 cells are schematics. The behavioural model is fed from block simulations made in the same run
@@ -45,14 +45,14 @@ at the same corner and seed (see Benches). Limits are the specification's.
 | power at 200 kS/s: supply 50.65, reference 1.56, controller 2.80 uW | 120 uW | 55.01 uW | | | met |
 | comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.174 | 0.131 | 0.212 | met |
 | comparator_noise_stretch | 0.4 mV rms | 0.174 | 0.131 | 0.212 | met |
-| offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 0.266 mV | 0.203 mV | 0.328 mV | met |
+| offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 0.266 mV | 0.203 mV | 0.266 mV | met |
 | offset_untrimmed, worst of 8 seeds (reported) | none | 6.89 mV | 7.64 mV | 8.11 mV | reported |
 | delay_half_bit: zero-input decision delay | 227.2 ns | 119.4 ns | 173.3 ns | 85.2 ns | met |
 | delay_drift at tt, -40 C and 85 C against 27 C | 25% | 5.31% at -40 C, 3.85% at 85 C | | | met |
 | trim_range_negative | at least 30 mV | 46.76 mV | 36.76 mV | 53.48 mV | met |
 | trim_range_positive | at least 30 mV | 46.75 mV | 36.76 mV | 53.46 mV | met |
-| trim_step: largest step | 1.2 mV | 0.476 mV | 0.388 mV | 0.508 mV | met |
-| trim_monotonic: smallest signed step | above 0 | 0.133 mV | 0.086 mV | 0.214 mV | met |
+| trim_step: largest step | 1.2 mV | 0.476 mV | 0.387 mV | 0.508 mV | met |
+| trim_monotonic: smallest signed step | above 0 | 0.133 mV | 0.085 mV | 0.214 mV | met |
 | enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.675 bit | 9.732 bit | 9.612 bit | met |
 | model_agreement: largest difference of model and transistor codes at the five levels | 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0 failures, 0 unknown outputs | | | met |
@@ -65,12 +65,20 @@ run. The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, appl
 order with full-scale steps between them and changed in the middle of the preceding conversion,
 and every level reads its own code at every corner.
 
-`offset_trimmed` is met on all 24 seeds (0.016 to 0.328 mV). In the run before, three seeds
+`offset_trimmed` is met on all 24 seeds (0.016 to 0.266 mV). In the run before, three seeds
 missed (up to 1.891 mV), because the command benches' decks let the transient step grow to
 10 ns while the ramps rise, and the bisection that judged the search misread the threshold by
 up to 2 mV. These decks now run with a largest step of 3 ns (failure note "Trim search stopped
 below the threshold on three seeds"). The model's ENOB is 9.61 to 9.76 bits over the 24 seeds,
 and the model converts the five levels to the transistors' codes at every corner.
+
+Two clean-clone runs were made on 2026-12-20 with this design, of commits 40dbff7 and
+925c14a; the second only added KLU to the offset bench's decks. Figures of benches that the
+change did not touch still moved slightly between them: `startup_trim_bias` at tt from 0.0079%
+to 0.0065%, `trim_step` at ss_cold from 0.3875 to 0.3867 mV and `trim_monotonic` there from
+0.0854 to 0.0851 mV. The merged extractions of the trim DAC of the two builds list their
+parasitic capacitors in different orders. Whether that order explains the differences was not
+examined.
 
 The project's own rows, held at every corner in the same run:
 
@@ -82,8 +90,8 @@ The project's own rows, held at every corner in the same run:
 | frontend_top_low and frontend_top_high: top-plate range | 0.05 to 1.75 V | 0.109 to 1.698 | 0.058 to 1.641 | 0.162 to 1.746 |
 | frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.32 | 0.45 | 0.27 |
 | sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0011 | 0.0031 | 0.0031 |
-| offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0001 | 0.0008 | 0.0007 |
-| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0079 | 0.0039 | 0.0046 |
+| offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0001 | 0.0009 | 0.0007 |
+| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0065 | 0.0039 | 0.0046 |
 
 The front-end rows come from the sampler bench (schematic). The loop time constant at ss_cold
 and both ends of the top-plate range have little margin, and three of these rows miss at
@@ -222,36 +230,36 @@ requirement is placed on the reset timing instead.
 ## Benches
 
 CPU minutes are those that `.ci/run` printed for each run of the clean-clone sign-off of
-2026-12-20. For command benches they are the ngspice processes' CPU time, for decks the time
+commit 925c14a on 2026-12-20. For command benches they are the ngspice processes' CPU time, for decks the time
 that ngspice's `rusage` reports, which in this ngspice build is the analysis's elapsed time.
 
 | bench | kind | rows | runs | CPU minutes a run |
 |---|---|---|---|---|
-| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 8.2 to 8.9 |
-| power | command (`measure.power`) | power | tt | 9.1 for both decks |
-| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 3.7 to 4.6 |
-| model | command (`measure.enob`), block simulations and the behavioural model | enob, enob_stretch | 8 seeds at 3 corners | 1.4 to 2.2 |
+| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 7.8 to 8.1 |
+| power | command (`measure.power`) | power | tt | 9.3 for both decks |
+| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 3.0 to 3.9 |
+| model | command (`measure.enob`), block simulations and the behavioural model | enob, enob_stretch | 8 seeds at 3 corners | 1.2 to 1.6 |
 | noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.2 |
 | delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.2 to 0.3 |
-| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic | 3 corners | 2.9 to 3.2 |
-| sampler | deck | frontend rows | 3 corners | 0.4 to 0.6 |
+| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic | 3 corners | 2.9 to 3.1 |
+| sampler | deck | frontend rows | 3 corners | 0.4 to 0.5 |
 | skew | deck | sampling_skew | 3 corners | 0.3 |
 | startup | deck | startup_trim_bias | 3 corners | under 0.1 |
 | logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | under 0.1 |
-| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 4.9 |
+| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 5.3 |
 
-The whole of `.ci/run` took 45 minutes (2,720 s) on eight cores. `time` put its CPU at 239
+The whole of `.ci/run` took 40 minutes (2,418 s) on eight cores. `time` put its CPU at 208
 minutes (user and system), which includes the builds, the unit tests and the four planted
-faults' reruns. The 77 sign-off runs that `.ci/run` lists add up to 195.6 CPU-minutes, the
-longest being the power bench at 9.1 minutes. The aim of at most 240 CPU-minutes with no run
-over 25 minutes is met, by one CPU-minute for the whole. On two cores the run would take about
-two hours, at CI's limit. The largest parts are the offset bench (99 CPU-minutes, 24 runs of a
-42 us trim search and one conversion in d_cosim followed by 17 bisection steps of two cycles
-each), the model bench (43, and as much again when the planted array fault reruns it) and the
-convert bench (26). The previous clean-clone run (commit 086d4f0, 10 ns step) took 370
-CPU-minutes in its sign-off runs, its offset runs 9.9 to 11.8 minutes each. A smaller step
-cannot explain a lower cost, and that run was not repeated, so the two sets are not compared
-here.
+faults' reruns. The 77 sign-off runs that `.ci/run` lists add up to 167.5 CPU-minutes, the
+longest being the power bench at 9.3 minutes. The aim of at most 240 CPU-minutes with no run
+over 25 minutes is met. Spread over two cores, that CPU time would take about 105 minutes (an
+estimate, not a run), within CI's limit of 120. The largest parts are the offset bench (82
+CPU-minutes, 24 runs of a 42 us trim search and one conversion in d_cosim followed by 17
+bisection steps of two cycles each), the model bench (34, and about as much again when the
+planted array fault reruns it) and the convert bench (24). The previous clean-clone run (commit
+086d4f0, 10 ns step, no KLU in the offset decks) took 370 CPU-minutes in its sign-off runs, its
+offset runs 9.9 to 11.8 minutes each. A smaller step cannot explain a lower cost, and that run
+was not repeated, so the two sets are not compared here.
 
 The converter decks of the convert and power benches use KLU and a charge tolerance of
 5e-14 C (`rig.OPTIONS`): the truncation error of small charges, not the 1 ps delays of d_cosim
@@ -272,9 +280,9 @@ bisection, one of the untrimmed one), where the solver's rounding decides the la
 | power, converter deck, first 10 us | extracted core | 0.43 | 0.21 | hand runs of the bench's deck |
 | power, controller replay, per us of replay | synthesised netlist | 4.66 | 2.00 | hand runs of a 3.58 us stretch |
 | power bench, whole run | | 42 min | 20.0 min | clean-clone runs of 2026-12-19 and 2026-12-20 |
-| convert, whole converter, largest step 3 ns | extracted core | | 0.11 | the convert deck of the clean-clone run of 2026-12-20 (424 s for 62.8 us) |
-| offset, trim search deck, largest step 3 ns | extracted core | | 0.074 | the search deck of the same run (188 s on average for 42.4 us) |
-| model, threshold bisection, largest step 3 ns | extracted core | | 0.060 | the bisection deck of the same run (74 s on average for 20 steps of 1.03 us) |
+| convert, whole converter, largest step 3 ns | extracted core | | 0.10 | the convert deck of the clean-clone run of commit 925c14a (396 s on average for 62.8 us) |
+| offset, trim search deck, largest step 3 ns, KLU | extracted core | | 0.061 | the search deck of the same run (155 s on average for 42.4 us) |
+| model, threshold bisection, largest step 3 ns, KLU | extracted core | | 0.046 | the bisection deck of the same run (57 s on average for 20 steps of 1.03 us) |
 
 Every transient runs with reltol=1e-4, because the converters' race is decided by tens of
 picoseconds in a 100 ns ramp (design failure note "Comparator race lost at the default

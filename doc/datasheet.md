@@ -86,8 +86,8 @@ The sign-off corners are:
 Limits are the specification's. Minimum and maximum are taken over the three corners and, in
 rows with mismatch, over the eight mismatch seeds at each corner. Typical is the tt corner, or
 the mean of its eight seeds in rows with mismatch. The figures are those of the clean-clone
-sign-off run of 2026-12-20 (`bash .ci/run`, `signoff run signoff/gurvtc.toml`, its
-`spec/values.csv`).
+sign-off run of commit 925c14a on 2026-12-20 (`bash .ci/run`, `signoff run
+signoff/gurvtc.toml`, its `spec/values.csv`).
 
 The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
 saff and trimdac) from its extraction, the trim DAC from its merged extraction. "Extracted core,
@@ -102,16 +102,16 @@ simulations of the same corner and seed.
 | calibration time | reset release to cal_done | 37.07 | 37.07 | 37.07 | 40 | us | extracted core, schematic front end | calibration_time, convert |
 | power | 200 kS/s, supply, reference and controller, tt only | | 55.01 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
 | comparator noise | input-referred, estimate from .noise over the charging interval | 0.131 | 0.174 | 0.2121 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
-| offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.1406 | 0.3281 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
-| offset before calibration | magnitude, reported | 0.7031 | 4.148 | 8.109 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
+| offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.1289 | 0.2663 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
+| offset before calibration | magnitude, reported | 0.7031 | 4.137 | 8.109 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
 | comparator delay | zero differential input | 85.23 | 119.4 | 173.3 | 227.2 | ns | extracted | delay_half_bit, delay |
 | comparator delay drift | tt at -40 C, against 27 C | | 5.31 | | 25 | % | extracted | delay_drift, delay |
 | comparator delay drift | tt at 85 C, against 27 C | | 3.848 | | 25 | % | extracted | delay_drift, delay |
 | trim range, negative | correction at code 0, magnitude | 36.76 | 46.76 | 53.48 | at least 30 | mV | extracted | trim_range_negative, trim |
 | trim range, positive | correction at code 255 | 36.76 | 46.75 | 53.46 | at least 30 | mV | extracted | trim_range_positive, trim |
-| trim step, largest | between adjacent codes | 0.3875 | 0.4761 | 0.5084 | 1.2 | mV | extracted | trim_step, trim |
-| trim step, smallest | signed in the direction of the code | 0.0854 | 0.1329 | 0.2143 | above 0 | mV | extracted | trim_monotonic, trim |
-| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.612 | 9.692 | 9.763 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
+| trim step, largest | between adjacent codes | 0.3867 | 0.4761 | 0.5084 | 1.2 | mV | extracted | trim_step, trim |
+| trim step, smallest | signed in the direction of the code | 0.0851 | 0.1329 | 0.2143 | above 0 | mV | extracted | trim_monotonic, trim |
+| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.612 | 9.693 | 9.763 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
 | model agreement | model against transistor codes, five DC levels | 0 | 0 | 0 | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
@@ -177,8 +177,8 @@ Magic's full rules) and LVS with netgen.
 | trimdac | 95,467 um2 | 320 units in a common-centroid array inside a ring of dummies |
 | comparator core, sum of leaves | 123,990 um2 | |
 
-Areas are `CELL.area_um2` of the sign-off run of 2026-12-20 (`bash .ci/run` on a clean clone),
-from the drawn layouts.
+Areas are `CELL.area_um2` of the sign-off run of commit 925c14a (`bash .ci/run` on a clean
+clone), from the drawn layouts.
 
 The following parts are not drawn yet and are simulated as schematics (sampler, cdac, vbias)
 or as a standard-cell netlist:
@@ -189,7 +189,7 @@ or as a standard-cell netlist:
 | cdac, 1025 MIM units and switch drivers | schematic |
 | vbias divider and keeper | schematic |
 | comparator clock and output buffers, core input buffers | kit standard cells, not placed |
-| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of 2026-12-20), not placed beside the core |
+| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of commit 925c14a), not placed beside the core |
 
 No area of the whole converter can be given until the capacitor DAC and the sampler are drawn.
 
@@ -201,7 +201,7 @@ Each plot is drawn by a make target from its own run and is committed with its g
 | plot | make target | run | netlist |
 |---|---|---|---|
 | `doc/plots/model_linearity.png` | `make linearity` | `signoff sim signoff/gurvtc.toml model --corner tt --samples 2 --out build/signoff/linearity`, tt sample 1 | model |
-| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of 2026-12-20, ff_hot sample 1 | model |
+| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of commit 925c14a, ff_hot sample 1 | model |
 | `doc/plots/delay_temperature.png` | `make delay-temperature` | `signoff sim signoff/gurvtc.toml delay --corner tt --at temp=-40,-20,0,27,50,85 --out build/signoff/delay-temperature` | extracted |
 | `doc/plots/trim_transfer.png` | `make trim-transfer` | `signoff sim signoff/gurvtc.toml trim --corner tt --out build/signoff/trim-transfer` | extracted |
 
@@ -232,15 +232,15 @@ corner's comparator noise, the sampled kT/C and the seed's capacitor mismatch. T
 the record of the ENOB run from its block results and seed, and stops if its ENOB differs from
 the one listed for that run.
 
-The plot shows the lowest ENOB of the model bench in the clean-clone sign-off run of
-2026-12-20, 9.612 bit at ff_hot with seed 1, drawn by `make spectrum` from that run's block
-results. ENOB in bits of every seed in that run:
+The plot shows the lowest ENOB of the model bench in the clean-clone sign-off run of commit
+925c14a on 2026-12-20, 9.612 bit at ff_hot with seed 1, drawn by `make spectrum` from that
+run's block results. ENOB in bits of every seed in that run:
 
 | corner | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 | seed 6 | seed 7 | seed 8 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.684 | 9.714 | 9.697 | 9.681 | 9.685 | 9.675 | 9.701 | 9.700 |
-| ss_cold | 9.739 | 9.763 | 9.744 | 9.734 | 9.732 | 9.732 | 9.744 | 9.737 |
-| ff_hot | 9.612 | 9.659 | 9.621 | 9.620 | 9.624 | 9.618 | 9.643 | 9.641 |
+| tt | 9.684 | 9.714 | 9.697 | 9.693 | 9.685 | 9.675 | 9.698 | 9.700 |
+| ss_cold | 9.739 | 9.763 | 9.744 | 9.734 | 9.732 | 9.732 | 9.745 | 9.737 |
+| ff_hot | 9.612 | 9.659 | 9.621 | 9.620 | 9.624 | 9.618 | 9.640 | 9.641 |
 
 
 ### Comparator delay against temperature (extracted)
