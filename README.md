@@ -31,11 +31,12 @@ sequence. The datasheet is `doc/datasheet.md`.
 ## Results
 
 All figures below come from one sign-off run, `bash .ci/run` on a clean clone of this
-repository at commit 925c14a on 2026-12-20 (`signoff run` on `signoff/gurvtc.toml` and `signoff/comparator.toml`).
-The comparator core (vtc_pair, saff and trimdac) is simulated extracted, the trim DAC from its
-merged extraction (see Layout), and the sampler, the DAC, the bias divider and the standard
-cells are schematics. The behavioural model is fed from block simulations made in the same run
-at the same corner and seed (see Benches). Limits are the specification's.
+repository at commit 925c14a on 2026-12-20 (`signoff run` on `signoff/gurvtc.toml` and
+`signoff/comparator.toml`). The comparator core (vtc_pair, saff and trimdac) is simulated
+extracted, the trim DAC from its merged extraction (see Layout), and the sampler, the DAC, the
+bias divider and the standard cells are schematics. The behavioural model is fed from block
+simulations made in the same run at the same corner and seed (see Benches). Limits are the
+specification's.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -65,12 +66,13 @@ run. The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, appl
 order with full-scale steps between them and changed in the middle of the preceding conversion,
 and every level reads its own code at every corner.
 
-`offset_trimmed` is met on all 24 seeds (0.016 to 0.266 mV). In the run before, three seeds
-missed (up to 1.891 mV), because the command benches' decks let the transient step grow to
-10 ns while the ramps rise, and the bisection that judged the search misread the threshold by
-up to 2 mV. These decks now run with a largest step of 3 ns (failure note "Trim search stopped
-below the threshold on three seeds"). The model's ENOB is 9.61 to 9.76 bits over the 24 seeds,
-and the model converts the five levels to the transistors' codes at every corner.
+`offset_trimmed` is met on all 24 seeds (0.016 to 0.266 mV). In the clean-clone run of commit
+086d4f0 three seeds missed (up to 1.891 mV), because the command benches' decks let the
+transient step grow to 10 ns while the ramps rise, and the bisection that judged the search
+misread the threshold by up to 2 mV. These decks now run with a largest step of 3 ns (failure
+note "Trim search stopped below the threshold on three seeds"). The model's ENOB is 9.61 to
+9.76 bits over the 24 seeds, and the model converts the five levels to the transistors' codes
+at every corner.
 
 Two clean-clone runs were made on 2026-12-20 with this design, of commits 40dbff7 and
 925c14a; the second only added KLU to the offset bench's decks. Figures of benches that the
@@ -229,9 +231,10 @@ requirement is placed on the reset timing instead.
 
 ## Benches
 
-CPU minutes are those that `.ci/run` printed for each run of the clean-clone sign-off of
-commit 925c14a on 2026-12-20. For command benches they are the ngspice processes' CPU time, for decks the time
-that ngspice's `rusage` reports, which in this ngspice build is the analysis's elapsed time.
+CPU minutes are those that `.ci/run` printed for each run of the clean-clone sign-off of commit
+925c14a on 2026-12-20. For command benches they are the ngspice processes' CPU time, for decks
+the time that ngspice's `rusage` reports, which in this ngspice build is the analysis's elapsed
+time.
 
 | bench | kind | rows | runs | CPU minutes a run |
 |---|---|---|---|---|
