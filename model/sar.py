@@ -236,14 +236,21 @@ def sinad_db(codes, cycles):
     return 10 * np.log10(signal / rest)
 
 
-def enob(blocks, seed):
+def sine_record(blocks, seed):
     rng = np.random.default_rng(seed)
 
     # the trim code is decided once at start-up
     _, threshold = search(blocks, rng)
 
-    codes = convert(blocks, sine_input(rng), threshold, rng)
+    return convert(blocks, sine_input(rng), threshold, rng)
+
+
+def enob_of(codes):
     return (sinad_db(codes, SINE_CYCLES) - 1.76) / 6.02
+
+
+def enob(blocks, seed):
+    return enob_of(sine_record(blocks, seed))
 
 
 # static linearity

@@ -63,8 +63,7 @@ def main():
     temperatures, delay = delays(values)
     reference = next(value.where for value in runs.of_row(values, "delay_half_bit")
                      if runs.temperature(value.where) == REFERENCE_C)
-    cells = runs.extracted(Path(arguments.values).parent / "delay" / runs.folder_name(reference) / "cells.spice")
-    netlist = "extracted " + ", ".join(cells) if cells else "schematic"
+    netlist = runs.netlist(Path(arguments.values).parent / "delay" / runs.folder_name(reference) / "cells.spice")
     drift, where = draw(temperatures, delay, netlist, arguments.png)
     for temperature, nanoseconds in zip(temperatures, delay):
         print(f"{temperature:6.1f} C  {nanoseconds:8.2f} ns")

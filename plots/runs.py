@@ -77,3 +77,9 @@ def blocks_of(out, where):
 def extracted(cells):
     """Cells that a run simulated from their extraction, from the notes signoff writes in its cells.spice."""
     return re.findall(r"(?m)^\* (\S+), extracted by ", Path(cells).read_text())
+
+
+def netlist(cells):
+    """What a run simulated, for a plot's title."""
+    found = extracted(cells)
+    return "extracted " + ", ".join(found) if found else "schematic"

@@ -11,13 +11,6 @@ SAMPLE_RATE = 200e3
 FULL_SCALE = 2 ** sar.BITS / 2
 
 
-def record(blocks, seed):
-    """Codes of the sine record exactly as sar.enob draws them for this seed."""
-    rng = np.random.default_rng(seed)
-    _, threshold = sar.search(blocks, rng)
-    return sar.convert(blocks, sar.sine_input(rng), threshold, rng)
-
-
 def dbfs(codes):
     """One-sided amplitude of each bin against a full-scale sine, DC dropped."""
     amplitude = np.abs(np.fft.rfft(codes)) / codes.size
@@ -32,12 +25,8 @@ def worst_run(out):
 
 
 def draw(blocks, seed, place, path):
-    codes = record(blocks, seed)
-    enob = (sar.sinad_db(codes, sar.SINE_CYCLES) - 1.76) / 6.02
-
-    # the record is redrawn here, so a model whose draws have changed must not be plotted as the run's
-    if not np.isclose(enob, sar.enob(blocks, seed), rtol=0, atol=1e-9):
-        raise ValueError("the redrawn record does not give the model's own ENOB")
+    codes = sar.sine_record(blocks, seed)
+    enob = sar.enob_of(codes)
 
     level = dbfs(codes)
     frequency = SAMPLE_RATE * np.arange(1, level.size + 1) / codes.size

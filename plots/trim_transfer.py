@@ -41,8 +41,7 @@ def main():
 
     codes, correction = transfer(arguments.folder)
     found = trim.figures(correction)
-    cells = runs.extracted(Path(arguments.folder) / "cells.spice")
-    netlist = "extracted " + ", ".join(cells) if cells else "schematic"
+    netlist = runs.netlist(Path(arguments.folder) / "cells.spice")
     title = (f"trim transfer at {runs.place(Path(arguments.folder).name)}, {netlist}\n"
              f"{-found['range_negative_mv']:+.2f} to {found['range_positive_mv']:+.2f} mV, "
              f"steps {found['min_step_mv']:.3f} to {found['max_step_mv']:.3f} mV")
