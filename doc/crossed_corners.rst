@@ -106,6 +106,33 @@ start-up bench were not part of this run.
      - ff_hot_low_supply
      - met
 
+The ``trim`` bench at the same five corners, run later on 2026-12-20 on the trim DAC with its
+cascodes (``signoff sim sweeps/crossed.toml trim``, extracted core), met its rows at all five:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - trim_range_negative and trim_range_positive
+     - at least 30 mV
+     - 36.20 mV
+     - ss_passives_low
+     - met
+   * - trim_step
+     - 1.2 mV
+     - 0.450 mV
+     - ff_passives_high
+     - met
+   * - trim_monotonic
+     - above 0
+     - 0.263 mV
+     - ss_passives_low
+     - met
+
 Three front-end rows miss. At ff_hot_low_supply the sampled error after a full-scale step
 (0.31 LSB) and the DAC's settling error at the end of the reset phase (0.20 LSB) are both over
 their bounds, and at ss_hot and ff_passives_high the top plate reaches 1.77 V, 20 mV over its

@@ -4,7 +4,8 @@ Design review
 The architecture was read against the specification before any circuit was drawn, by
 readers who had no part in it and who worked concrete cases by hand. A second reading
 later added two cases (S1 and S2), a reading of the landed converter added
-seven more (T1 to T7), and the behavioural model's work added two (T8 and T9). Each finding below is listed with the fix taken and
+seven more (T1 to T7), the behavioural model's work added two (T8 and T9), and the trim
+transfer on the mismatch seeds added T10. Each finding below is listed with the fix taken and
 the bench run or test that covers it. A run named here is a ``signoff`` bench of the
 configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
 
@@ -180,6 +181,19 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
      - Each bit's weight is its charge into the top plate held at ``vbias``, divided by
        the top plate's capacitance, as the input gain is.
      - ``model`` bench; ``convert`` bench, row ``model_agreement``
+   * - T10
+     - serious
+     - The trim transfer on the eight seeds at tt was non-monotonic on every seed (down to
+       -0.94 mV) with a 1.56 mV step. The converters' V1 nodes swing by about 0.19 V every
+       cycle; the swing reached each bit's long cell track through the wiring and the
+       minimum-length switch, and each track gave the charge back at its own time constant
+       (up to 0.43 us for bit 0), so the low bits weighed up to 2% more than their share.
+     - A cascode per bit (gate on vdd) at the switch block keeps the long track still; the
+       switches are low-threshold devices so that the cascode keeps at least 4.5 thermal
+       voltages across it. Failure note "Trim DAC bit weights moved by the converters'
+       swing".
+     - ``make transfer``, outside CI (every seed monotonic, steps 0.086 to 0.433 mV);
+       ``trim`` bench, rows ``trim_step`` and ``trim_monotonic`` at every corner
 
 
 Planted faults
@@ -207,8 +221,13 @@ which the named row must fail. The patches are in ``tests/faults``.
      - Every drain track of the trim DAC runs through every row of the unit array. LVS
        still matches, but the tracks couple into the bias gate lines, and the ``startup``
        bench read 0.109% at ss_cold (extracted, merged trim DAC) in the clean-clone run
-       of commit 925c14a.
-     - ``startup`` bench, row ``startup_trim_bias``
+       of commit 925c14a. Since each bit has a cascode at its switches, the same fault
+       reads 0.063% at ss_cold (hand run of the ``startup`` bench on a patched copy), below
+       the row's 0.1%.
+     - Not caught any more: a listed miss in ``signoff/pending``. A replacement was tried:
+       the trim DAC's replica resistor drawn 170 um a segment instead of 130 um, which LVS
+       refuses (it compares the merged resistor's length), so it is not a layout-only slip.
+       No other layout fault that LVS passes and a short bench catches has been found yet.
    * - ``cdac_bit2_units``
      - The bit 2 capacitor is entered with MF=8, the unit count of the bit above, so
        bit 2 weighs eight LSB instead of four. The ``model`` bench read 7.454 to 7.481 bit

@@ -5,69 +5,62 @@ Trim transfer on the mismatch seeds
 ``sweeps/transfer.toml``, outside CI. The bench sweeps all 256 codes, one clock period each,
 applies each code in the period before the one that reads it, and refers the delay difference
 of the two converters to the input. The comparator core is extracted (vtc_pair and saff from
-Magic, the trim DAC from its merged extraction), at the state of 2026-12-20.
+Magic, the trim DAC from its merged extraction). The rule set at the design review is that
+every seed is monotonic and has no step of 1.2 mV or more.
 
 Steps
 -----
 
-Run of 2026-12-20, ``signoff sim sweeps/transfer.toml trim --corner tt --samples 8``:
+Run of 2026-12-20 on the trim DAC with a cascode per bit (``signoff sim sweeps/transfer.toml
+trim --corner tt --samples 8``, extracted core):
 
 .. list-table::
    :header-rows: 1
 
    * - Seed
-     - Smallest signed step (mV)
-     - Largest step (mV)
+     - Smallest signed step (mV), between codes
+     - Largest step (mV), between codes
    * - 1
-     - -0.111
-     - 0.898
+     - 0.292 (127 to 128)
+     - 0.387 (4 to 5)
    * - 2
-     - -0.940
-     - 1.563
+     - 0.309 (55 to 56)
+     - 0.431 (191 to 192)
    * - 3
-     - -0.343
-     - 0.889
+     - 0.099 (127 to 128)
+     - 0.396 (191 to 192)
    * - 4
-     - -0.345
-     - 1.075
+     - 0.086 (127 to 128)
+     - 0.433 (239 to 240)
    * - 5
-     - -0.049
-     - 0.772
+     - 0.300 (127 to 128)
+     - 0.420 (251 to 252)
    * - 6
-     - -0.072
-     - 0.795
+     - 0.271 (127 to 128)
+     - 0.401 (63 to 64)
    * - 7
-     - -0.299
-     - 1.000
+     - 0.269 (159 to 160)
+     - 0.403 (127 to 128)
    * - 8
-     - -0.209
-     - 0.687
+     - 0.153 (127 to 128)
+     - 0.402 (249 to 250)
 
-The nominal run in the same sweep read 0.133 to 0.476 mV. Every seed is non-monotonic, and
-seed 2 has a step of 1.56 mV, so the transfer fails the rule that the design review set for
-the seeds (monotonic, steps below 1.2 mV). This is a design failure that is not fixed yet, and
-it stands in ``signoff/pending``.
+The nominal run of the same sweep read steps of 0.328 to 0.382 mV and a range of -46.69 to
++46.70 mV. Every seed is monotonic and no step reaches 1.2 mV, so the transfer meets the rule.
+The smallest steps sit at the main carry (127 to 128), where bit 7's 128 units meet the 127
+units of bits 0 to 6. In this sweep code 127 is read at the end and code 128 at the start, so
+that step is a static one, and what remains of it is the mismatch of the units (about 2.4% of a
+unit's current for its 0.82 mV threshold sigma, 0.4 units over the 255 units of the carry).
 
-Cause
------
+Before the cascodes
+-------------------
 
-The bad steps sit at the carries (63 to 64 and 191 to 192 on seed 2, 3 to 4 and 131 to 132 on
-seed 3), and the code after each one is back on the line. Each bit's cell node is held only by
-its steering switch, which carries a few nanoamperes and so works as a subthreshold source
-follower. With the drawn drain tracks the node carries 65 fF (bit 0) to 1 pF (bit 7), so it
-settles with C / gm of about 0.1 us for bit 7 and up to 0.7 us for bits 0 to 2. When the
-steering changes side, the node has to move by the difference of V1a and V1b plus the
-mismatch of the two switches, and until it has, part of the bit's current charges the node
-instead of reaching V1. Mismatch makes that step larger than at nominal.
-
-Two hand runs of the bench with each code held for four periods and read in the last one
-(seeds 2 and 3, same netlists) separate the settling from the static transfer. Seed 2 is then
-monotonic with steps of 0.134 to 0.481 mV, and seed 3 has steps of 0.080 to 0.427 mV but for
--0.078 mV at the main carry (127 to 128). The static transfer is therefore close to the rule,
-and the slow cell nodes account for most of the failure.
-
-The controller sets a trim code at the edge that starts a sampling cycle and takes its first
-comparison one cycle later, so the search sees the code after about one period. After
-calibration the code does not change. The fix still to be made is in the DAC: lower cell-node
-capacitance (shorter drain tracks), or cell nodes held by a low-impedance path while the
-steering changes side, so that every code settles within a fraction of a period.
+The same sweep on the DAC without cascodes read smallest steps of -0.05 to -0.94 mV (every seed
+non-monotonic) and a largest step of 1.56 mV on seed 2; the nominal run read 0.133 to
+0.476 mV. The converters' V1 nodes swing by about 0.19 V every cycle, and the swing reached
+each bit's long cell track through the wiring and the switch. Each track gave the charge
+back at its own time constant (C nUt / I, up to 0.43 us for bit 0), so the low bits weighed up
+to about 2% more than their share, and a track also moved by up to 45 mV when its bit changed
+side. Holding each code four periods (hand runs of seeds 2 and 3) had removed most of the
+second part but not the first. The failure note "Trim DAC bit weights moved by the
+converters' swing" has the analysis, the three attempts and the fix.

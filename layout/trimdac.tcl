@@ -153,8 +153,12 @@ for {set r 0} {$r < $rows} {incr r} {
 rect metal1 [expr {$xr+0.8}] -1.65 [expr {$xr+1.8}] [expr {($rows-1)*$py-1.2}]
 
 # steering switches, one row a bit and one for the half-step cell; fingers of 0.42 um, 2^k a bit
-set xs0 [expr {$bus(cell7) + 2.5}]
+# cascodes between the buses and the switches: a vdd column for their gates, then up to 24 um of devices
+set xcv [expr {$bus(cell7) + 1.5}]
+set xc0 [expr {$xcv + 1.0}]
+set xs0 [expr {$xc0 + 25.5}]
 set xa0 [expr {$xs0 + 1.0}]
+set xjog [expr {$xa0 - 1.4}]
 set xg [expr {$xa0 + 128*0.48 + 1.0}]
 set xouta [expr {$xg + 0.5}]
 set xb0s [expr {$xg + 2.0}]
@@ -165,9 +169,9 @@ set xp [expr {$xn + 3.5}]
 set xvdd [expr {$xp + 2.4}]
 set xmid [expr {($xn + $xp)/2.0}]
 
-# switch fingers from contact x0: sources down to the cell bar, drains up to the output bar
+# low-threshold switch fingers from contact x0: sources down to the steering bar, drains up to the output bar
 proc steering {x0 ys fingers gate_y} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf $fingers \
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.15 nf $fingers \
         guard 0 topc 1 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100]
     place $cell [expr {$x0 + $fingers*0.24}] $ys
     for {set i 0} {$i <= $fingers} {incr i} {
@@ -187,6 +191,54 @@ proc steering {x0 ys fingers gate_y} {
     rect metal1 $xl [expr {$ys-0.6}] $xe [expr {$ys-0.37}]
     rect metal1 $xl [expr {$ys-1.2}] [expr {$x0-0.47}] [expr {$ys+0.8}]
     stack [expr {$x0-0.6}] [expr {$ys+$gate_y}]
+}
+
+# metal1 to metal3 via stack
+proc stack3 {x y} {
+    rect metal1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    cut metal2 $x $y 0.2
+    cut metal3 $x $y 0.25
+    cut via1 $x $y 0.13
+    cut via2 $x $y 0.14
+}
+
+# cascode of a row, gate on vdd: the bus joins the sources through the cell bar at ys-1.7, the drains
+# join the steering bar at ys+1.45, which drops to ys-1.7 at xjog and runs under the switches.
+# Parallel devices of one size; the gate contact sits W/2 + 0.16 um above the diffusion's centre
+set cascodes {cell0 {0.42 7.5 1} cell1 {0.42 3.75 1} cell2 {0.45 2 1} cell3 {0.9 2 1} cell4 {1.8 2 1}
+    cell5 {1.8 2 2} cell6 {1.8 2 4} cell7 {1.8 2 8} half {0.42 7.5 1}}
+proc cascode {net ys} {
+    global cascodes bus xcv xc0 xjog
+    lassign [dict get $cascodes $net] w l count
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf 1 guard 0 \
+        topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100]
+    set yp [expr {$ys-0.155}]
+    set yg [expr {$yp + $w/2.0 + 0.275}]
+    set half [expr {$l/2.0 + 0.145}]
+    for {set i 0} {$i < $count} {incr i} {
+        set xd [expr {$xc0 + $l/2.0 + 0.3 + $i*($l+1.0)}]
+        place $cell $xd $ys
+        foreach side {-1 1} {
+            set x [expr {$xd + $side*$half}]
+            rect metal1 [expr {$x-0.13}] [expr {$yp-0.18}] [expr {$x+0.13}] [expr {$yp+0.18}]
+            cut metal2 $x $yp 0.2
+            cut via1 $x $yp 0.13
+            if {$side < 0} {
+                rect metal2 [expr {$x-0.13}] [expr {$ys-1.9}] [expr {$x+0.13}] $yp
+            } else {
+                rect metal2 [expr {$x-0.13}] $yp [expr {$x+0.13}] [expr {$ys+1.65}]
+            }
+        }
+    }
+    set xlast [expr {$xc0 + $l/2.0 + 0.3 + ($count-1)*($l+1.0)}]
+    rect metal2 [expr {$bus($net)-0.2}] [expr {$ys-1.9}] [expr {$xlast-$half+0.13}] [expr {$ys-1.5}]
+    cut via2 $bus($net) [expr {$ys-1.7}] 0.14
+    rect metal2 [expr {$xc0 + $l + 0.3 - 0.13}] [expr {$ys+1.25}] [expr {$xjog+0.15}] [expr {$ys+1.65}]
+    rect metal2 [expr {$xjog-0.15}] [expr {$ys-1.9}] [expr {$xjog+0.15}] [expr {$ys+1.65}]
+    label_net [string map {cell st half sth} $net] metal2 [expr {$xjog-0.15}] [expr {$ys-0.2}] \
+        [expr {$xjog+0.15}] [expr {$ys+0.2}]
+    rect metal1 [expr {$xcv-0.13}] [expr {$yg-0.115}] [expr {$xlast+$l/2.0-0.02}] [expr {$yg+0.115}]
+    stack3 $xcv $yg
 }
 
 set rows_s {cell0 1 cell1 2 cell2 4 cell3 8 cell4 16 cell5 32 cell6 64 cell7 128 half 1}
@@ -225,8 +277,8 @@ foreach {net fingers} $rows_s {
     }
     rect metal2 [expr {$xb0s+0.35}] [expr {$ys+1.5}] [expr {$xoutb+0.2}] [expr {$ys+1.9}]
     cut via2 $xoutb [expr {$ys+1.7}] 0.14
-    rect metal2 [expr {$bus($net)-0.2}] [expr {$ys-1.9}] [expr {$xb0s+$fingers*0.48+0.13}] [expr {$ys-1.5}]
-    cut via2 $bus($net) [expr {$ys-1.7}] 0.14
+    cascode $net $ys
+    rect metal2 [expr {$xjog-0.15}] [expr {$ys-1.9}] [expr {$xb0s+$fingers*0.48+0.13}] [expr {$ys-1.5}]
 
     # inverter: input bar over both gates, output joined below
     place $ncell $xn [expr {$ys+0.155}]
@@ -252,10 +304,10 @@ foreach {net fingers} $rows_s {
     # substrate tap between switch rows, tied to both vss buses
     set yt [expr {$ys+2.5}]
     rect metal1 [expr {$xr+0.8}] [expr {$yt-0.25}] [expr {$xvss+0.2}] [expr {$yt+0.25}]
-    rect psubdiff $xs0 [expr {$yt-0.2}] [expr {$xvss-0.5}] [expr {$yt+0.2}]
-    rect psubdiffcont [expr {$xs0+0.2}] [expr {$yt-0.085}] [expr {$xvss-0.7}] [expr {$yt+0.085}]
-    rect locali [expr {$xs0+0.1}] [expr {$yt-0.2}] [expr {$xvss-0.6}] [expr {$yt+0.2}]
-    rect mcon [expr {$xs0+0.2}] [expr {$yt-0.085}] [expr {$xvss-0.7}] [expr {$yt+0.085}]
+    rect psubdiff $xc0 [expr {$yt-0.2}] [expr {$xvss-0.5}] [expr {$yt+0.2}]
+    rect psubdiffcont [expr {$xc0+0.2}] [expr {$yt-0.085}] [expr {$xvss-0.7}] [expr {$yt+0.085}]
+    rect locali [expr {$xc0+0.1}] [expr {$yt-0.2}] [expr {$xvss-0.6}] [expr {$yt+0.2}]
+    rect mcon [expr {$xc0+0.2}] [expr {$yt-0.085}] [expr {$xvss-0.7}] [expr {$yt+0.085}]
     cut metal2 $xvss $yt 0.2
     cut via1 $xvss $yt 0.13
     cut via2 $xvss $yt 0.14
@@ -273,14 +325,16 @@ rect mcon [expr {$xp+1.115}] [expr {$ys_low-1.0}] [expr {$xp+1.285}] [expr {$ys_
 rect metal1 [expr {$xp+1.0}] [expr {$ys_low-1.2}] [expr {$xp+1.4}] [expr {$ys_high+1.2}]
 
 # replica branch: res_high_po snake from vdd to v1r, mp3 copy in its own n-well, diode units on bias
-set res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 130 nx 20 snake 1 \
+# twenty segments of 130 um, about 2.6 MOhm; the heads sit 1.08 um inside the segment ends
+set lsnake 130
+set res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $lsnake nx 20 snake 1 \
     guard 0 full_metal 1]
 set xsnake -26.0
 set ysnake 82.0
 place $res $xsnake $ysnake
 set xh1 [expr {$xsnake-7.885}]
 set xh2 [expr {$xsnake+7.885}]
-set yh [expr {$ysnake-63.92}]
+set yh [expr {$ysnake-$lsnake/2.0+1.08}]
 foreach xh [list $xh1 $xh2] {
     rect mcon [expr {$xh-0.085}] [expr {$yh-0.8}] [expr {$xh+0.085}] [expr {$yh+0.8}]
     rect metal1 [expr {$xh-0.15}] [expr {$yh-0.9}] [expr {$xh+0.15}] [expr {$yh+0.9}]
@@ -326,6 +380,8 @@ rect metal3 [expr {$xouta-0.2}] [expr {$ys_low+1.5}] [expr {$xouta+0.2}] [expr {
 rect metal3 [expr {$xoutb-0.2}] [expr {$ys_low+1.5}] [expr {$xoutb+0.2}] [expr {$ys_high+1.9}]
 rect metal3 [expr {$xvss-0.2}] [expr {$ys_low-0.2}] [expr {$xvss+0.2}] [expr {$ys_high+2.7}]
 rect metal3 [expr {$xvdd-0.2}] -8.2 [expr {$xvdd+0.2}] [expr {$ys_high+1.9}]
+rect metal3 [expr {$xcv-0.2}] -8.2 [expr {$xcv+0.2}] [expr {$ys_high+1.5}]
+cut via3 $xcv -8.0 0.16
 
 # ports
 label_net outa metal3 [expr {$xouta-0.2}] [expr {$ys_high+0.9}] [expr {$xouta+0.2}] [expr {$ys_high+1.9}] 10

@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 220 370 0 1 {name=l21 sig_type=std_logic lab=cell7}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l23 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MSWA7
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=MSWA7
 L=0.15
 W=0.42
 nf=1
@@ -126,14 +126,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 170 0 1 {name=l25 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 120 230 0 1 {name=l26 sig_type=std_logic lab=cell7}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l26 sig_type=std_logic lab=st7}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l27 sig_type=std_logic lab=trim7}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MSWB7
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=MSWB7
 L=0.15
 W=0.42
 nf=1
@@ -144,11 +144,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 170 0 1 {name=l29 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l30 sig_type=std_logic lab=cell7}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l30 sig_type=std_logic lab=st7}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=off7}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -50 0 0 {name=MINVP7
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 620 370 0 1 {name=l41 sig_type=std_logic lab=cell6}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l43 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MSWA6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MSWA6
 L=0.15
 W=0.42
 nf=1
@@ -216,14 +216,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 170 0 1 {name=l45 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l46 sig_type=std_logic lab=cell6}
+C {devices/lab_pin.sym} 520 230 0 1 {name=l46 sig_type=std_logic lab=st6}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l47 sig_type=std_logic lab=trim6}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MSWB6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=MSWB6
 L=0.15
 W=0.42
 nf=1
@@ -234,11 +234,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 170 0 1 {name=l49 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l50 sig_type=std_logic lab=cell6}
+C {devices/lab_pin.sym} 720 230 0 1 {name=l50 sig_type=std_logic lab=st6}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l51 sig_type=std_logic lab=off6}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -50 0 0 {name=MINVP6
@@ -295,7 +295,7 @@ C {devices/lab_pin.sym} 1020 370 0 1 {name=l61 sig_type=std_logic lab=cell5}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l63 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MSWA5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=MSWA5
 L=0.15
 W=0.42
 nf=1
@@ -306,14 +306,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 170 0 1 {name=l65 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l66 sig_type=std_logic lab=cell5}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l66 sig_type=std_logic lab=st5}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l67 sig_type=std_logic lab=trim5}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MSWB5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=MSWB5
 L=0.15
 W=0.42
 nf=1
@@ -324,11 +324,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 170 0 1 {name=l69 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1120 230 0 1 {name=l70 sig_type=std_logic lab=cell5}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l70 sig_type=std_logic lab=st5}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l71 sig_type=std_logic lab=off5}
 C {devices/lab_pin.sym} 1120 200 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -50 0 0 {name=MINVP5
@@ -385,7 +385,7 @@ C {devices/lab_pin.sym} 1420 370 0 1 {name=l81 sig_type=std_logic lab=cell4}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l83 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MSWA4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 200 0 0 {name=MSWA4
 L=0.15
 W=0.42
 nf=1
@@ -396,14 +396,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 170 0 1 {name=l85 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l86 sig_type=std_logic lab=cell4}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l86 sig_type=std_logic lab=st4}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l87 sig_type=std_logic lab=trim4}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MSWB4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MSWB4
 L=0.15
 W=0.42
 nf=1
@@ -414,11 +414,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l89 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l90 sig_type=std_logic lab=cell4}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l90 sig_type=std_logic lab=st4}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l91 sig_type=std_logic lab=off4}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -50 0 0 {name=MINVP4
@@ -475,7 +475,7 @@ C {devices/lab_pin.sym} 1820 370 0 1 {name=l101 sig_type=std_logic lab=cell3}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l103 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MSWA3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 200 0 0 {name=MSWA3
 L=0.15
 W=0.42
 nf=1
@@ -486,14 +486,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 170 0 1 {name=l105 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 1720 230 0 1 {name=l106 sig_type=std_logic lab=cell3}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l106 sig_type=std_logic lab=st3}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l107 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 1720 200 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MSWB3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 200 0 0 {name=MSWB3
 L=0.15
 W=0.42
 nf=1
@@ -504,11 +504,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 170 0 1 {name=l109 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1920 230 0 1 {name=l110 sig_type=std_logic lab=cell3}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l110 sig_type=std_logic lab=st3}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l111 sig_type=std_logic lab=off3}
 C {devices/lab_pin.sym} 1920 200 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -50 0 0 {name=MINVP3
@@ -565,7 +565,7 @@ C {devices/lab_pin.sym} 2220 370 0 1 {name=l121 sig_type=std_logic lab=cell2}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2180 400 0 0 {name=l123 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MSWA2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=MSWA2
 L=0.15
 W=0.42
 nf=1
@@ -576,14 +576,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l125 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 2120 230 0 1 {name=l126 sig_type=std_logic lab=cell2}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l126 sig_type=std_logic lab=st2}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l127 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=MSWB2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 200 0 0 {name=MSWB2
 L=0.15
 W=0.42
 nf=1
@@ -594,11 +594,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 170 0 1 {name=l129 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 2320 230 0 1 {name=l130 sig_type=std_logic lab=cell2}
+C {devices/lab_pin.sym} 2320 230 0 1 {name=l130 sig_type=std_logic lab=st2}
 C {devices/lab_pin.sym} 2280 200 0 0 {name=l131 sig_type=std_logic lab=off2}
 C {devices/lab_pin.sym} 2320 200 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -50 0 0 {name=MINVP2
@@ -655,7 +655,7 @@ C {devices/lab_pin.sym} 2620 370 0 1 {name=l141 sig_type=std_logic lab=cell1}
 C {devices/lab_pin.sym} 2620 430 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2580 400 0 0 {name=l143 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 2620 400 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=MSWA1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 200 0 0 {name=MSWA1
 L=0.15
 W=0.42
 nf=1
@@ -666,14 +666,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2520 170 0 1 {name=l145 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 2520 230 0 1 {name=l146 sig_type=std_logic lab=cell1}
+C {devices/lab_pin.sym} 2520 230 0 1 {name=l146 sig_type=std_logic lab=st1}
 C {devices/lab_pin.sym} 2480 200 0 0 {name=l147 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 2520 200 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MSWB1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 200 0 0 {name=MSWB1
 L=0.15
 W=0.42
 nf=1
@@ -684,11 +684,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 170 0 1 {name=l149 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 2720 230 0 1 {name=l150 sig_type=std_logic lab=cell1}
+C {devices/lab_pin.sym} 2720 230 0 1 {name=l150 sig_type=std_logic lab=st1}
 C {devices/lab_pin.sym} 2680 200 0 0 {name=l151 sig_type=std_logic lab=off1}
 C {devices/lab_pin.sym} 2720 200 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -50 0 0 {name=MINVP1
@@ -745,7 +745,7 @@ C {devices/lab_pin.sym} 3020 370 0 1 {name=l161 sig_type=std_logic lab=cell0}
 C {devices/lab_pin.sym} 3020 430 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2980 400 0 0 {name=l163 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 3020 400 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=MSWA0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 200 0 0 {name=MSWA0
 L=0.15
 W=0.42
 nf=1
@@ -756,14 +756,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2920 170 0 1 {name=l165 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 2920 230 0 1 {name=l166 sig_type=std_logic lab=cell0}
+C {devices/lab_pin.sym} 2920 230 0 1 {name=l166 sig_type=std_logic lab=st0}
 C {devices/lab_pin.sym} 2880 200 0 0 {name=l167 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 2920 200 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 200 0 0 {name=MSWB0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 200 0 0 {name=MSWB0
 L=0.15
 W=0.42
 nf=1
@@ -774,11 +774,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3120 170 0 1 {name=l169 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 3120 230 0 1 {name=l170 sig_type=std_logic lab=cell0}
+C {devices/lab_pin.sym} 3120 230 0 1 {name=l170 sig_type=std_logic lab=st0}
 C {devices/lab_pin.sym} 3080 200 0 0 {name=l171 sig_type=std_logic lab=off0}
 C {devices/lab_pin.sym} 3120 200 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -50 0 0 {name=MINVP0
@@ -818,7 +818,9 @@ C {devices/lab_pin.sym} 3020 80 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2980 50 0 0 {name=l179 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 3020 50 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {one instance a bit, mult = 2^k, 21 um2 a unit. the kit divides the threshold sigma by sqrt(w l mult), so each bit draws the mismatch of its 2^k drawn units at a fifth of the cpu time of separate instances} 200 460 0 0 0.3 0.3 {}
-T {switches scale with the bit, so every cell drain sits at the same voltage} 200 490 0 0 0.3 0.3 {}
+T {steering switches scale with the bit and are low-threshold, so that the cascode below them keeps about 0.1 V of drain-source voltage at ss and -40 C} 200 490 0 0 0.3 0.3 {}
+T {each cascode, gate on vdd, holds its bit's long cell track still: the converter nodes swing about 0.19 V every cycle, and without it that swing reached the tracks through the switches and the wiring, and each track gave its charge back to the converters slowly, in proportion to its own time constant, so the low bits weighed up to 2 % too much} 200 520 0 0 0.3 0.3 {}
+T {a cascode is sized at about 1/50 of its switches' w/l, so that its gate-source voltage exceeds theirs by about 0.13 v in weak inversion; its mismatch does not reach the output} 200 550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 300 0 0 {name=MHALF
 L=14
 W=1.5
@@ -837,7 +839,7 @@ C {devices/lab_pin.sym} 3420 270 0 1 {name=l181 sig_type=std_logic lab=half}
 C {devices/lab_pin.sym} 3420 330 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 300 0 0 {name=l183 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 3420 300 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 200 0 0 {name=MSWH
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 200 0 0 {name=MSWH
 L=0.15
 W=0.42
 nf=1
@@ -848,14 +850,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3320 170 0 1 {name=l189 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 3320 230 0 1 {name=l190 sig_type=std_logic lab=half}
+C {devices/lab_pin.sym} 3320 230 0 1 {name=l190 sig_type=std_logic lab=sth}
 C {devices/lab_pin.sym} 3280 200 0 0 {name=l191 sig_type=std_logic lab=cal}
 C {devices/lab_pin.sym} 3320 200 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=MDUMP
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 200 0 0 {name=MDUMP
 L=0.15
 W=0.42
 nf=1
@@ -866,11 +868,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3520 170 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3520 230 0 1 {name=l194 sig_type=std_logic lab=half}
+C {devices/lab_pin.sym} 3520 230 0 1 {name=l194 sig_type=std_logic lab=sth}
 C {devices/lab_pin.sym} 3480 200 0 0 {name=l195 sig_type=std_logic lab=calb}
 C {devices/lab_pin.sym} 3520 200 0 1 {name=l196 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -50 0 0 {name=MINVPH
@@ -909,3 +911,165 @@ C {devices/lab_pin.sym} 3420 20 0 1 {name=l201 sig_type=std_logic lab=calb}
 C {devices/lab_pin.sym} 3420 80 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 50 0 0 {name=l203 sig_type=std_logic lab=cal}
 C {devices/lab_pin.sym} 3420 50 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MCAS0
+L=7.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 270 0 1 {name=l205 sig_type=std_logic lab=st0}
+C {devices/lab_pin.sym} 3020 330 0 1 {name=l206 sig_type=std_logic lab=cell0}
+C {devices/lab_pin.sym} 2980 300 0 0 {name=l207 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 300 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MCAS1
+L=3.75
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 270 0 1 {name=l209 sig_type=std_logic lab=st1}
+C {devices/lab_pin.sym} 2620 330 0 1 {name=l210 sig_type=std_logic lab=cell1}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=l211 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 300 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=MCAS2
+L=2
+W=0.45
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 270 0 1 {name=l213 sig_type=std_logic lab=st2}
+C {devices/lab_pin.sym} 2220 330 0 1 {name=l214 sig_type=std_logic lab=cell2}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=l215 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 300 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MCAS3
+L=2
+W=0.9
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 270 0 1 {name=l217 sig_type=std_logic lab=st3}
+C {devices/lab_pin.sym} 1820 330 0 1 {name=l218 sig_type=std_logic lab=cell3}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 300 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MCAS4
+L=2
+W=1.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 270 0 1 {name=l221 sig_type=std_logic lab=st4}
+C {devices/lab_pin.sym} 1420 330 0 1 {name=l222 sig_type=std_logic lab=cell4}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l223 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 300 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MCAS5
+L=2
+W=1.8
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=l225 sig_type=std_logic lab=st5}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=l226 sig_type=std_logic lab=cell5}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l227 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 300 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MCAS6
+L=2
+W=1.8
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l229 sig_type=std_logic lab=st6}
+C {devices/lab_pin.sym} 620 330 0 1 {name=l230 sig_type=std_logic lab=cell6}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l231 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 300 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MCAS7
+L=2
+W=1.8
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 270 0 1 {name=l233 sig_type=std_logic lab=st7}
+C {devices/lab_pin.sym} 220 330 0 1 {name=l234 sig_type=std_logic lab=cell7}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l235 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 300 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=MCASH
+L=7.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 270 0 1 {name=l237 sig_type=std_logic lab=sth}
+C {devices/lab_pin.sym} 3620 330 0 1 {name=l238 sig_type=std_logic lab=half}
+C {devices/lab_pin.sym} 3580 300 0 0 {name=l239 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 300 0 1 {name=l240 sig_type=std_logic lab=vss}

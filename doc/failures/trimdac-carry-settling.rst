@@ -31,11 +31,11 @@ then read steps from 0.133 to 0.476 mV (``trim`` bench, extracted core). The rem
 around the carries is the part of the disturbance that has not settled after one period, and
 is within the step rows.
 
-Open
-----
+Later
+-----
 
-On the mismatch seeds the same bench still reads non-monotonic steps at the carries, from
--0.05 to -0.94 mV, and a largest step of 1.56 mV on seed 2 (``make transfer``, recorded in
-"Trim transfer on the mismatch seeds"). The cell nodes settle with C / gm of up to 0.7 us,
-because each is held only by a switch that carries a few nanoamperes. The fix in the DAC
-itself is not made yet.
+On the mismatch seeds the same bench still read non-monotonic steps at the carries, from
+-0.05 to -0.94 mV, and a largest step of 1.56 mV on seed 2 (``make transfer``). The cause
+was wider than the code changes: the converters' V1 nodes swing every cycle and the slow cell
+tracks returned that charge at their own time constants. A cascode per bit at the switch
+block fixed both (failure note "Trim DAC bit weights moved by the converters' swing").
