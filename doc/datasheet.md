@@ -174,8 +174,8 @@ Magic's full rules) and LVS with netgen.
 |---|---|---|
 | vtc_pair | 27,689 um2 | both voltage-to-time converters, resistors interdigitated, ramp capacitors in common centroid |
 | saff | 834 um2 | sense-amplifier flip-flop and SR latch |
-| trimdac | 95,467 um2 | 320 units in a common-centroid array inside a ring of dummies |
-| comparator core, sum of leaves | 123,990 um2 | |
+| trimdac | 100,549 um2 | 320 units in a common-centroid array inside a ring of dummies, a cascode per bit at the switch block |
+| comparator core, sum of leaves | 129,072 um2 | |
 
 Areas are `CELL.area_um2` of the sign-off run of commit 925c14a (`bash .ci/run` on a clean
 clone), from the drawn layouts.
@@ -265,10 +265,11 @@ differential input. Run of 2026-12-20, `make trim-transfer`, comparator core ext
 
 | range at code 0 | range at code 255 | largest step | smallest step |
 |---|---|---|---|
-| -46.76 mV | +46.75 mV | 0.476 mV | 0.133 mV |
+| -46.69 mV | +46.70 mV | 0.382 mV | 0.328 mV |
 
-This run is a single corner without mismatch. The transfer on the eight mismatch seeds, where
-some steps are negative, is recorded in "Trim transfer on the mismatch seeds".
+This run is a single corner without mismatch, on the trim DAC with a cascode per bit. The
+transfer on the eight mismatch seeds, monotonic on every seed with steps of 0.086 to 0.433 mV,
+is recorded in "Trim transfer on the mismatch seeds".
 
 ## Comparison with published figures
 
