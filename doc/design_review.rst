@@ -5,7 +5,7 @@ The architecture was read against the specification before any circuit was drawn
 readers who had no part in it and who worked concrete cases by hand. A second reading
 later added two cases (S1 and S2), a reading of the landed converter added
 seven more (T1 to T7), the behavioural model's work added two (T8 and T9), and the trim
-transfer on the mismatch seeds added T10. Each finding below is listed with the fix taken and
+transfer on the mismatch seeds added T10 and the crossed corners T11. Each finding below is listed with the fix taken and
 the bench run or test that covers it. A run named here is a ``signoff`` bench of the
 configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
 
@@ -194,6 +194,19 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
        swing".
      - ``make transfer``, outside CI (every seed monotonic, steps 0.086 to 0.433 mV);
        ``trim`` bench, rows ``trim_step`` and ``trim_monotonic`` at every corner
+   * - T11
+     - moderate
+     - At ff, 1.71 V, 85 C the top switch's LVT PMOS leaked 2.4 nA with the top plate at
+       1.625 V, 85 mV under its gate (sampled error 0.31 LSB, DAC settling 0.20 LSB), and at
+       ss, 1.71 V, 85 C the top plate peaked at 1.770 V at the hand-over from sampling.
+     - PMOS sides at L = 1.4 um (27 and 7.4 um wide), which leak about half as much, and a
+       dummy PMOS on ``top`` and on ``hold`` that turns on as the switches open: it takes back
+       the longer PMOS's extra channel charge and adds about 3% to the node's capacitance
+       only after sampling. Failure note "Top plate leaking through the open top switch at
+       low supply".
+     - ``sampler`` bench at every corner, project rows ``frontend_sample_error_low_supply``
+       and ``frontend_dac_settle_low_supply`` (every corner at 1.71 V) and
+       ``frontend_top_high_hot`` (every corner at 85 C); ``make crossed``, outside CI
 
 
 Planted faults
@@ -213,10 +226,18 @@ which the named row must fail. The patches are in ``tests/faults``.
      - The trim vote needs one agreeing comparison more than a majority.
      - ``logic`` bench, row ``logic_bench``
    * - ``sampler_top_pmos_width``
-     - The PMOS of the top-plate switch is entered as 1.2 um instead of 12 um. The
-       ``sampler`` bench read a loop time constant of 76.7 ns at ss_cold (schematic) in the
-       clean-clone run of commit 925c14a.
+     - The PMOS of the top-plate switch is entered as 2.7 um instead of 27 um. The
+       ``sampler`` bench read a loop time constant of 74.9 ns at ss_cold (schematic) in a
+       hand run of ``signoff sim`` on a patched copy on 2026-12-20 (76.7 ns in the clean-clone
+       run of commit 925c14a, when the PMOS was 12 um by 0.7 um and the slip 1.2 um).
      - ``sampler`` bench, row ``frontend_loop_tau``
+   * - ``sampler_top_pmos_length``
+     - The PMOS of the top-plate switch is entered at L = 0.7 um, its length before it was
+       widened, instead of 1.4 um. With the top plate near the supply at ff, 85 C and 1.71 V
+       it leaks several times more, and the ``sampler`` bench read a DAC settling error of
+       0.116 LSB at ff_hot with the supply at 1.71 V (hand run of ``signoff sim`` on a patched
+       copy, 2026-12-20).
+     - ``sampler`` bench, project row ``frontend_dac_settle_low_supply``
    * - ``trimdac_tracks_every_row``
      - Every drain track of the trim DAC runs through every row of the unit array. LVS
        still matches, but the tracks couple into the bias gate lines, and the ``startup``

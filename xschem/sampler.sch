@@ -67,8 +67,8 @@ C {devices/lab_pin.sym} 880 -300 0 0 {name=l39 sig_type=std_logic lab=top_on}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l40 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M2
-W=12
-L=0.7
+W=27
+L=1.4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -80,7 +80,9 @@ C {devices/lab_pin.sym} 1080 -300 0 0 {name=l43 sig_type=std_logic lab=top_onb}
 C {devices/lab_pin.sym} 1120 -270 0 0 {name=l44 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l45 sig_type=std_logic lab=vdd}
 T {loop rule at ss_cold, about 0.8 kohm at mid-rail} 1180 -300 0 0 0.2 0.2 {}
-T {p side at l = 0.7, because at l = 0.35 it leaks 15 na at ff_hot with the top plate near vdd} 1180 -260 0 0 0.2 0.2 {}
+T {p side at l = 1.4 and w = 27, w/l 13 % above the former 12/0.7: at 0.7 it leaked 2.4 na at ff, 85 c and 1.71 v with the top plate at 1.625 v, 85 mv under its gate, and about 1.1 na at 1.4} 1180 -260 0 0 0.2 0.2 {}
+T {dummies m5 and m6, on while the switches are open: they take back about the channel charge that the longer p sides add when they open,} 2900 -700 0 0 0.2 0.2 {}
+T {and their channels add about 3 % to the top and hold capacitance only after sampling, which narrows the top plate's range without slowing the sampling loop} 2900 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -300 0 0 {name=M3
 W=2.2
 L=0.15
@@ -95,8 +97,8 @@ C {devices/lab_pin.sym} 1480 -300 0 0 {name=l47 sig_type=std_logic lab=top_on}
 C {devices/lab_pin.sym} 1520 -270 0 0 {name=l48 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1520 -300 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=M4
-W=3.3
-L=0.7
+W=7.4
+L=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -420,3 +422,29 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 300 770 0 0 {name=l148 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 300 830 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -600 0 0 {name=M5
+W=10.5
+L=1.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -630 0 0 {name=l150 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 2980 -600 0 0 {name=l151 sig_type=std_logic lab=top_on}
+C {devices/lab_pin.sym} 3020 -570 0 0 {name=l152 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 3020 -600 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -600 0 0 {name=M6
+W=2.9
+L=1.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -630 0 0 {name=l154 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 3280 -600 0 0 {name=l155 sig_type=std_logic lab=top_on}
+C {devices/lab_pin.sym} 3320 -570 0 0 {name=l156 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 3320 -600 0 0 {name=l157 sig_type=std_logic lab=vdd}
