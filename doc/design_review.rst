@@ -254,4 +254,6 @@ which the named row must fail. The patches are in ``tests/faults``.
        bit 2 weighs eight LSB instead of four. The ``model`` bench read 7.454 to 7.481 bit
        on the 24 seeds (model fed from the schematic array) in the clean-clone run of
        commit 925c14a.
-     - ``model`` bench, row ``enob``
+     - ``model`` bench, project row ``enob_nominal`` (one run at tt without mismatch, 7.487 bit
+       in a hand run on a patched copy on 2026-12-20; ``enob`` itself read 7.460 to 7.485 bit
+       on the eight tt seeds of that run)

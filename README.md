@@ -43,23 +43,23 @@ specification's.
 | conversion_typical: worst of five DC levels after calibration | 1 LSB | 0 LSB | | | met |
 | conversion_corners: same | 3 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | calibration_time: reset release to cal_done | 40 us | 37.07 us | 37.07 us | 37.07 us | met |
-| power at 200 kS/s: supply 50.65, reference 1.56, controller 2.80 uW | 120 uW | 55.01 uW | | | met |
-| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.174 | 0.131 | 0.212 | met |
-| comparator_noise_stretch | 0.4 mV rms | 0.174 | 0.131 | 0.212 | met |
-| offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 0.266 mV | 0.203 mV | 0.266 mV | met |
-| offset_untrimmed, worst of 8 seeds (reported) | none | 6.89 mV | 7.64 mV | 8.11 mV | reported |
-| delay_half_bit: zero-input decision delay | 227.2 ns | 119.4 ns | 173.3 ns | 85.2 ns | met |
-| delay_drift at tt, -40 C and 85 C against 27 C | 25% | 5.31% at -40 C, 3.85% at 85 C | | | met |
-| trim_range_negative | at least 30 mV | 46.76 mV | 36.76 mV | 53.48 mV | met |
-| trim_range_positive | at least 30 mV | 46.75 mV | 36.76 mV | 53.46 mV | met |
-| trim_step: largest step | 1.2 mV | 0.476 mV | 0.387 mV | 0.508 mV | met |
-| trim_monotonic: smallest signed step | above 0 | 0.133 mV | 0.085 mV | 0.214 mV | met |
-| enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.675 bit | 9.732 bit | 9.612 bit | met |
-| model_agreement: largest difference of model and transistor codes at the five levels | 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
+| power at 200 kS/s: supply 50.89, reference 1.56, controller 2.82 uW | 120 uW | 55.27 uW | | | met |
+| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.173 | 0.130 | 0.211 | met |
+| comparator_noise_stretch | 0.4 mV rms | 0.173 | 0.130 | 0.211 | met |
+| offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 0.266 mV | 0.176 mV | 0.359 mV | met |
+| offset_untrimmed, worst of 8 seeds (reported) | none | 7.55 mV | 5.02 mV | 8.95 mV | reported |
+| delay_half_bit: zero-input decision delay | 227.2 ns | 119.4 ns | 173.4 ns | 85.2 ns | met |
+| delay_drift at tt, -40 C and 85 C against 27 C | 25% | 5.09% at -40 C, 3.87% at 85 C | | | met |
+| trim_range_negative | at least 30 mV | 46.69 mV | 36.80 mV | 53.45 mV | met |
+| trim_range_positive | at least 30 mV | 46.70 mV | 36.80 mV | 53.46 mV | met |
+| trim_step: largest step | 1.2 mV | 0.382 mV | 0.311 mV | 0.439 mV | met |
+| trim_monotonic: smallest signed step | above 0 | 0.328 mV | 0.256 mV | 0.374 mV | met |
+| enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.657 bit | 9.736 bit | 9.600 bit | met |
+| model_agreement: largest difference of model and transistor codes at the five levels | 1 LSB | 1 LSB | 1 LSB | 0 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0 failures, 0 unknown outputs | | | met |
 | flow_routing, sky130hd OpenROAD flow | 0 | 0 violations | | | met |
 | flow setup and hold slack, 5% derate | at least 0 | slow 360.34 ns and 0.874 ns, fast 362.60 ns and 0.236 ns | | | met |
-| core_delay_half_bit (`signoff/comparator.toml`, core alone) | 227.2 ns | 119.4 ns | 173.5 ns | 85.3 ns | met |
+| core_delay_half_bit (`signoff/comparator.toml`, core alone) | 227.2 ns | 119.5 ns | 173.3 ns | 85.3 ns | met |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in the same
 run. The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that
@@ -86,14 +86,17 @@ The project's own rows, held at every corner in the same run:
 
 | project row | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| frontend_sample_error: sampled error after a full-scale step | 0.2 LSB | 0.0034 | 0.0012 | 0.0166 |
-| frontend_loop_tau: sampling loop time constant | 50 ns | 28.5 | 48.9 | 19.9 |
-| frontend_dac_settle: DAC error at the end of the reset phase | 0.1 LSB | 0.0009 | 0.0012 | 0.0152 |
-| frontend_top_low and frontend_top_high: top-plate range | 0.05 to 1.75 V | 0.109 to 1.698 | 0.058 to 1.641 | 0.162 to 1.746 |
-| frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.32 | 0.45 | 0.27 |
-| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0011 | 0.0031 | 0.0031 |
-| offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0001 | 0.0009 | 0.0007 |
-| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0065 | 0.0039 | 0.0046 |
+| frontend_sample_error: sampled error after a full-scale step | 0.2 LSB | 0.0113 | 0.0196 | 0.0055 |
+| frontend_loop_tau: sampling loop time constant | 50 ns | 29.7 | 48.9 | 21.1 |
+| frontend_dac_settle: DAC error at the end of the reset phase | 0.1 LSB | 0.0007 | 0.0015 | 0.0047 |
+| frontend_top_low and frontend_top_high: top-plate range | 0.05 to 1.75 V | 0.114 to 1.661 | 0.060 to 1.619 | 0.179 to 1.702 |
+| frontend_sample_error_low_supply: the same with the supply at 1.71 V | 0.2 LSB | 0.0135 | 0.0196 | 0.0752 |
+| frontend_dac_settle_low_supply: the same with the supply at 1.71 V | 0.1 LSB | 0.0007 | 0.0015 | 0.0637 |
+| frontend_top_high_hot: highest top-plate voltage at 85 C | 1.75 V | 1.693 | 1.713 | 1.702 |
+| frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.34 | 0.50 | 0.28 |
+| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0010 | 0.0006 | 0.0031 |
+| offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0049 | 0.0046 | 0.0053 |
+| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0017 | 0.0018 | 0.0020 |
 
 The front-end rows come from the sampler bench (schematic). The loop time constant at ss_cold
 and both ends of the top-plate range have little margin, and three of these rows miss at
