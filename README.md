@@ -31,7 +31,7 @@ sequence. The datasheet is `doc/datasheet.md`.
 ## Results
 
 All figures below come from one sign-off run, `bash .ci/run` on a clean clone of this
-repository at commit 925c14a on 2026-12-20 (`signoff run` on `signoff/gurvtc.toml` and
+repository at commit ca22617 on 2026-12-20 (`signoff run` on `signoff/gurvtc.toml` and
 `signoff/comparator.toml`). The comparator core (vtc_pair, saff and trimdac) is simulated
 extracted, the trim DAC from its merged extraction (see Layout), and the sampler, the DAC, the
 bias divider and the standard cells are schematics. The behavioural model is fed from block
@@ -66,13 +66,17 @@ run. The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, appl
 order with full-scale steps between them and changed in the middle of the preceding conversion,
 and every level reads its own code at every corner.
 
-`offset_trimmed` is met on all 24 seeds (0.016 to 0.266 mV). In the clean-clone run of commit
+`offset_trimmed` is met on all 24 seeds (0.016 to 0.359 mV). In the clean-clone run of commit
 086d4f0 three seeds missed (up to 1.891 mV), because the command benches' decks let the
 transient step grow to 10 ns while the ramps rise, and the bisection that judged the search
 misread the threshold by up to 2 mV. These decks now run with a largest step of 3 ns (failure
-note "Trim search stopped below the threshold on three seeds"). The model's ENOB is 9.61 to
-9.76 bits over the 24 seeds, and the model converts the five levels to the transistors' codes
-at every corner.
+note "Trim search stopped below the threshold on three seeds"). The model's ENOB is 9.60 to
+9.76 bits over the 24 seeds. The transistors convert every level to its own code at every
+corner, and so does the model at ff_hot, but at tt the model gives 1009 for the level 1008.5 LSB,
+and at ss_cold 1007 for 1008.5 LSB and 763 for 764.5 LSB, so `model_agreement` reads 1 LSB, its
+limit, at those two corners. It read 0 at every corner in the run of commit 925c14a, before the
+top and hold switches got their dummies; why the model moved by up to an LSB at these levels
+was not examined.
 
 Two clean-clone runs were made on 2026-12-20 with this design, of commits 40dbff7 and
 925c14a; the second only added KLU to the offset bench's decks. Figures of benches that the
@@ -82,7 +86,7 @@ to 0.0065%, `trim_step` at ss_cold from 0.3875 to 0.3867 mV and `trim_monotonic`
 parasitic capacitors in different orders. Whether that order explains the differences was not
 examined.
 
-The project's own rows, held at every corner in the same run:
+The project's own rows, from the same run, held at every corner (`enob_nominal` at tt only; the rows at 1.71 V and at 85 C at every corner with that supply or temperature):
 
 | project row | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -93,14 +97,19 @@ The project's own rows, held at every corner in the same run:
 | frontend_sample_error_low_supply: the same with the supply at 1.71 V | 0.2 LSB | 0.0135 | 0.0196 | 0.0752 |
 | frontend_dac_settle_low_supply: the same with the supply at 1.71 V | 0.1 LSB | 0.0007 | 0.0015 | 0.0637 |
 | frontend_top_high_hot: highest top-plate voltage at 85 C | 1.75 V | 1.693 | 1.713 | 1.702 |
+| enob_nominal: model ENOB of the nominal design, tt without mismatch | at least 8.8 bit | 9.679 | | |
 | frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.34 | 0.50 | 0.28 |
 | sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0010 | 0.0006 | 0.0031 |
 | offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0049 | 0.0046 | 0.0053 |
-| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0017 | 0.0018 | 0.0020 |
+| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0017 | 0.00005 | 0.0020 |
 
 The front-end rows come from the sampler bench (schematic). The loop time constant at ss_cold
-and both ends of the top-plate range have little margin, and three of these rows miss at
-crossed corners ("Crossed corners").
+(48.9 ns against 50 ns) has little margin. Three project rows hold the crossings that missed
+before the top and hold switches were changed: the sampled error and the DAC settling error
+with the supply at 1.71 V at every corner (ff_hot at 1.71 V is the crossing of fast process,
+85 C and low supply), and the top plate's highest voltage at 85 C (ss_cold at 85 C is the
+crossing of slow process, 85 C and low supply). Every row of the block benches is also met at
+the five crossed corners of `make crossed` ("Crossed corners").
 
 ## Use
 

@@ -86,7 +86,7 @@ The sign-off corners are:
 Limits are the specification's. Minimum and maximum are taken over the three corners and, in
 rows with mismatch, over the eight mismatch seeds at each corner. Typical is the tt corner, or
 the mean of its eight seeds in rows with mismatch. The figures are those of the clean-clone
-sign-off run of commit 925c14a on 2026-12-20 (`bash .ci/run`, `signoff run
+sign-off run of commit ca22617 on 2026-12-20 (`bash .ci/run`, `signoff run
 signoff/gurvtc.toml`, its `spec/values.csv`).
 
 The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
@@ -100,19 +100,19 @@ simulations of the same corner and seed.
 | DC level error | worst of five levels after calibration, tt only | | 0 | | 1 | LSB | extracted core, schematic front end | conversion_typical, convert |
 | DC level error | worst of five levels after calibration | 0 | 0 | 0 | 3 | LSB | extracted core, schematic front end | conversion_corners, convert |
 | calibration time | reset release to cal_done | 37.07 | 37.07 | 37.07 | 40 | us | extracted core, schematic front end | calibration_time, convert |
-| power | 200 kS/s, supply, reference and controller, tt only | | 55.01 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
-| comparator noise | input-referred, estimate from .noise over the charging interval | 0.131 | 0.174 | 0.2121 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
-| offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.1289 | 0.2663 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
-| offset before calibration | magnitude, reported | 0.7031 | 4.137 | 8.109 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
-| comparator delay | zero differential input | 85.23 | 119.4 | 173.3 | 227.2 | ns | extracted | delay_half_bit, delay |
-| comparator delay drift | tt at -40 C, against 27 C | | 5.31 | | 25 | % | extracted | delay_drift, delay |
-| comparator delay drift | tt at 85 C, against 27 C | | 3.848 | | 25 | % | extracted | delay_drift, delay |
-| trim range, negative | correction at code 0, magnitude | 36.76 | 46.76 | 53.48 | at least 30 | mV | extracted | trim_range_negative, trim |
-| trim range, positive | correction at code 255 | 36.76 | 46.75 | 53.46 | at least 30 | mV | extracted | trim_range_positive, trim |
-| trim step, largest | between adjacent codes | 0.3867 | 0.4761 | 0.5084 | 1.2 | mV | extracted | trim_step, trim |
-| trim step, smallest | signed in the direction of the code | 0.0851 | 0.1329 | 0.2143 | above 0 | mV | extracted | trim_monotonic, trim |
-| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.612 | 9.693 | 9.763 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
-| model agreement | model against transistor codes, five DC levels | 0 | 0 | 0 | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
+| power | 200 kS/s, supply, reference and controller, tt only | | 55.27 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
+| comparator noise | input-referred, estimate from .noise over the charging interval | 0.1297 | 0.1728 | 0.211 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
+| offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.0967 | 0.3594 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
+| offset before calibration | magnitude, reported | 0.04688 | 3.188 | 8.953 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
+| comparator delay | zero differential input | 85.24 | 119.4 | 173.4 | 227.2 | ns | extracted | delay_half_bit, delay |
+| comparator delay drift | tt at -40 C, against 27 C | | 5.089 | | 25 | % | extracted | delay_drift, delay |
+| comparator delay drift | tt at 85 C, against 27 C | | 3.867 | | 25 | % | extracted | delay_drift, delay |
+| trim range, negative | correction at code 0, magnitude | 36.8 | 46.69 | 53.45 | at least 30 | mV | extracted | trim_range_negative, trim |
+| trim range, positive | correction at code 255 | 36.8 | 46.7 | 53.46 | at least 30 | mV | extracted | trim_range_positive, trim |
+| trim step, largest | between adjacent codes | 0.3109 | 0.3815 | 0.4387 | 1.2 | mV | extracted | trim_step, trim |
+| trim step, smallest | signed in the direction of the code | 0.2555 | 0.3281 | 0.3739 | above 0 | mV | extracted | trim_monotonic, trim |
+| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.600 | 9.691 | 9.763 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
+| model agreement | model against transistor codes, five DC levels | 0 | 1 | 1 | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the noise bench applies `.noise` to each converter in its charging
@@ -177,7 +177,7 @@ Magic's full rules) and LVS with netgen.
 | trimdac | 100,549 um2 | 320 units in a common-centroid array inside a ring of dummies, a cascode per bit at the switch block |
 | comparator core, sum of leaves | 129,072 um2 | |
 
-Areas are `CELL.area_um2` of the sign-off run of commit 925c14a (`bash .ci/run` on a clean
+Areas are `CELL.area_um2` of the sign-off run of commit ca22617 (`bash .ci/run` on a clean
 clone), from the drawn layouts.
 
 The following parts are not drawn yet and are simulated as schematics (sampler, cdac, vbias)
@@ -189,7 +189,7 @@ or as a standard-cell netlist:
 | cdac, 1025 MIM units and switch drivers | schematic |
 | vbias divider and keeper | schematic |
 | comparator clock and output buffers, core input buffers | kit standard cells, not placed |
-| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of commit 925c14a), not placed beside the core |
+| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of commit ca22617), not placed beside the core |
 
 No area of the whole converter can be given until the capacitor DAC and the sampler are drawn.
 
@@ -201,7 +201,7 @@ Each plot is drawn by a make target from its own run and is committed with its g
 | plot | make target | run | netlist |
 |---|---|---|---|
 | `doc/plots/model_linearity.png` | `make linearity` | `signoff sim signoff/gurvtc.toml model --corner tt --samples 2 --out build/signoff/linearity`, tt sample 1 | model |
-| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of commit 925c14a, ff_hot sample 1 | model |
+| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of commit ca22617, ff_hot sample 6 | model |
 | `doc/plots/delay_temperature.png` | `make delay-temperature` | `signoff sim signoff/gurvtc.toml delay --corner tt --at temp=-40,-20,0,27,50,85 --out build/signoff/delay-temperature` | extracted |
 | `doc/plots/trim_transfer.png` | `make trim-transfer` | `signoff sim signoff/gurvtc.toml trim --corner tt --out build/signoff/trim-transfer` | extracted |
 
@@ -217,11 +217,11 @@ Run of 2026-12-20, `make linearity`:
 
 | seed at tt | DNL | INL | ENOB |
 |---|---|---|---|
-| 1 | -0.125 to +0.109 LSB | -0.114 to +0.100 LSB | 9.684 bit |
-| 2 | -0.125 to +0.016 LSB | -0.070 to +0.070 LSB | 9.714 bit |
+| 1 | -0.062 to +0.126 LSB | -0.106 to +0.105 LSB | 9.696 bit |
+| 2 | -0.046 to +0.063 LSB | -0.052 to +0.053 LSB | 9.705 bit |
 
-On both seeds the largest DNL errors are at the major carries (codes 255, 511 and 767). The fine
-pattern of ±0.016 LSB is the ramp's resolution.
+On seed 1 the largest DNL errors are at the major carries (codes 767, 255 and 511), on seed 2 at
+codes 127 and 639. The DNL is resolved in steps of 1/64 LSB, the ramp's resolution.
 
 ### Spectrum (model)
 
@@ -233,14 +233,14 @@ the record of the ENOB run from its block results and seed, and stops if its ENO
 the one listed for that run.
 
 The plot shows the lowest ENOB of the model bench in the clean-clone sign-off run of commit
-925c14a on 2026-12-20, 9.612 bit at ff_hot with seed 1, drawn by `make spectrum` from that
+ca22617 on 2026-12-20, 9.600 bit at ff_hot with seed 6, drawn by `make spectrum` from that
 run's block results. ENOB in bits of every seed in that run:
 
 | corner | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 | seed 6 | seed 7 | seed 8 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.684 | 9.714 | 9.697 | 9.693 | 9.685 | 9.675 | 9.698 | 9.700 |
-| ss_cold | 9.739 | 9.763 | 9.744 | 9.734 | 9.732 | 9.732 | 9.745 | 9.737 |
-| ff_hot | 9.612 | 9.659 | 9.621 | 9.620 | 9.624 | 9.618 | 9.640 | 9.641 |
+| tt | 9.696 | 9.705 | 9.713 | 9.693 | 9.687 | 9.657 | 9.695 | 9.687 |
+| ss_cold | 9.751 | 9.762 | 9.763 | 9.758 | 9.744 | 9.736 | 9.758 | 9.748 |
+| ff_hot | 9.632 | 9.639 | 9.644 | 9.626 | 9.608 | 9.600 | 9.632 | 9.614 |
 
 
 ### Comparator delay against temperature (extracted)
@@ -251,8 +251,8 @@ Run of 2026-12-20, `make delay-temperature`, comparator core extracted, tt proce
 
 | temperature | -40 C | -20 C | 0 C | 27 C | 50 C | 85 C |
 |---|---|---|---|---|---|---|
-| zero-input delay (ns) | 125.73 | 123.73 | 121.82 | 119.39 | 117.45 | 114.79 |
-| drift against 27 C | +5.31% | +3.64% | +2.04% | 0 | -1.62% | -3.85% |
+| zero-input delay (ns) | 125.51 | 123.82 | 121.91 | 119.43 | 117.49 | 114.81 |
+| drift against 27 C | +5.09% | +3.67% | +2.07% | 0 | -1.63% | -3.87% |
 
 ### Trim transfer (extracted)
 
