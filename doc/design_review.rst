@@ -227,16 +227,16 @@ which the named row must fail. The patches are in ``tests/faults``.
      - ``logic`` bench, row ``logic_bench``
    * - ``sampler_top_pmos_width``
      - The PMOS of the top-plate switch is entered as 2.7 um instead of 27 um. The
-       ``sampler`` bench read a loop time constant of 74.9 ns at ss_cold (schematic) in a
-       hand run of ``signoff sim`` on a patched copy on 2026-12-20 (76.7 ns in the clean-clone
-       run of commit 925c14a, when the PMOS was 12 um by 0.7 um and the slip 1.2 um).
+       ``sampler`` bench read a loop time constant of 74.9 ns at ss_cold (schematic) in the
+       clean-clone run of commit 1c1fcbe (76.7 ns in that of commit 925c14a, when the PMOS
+       was 12 um by 0.7 um and the slip 1.2 um).
      - ``sampler`` bench, row ``frontend_loop_tau``
    * - ``sampler_top_pmos_length``
      - The PMOS of the top-plate switch is entered at L = 0.7 um, its length before it was
        widened, instead of 1.4 um. With the top plate near the supply at ff, 85 C and 1.71 V
        it leaks several times more, and the ``sampler`` bench read a DAC settling error of
-       0.116 LSB at ff_hot with the supply at 1.71 V (hand run of ``signoff sim`` on a patched
-       copy, 2026-12-20).
+       0.116 LSB at ff_hot with the supply at 1.71 V (schematic) in the clean-clone run of
+       commit 1c1fcbe.
      - ``sampler`` bench, project row ``frontend_dac_settle_low_supply``
    * - ``trimdac_tracks_every_row``
      - Every drain track of the trim DAC runs through every row of the unit array. LVS
@@ -254,6 +254,6 @@ which the named row must fail. The patches are in ``tests/faults``.
        bit 2 weighs eight LSB instead of four. The ``model`` bench read 7.454 to 7.481 bit
        on the 24 seeds (model fed from the schematic array) in the clean-clone run of
        commit 925c14a.
-     - ``model`` bench, project row ``enob_nominal`` (one run at tt without mismatch, 7.487 bit
-       in a hand run on a patched copy on 2026-12-20; ``enob`` itself read 7.460 to 7.485 bit
-       on the eight tt seeds of that run)
+     - ``model`` bench, project row ``enob_nominal`` (one run at tt without mismatch: 7.487 bit
+       in the clean-clone run of commit 1c1fcbe; ``enob`` itself read 7.460 to 7.485 bit on the
+       eight tt seeds in a hand run on a patched copy)

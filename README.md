@@ -31,12 +31,19 @@ sequence. The datasheet is `doc/datasheet.md`.
 ## Results
 
 All figures below come from one sign-off run, `bash .ci/run` on a clean clone of this
-repository at commit ca22617 on 2026-12-20 (`signoff run` on `signoff/gurvtc.toml` and
+repository at commit 1c1fcbe on 2026-12-20 (`signoff run` on `signoff/gurvtc.toml` and
 `signoff/comparator.toml`). The comparator core (vtc_pair, saff and trimdac) is simulated
 extracted, the trim DAC from its merged extraction (see Layout), and the sampler, the DAC, the
 bias divider and the standard cells are schematics. The behavioural model is fed from block
 simulations made in the same run at the same corner and seed (see Benches). Limits are the
 specification's.
+
+In that run `signoff/comparator.toml` ends in SIGNOFF PASS and `signoff/gurvtc.toml` in
+SIGNOFF OPEN, so the converter is not signed off: all 34 spec items pass, but only four of the
+five planted faults are caught. `trimdac_tracks_every_row` (every drain track of the trim DAC
+run through every row) now raises `startup_trim_bias` only to 0.063% at ss_cold, under its 0.1%,
+since each bit of the trim DAC has a cascode; it stays in as a listed miss in
+`signoff/pending` (design review, "Planted faults").
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -52,7 +59,7 @@ specification's.
 | delay_drift at tt, -40 C and 85 C against 27 C | 25% | 5.09% at -40 C, 3.87% at 85 C | | | met |
 | trim_range_negative | at least 30 mV | 46.69 mV | 36.80 mV | 53.45 mV | met |
 | trim_range_positive | at least 30 mV | 46.70 mV | 36.80 mV | 53.46 mV | met |
-| trim_step: largest step | 1.2 mV | 0.382 mV | 0.311 mV | 0.439 mV | met |
+| trim_step: largest step | 1.2 mV | 0.382 mV | 0.310 mV | 0.439 mV | met |
 | trim_monotonic: smallest signed step | above 0 | 0.328 mV | 0.256 mV | 0.374 mV | met |
 | enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.657 bit | 9.736 bit | 9.600 bit | met |
 | model_agreement: largest difference of model and transistor codes at the five levels | 1 LSB | 1 LSB | 1 LSB | 0 LSB | met |
@@ -101,7 +108,7 @@ The project's own rows, from the same run, held at every corner (`enob_nominal` 
 | frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.34 | 0.50 | 0.28 |
 | sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0010 | 0.0006 | 0.0031 |
 | offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0049 | 0.0046 | 0.0053 |
-| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0017 | 0.00005 | 0.0020 |
+| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0017 | 0.0018 | 0.0020 |
 
 The front-end rows come from the sampler bench (schematic). The loop time constant at ss_cold
 (48.9 ns against 50 ns) has little margin. Three project rows hold the crossings that missed
@@ -273,37 +280,42 @@ requirement is placed on the reset timing instead.
 ## Benches
 
 CPU minutes are those that `.ci/run` printed for each run of the clean-clone sign-off of commit
-925c14a on 2026-12-20. For command benches they are the ngspice processes' CPU time, for decks
+1c1fcbe on 2026-12-20. For command benches they are the ngspice processes' CPU time, for decks
 the time that ngspice's `rusage` reports, which in this ngspice build is the analysis's elapsed
 time.
 
 | bench | kind | rows | runs | CPU minutes a run |
 |---|---|---|---|---|
-| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 7.8 to 8.1 |
-| power | command (`measure.power`) | power | tt | 9.3 for both decks |
-| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 3.0 to 3.9 |
-| model | command (`measure.enob`), block simulations and the behavioural model | enob, enob_stretch | 8 seeds at 3 corners | 1.2 to 1.6 |
-| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.2 |
-| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.2 to 0.3 |
-| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic | 3 corners | 2.9 to 3.1 |
-| sampler | deck | frontend rows | 3 corners | 0.4 to 0.5 |
-| skew | deck | sampling_skew | 3 corners | 0.3 |
+| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 11.4 to 12.3 |
+| power | command (`measure.power`) | power | tt | 13.1 for both decks |
+| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 4.9 to 6.5 |
+| model | command (`measure.enob`), block simulations and the behavioural model | enob, enob_stretch, enob_nominal | 8 seeds at 3 corners and tt without mismatch | 1.9 to 3.0 |
+| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.3 |
+| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.3 to 0.5 |
+| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic | 3 corners | 4.1 to 4.4 |
+| sampler | deck | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 0.6 to 1.0 |
+| skew | deck | sampling_skew | 3 corners | 0.3 to 0.4 |
 | startup | deck | startup_trim_bias | 3 corners | under 0.1 |
 | logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | under 0.1 |
-| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 5.3 |
+| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 6.5 |
 
-The whole of `.ci/run` took 40 minutes (2,418 s) on eight cores. `time` put its CPU at 208
-minutes (user and system), which includes the builds, the unit tests and the four planted
-faults' reruns. The 77 sign-off runs that `.ci/run` lists add up to 167.5 CPU-minutes, the
-longest being the power bench at 9.3 minutes. The aim of at most 240 CPU-minutes with no run
-over 25 minutes is met. Spread over two cores, that CPU time would take about 105 minutes (an
-estimate, not a run), within CI's limit of 120. The largest parts are the offset bench (82
-CPU-minutes, 24 runs of a 42 us trim search and one conversion in d_cosim followed by 17
-bisection steps of two cycles each), the model bench (34, and about as much again when the
-planted array fault reruns it) and the convert bench (24). The previous clean-clone run (commit
-086d4f0, 10 ns step, no KLU in the offset decks) took 370 CPU-minutes in its sign-off runs, its
-offset runs 9.9 to 11.8 minutes each. A smaller step cannot explain a lower cost, and that run
-was not repeated, so the two sets are not compared here.
+The whole of `.ci/run` took 38 minutes on eight cores, and `time` put its CPU at 282 minutes
+(user and system), which includes the builds, the unit tests and the five planted faults'
+reruns (115 s of the run). The 84 sign-off runs that `.ci/run` lists add up to 273.1
+CPU-minutes, the longest being the power bench at 13.1 minutes. The aim of at most 240
+CPU-minutes is missed in this run by 33 CPU-minutes, and the rule of no run over 25 minutes is
+kept. The cause is the machine rather than the benches: the clean-clone run of commit 4e98c97,
+about two and a half hours earlier and with the same benches but for the one model run of
+`enob_nominal`, listed 196.0 CPU-minutes over 83 runs (offset runs 3.6 to 4.2, convert 8.1 to
+8.8, power 9.6), and every bench of this run took about 35% longer. That run's faults took
+48 minutes of its 75, because signoff ran the planted array fault's 24 model runs one after the
+other; that fault is now judged on the single run of `enob_nominal`. Spread over two cores, the
+273 CPU-minutes of this run would take about 140 minutes, past CI's limit of 120, and the 196
+of the earlier run about 100 minutes (estimates, not runs). The largest parts are the offset
+bench (133 CPU-minutes here, 24 runs of a 42 us trim search and one conversion in d_cosim
+followed by 17 bisection steps of two cycles each), the model bench (59) and the convert bench
+(36). The trim DAC's cascodes and low-threshold switches added devices to every comparator
+bench; their own cost was not measured apart from the machine's variation.
 
 The converter decks of the convert and power benches use KLU and a charge tolerance of
 5e-14 C (`rig.OPTIONS`): the truncation error of small charges, not the 1 ps delays of d_cosim

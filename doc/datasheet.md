@@ -86,7 +86,7 @@ The sign-off corners are:
 Limits are the specification's. Minimum and maximum are taken over the three corners and, in
 rows with mismatch, over the eight mismatch seeds at each corner. Typical is the tt corner, or
 the mean of its eight seeds in rows with mismatch. The figures are those of the clean-clone
-sign-off run of commit ca22617 on 2026-12-20 (`bash .ci/run`, `signoff run
+sign-off run of commit 1c1fcbe on 2026-12-20 (`bash .ci/run`, `signoff run
 signoff/gurvtc.toml`, its `spec/values.csv`).
 
 The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
@@ -109,8 +109,8 @@ simulations of the same corner and seed.
 | comparator delay drift | tt at 85 C, against 27 C | | 3.867 | | 25 | % | extracted | delay_drift, delay |
 | trim range, negative | correction at code 0, magnitude | 36.8 | 46.69 | 53.45 | at least 30 | mV | extracted | trim_range_negative, trim |
 | trim range, positive | correction at code 255 | 36.8 | 46.7 | 53.46 | at least 30 | mV | extracted | trim_range_positive, trim |
-| trim step, largest | between adjacent codes | 0.3109 | 0.3815 | 0.4387 | 1.2 | mV | extracted | trim_step, trim |
-| trim step, smallest | signed in the direction of the code | 0.2555 | 0.3281 | 0.3739 | above 0 | mV | extracted | trim_monotonic, trim |
+| trim step, largest | between adjacent codes | 0.3104 | 0.3816 | 0.4387 | 1.2 | mV | extracted | trim_step, trim |
+| trim step, smallest | signed in the direction of the code | 0.2561 | 0.3281 | 0.3739 | above 0 | mV | extracted | trim_monotonic, trim |
 | ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.600 | 9.691 | 9.763 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
 | model agreement | model against transistor codes, five DC levels | 0 | 1 | 1 | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
 
@@ -177,7 +177,7 @@ Magic's full rules) and LVS with netgen.
 | trimdac | 100,549 um2 | 320 units in a common-centroid array inside a ring of dummies, a cascode per bit at the switch block |
 | comparator core, sum of leaves | 129,072 um2 | |
 
-Areas are `CELL.area_um2` of the sign-off run of commit ca22617 (`bash .ci/run` on a clean
+Areas are `CELL.area_um2` of the sign-off run of commit 1c1fcbe (`bash .ci/run` on a clean
 clone), from the drawn layouts.
 
 The following parts are not drawn yet and are simulated as schematics (sampler, cdac, vbias)
@@ -189,7 +189,7 @@ or as a standard-cell netlist:
 | cdac, 1025 MIM units and switch drivers | schematic |
 | vbias divider and keeper | schematic |
 | comparator clock and output buffers, core input buffers | kit standard cells, not placed |
-| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of commit ca22617), not placed beside the core |
+| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of commit 1c1fcbe), not placed beside the core |
 
 No area of the whole converter can be given until the capacitor DAC and the sampler are drawn.
 
@@ -201,7 +201,7 @@ Each plot is drawn by a make target from its own run and is committed with its g
 | plot | make target | run | netlist |
 |---|---|---|---|
 | `doc/plots/model_linearity.png` | `make linearity` | `signoff sim signoff/gurvtc.toml model --corner tt --samples 2 --out build/signoff/linearity`, tt sample 1 | model |
-| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of commit ca22617, ff_hot sample 6 | model |
+| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of commit 1c1fcbe, ff_hot sample 6 | model |
 | `doc/plots/delay_temperature.png` | `make delay-temperature` | `signoff sim signoff/gurvtc.toml delay --corner tt --at temp=-40,-20,0,27,50,85 --out build/signoff/delay-temperature` | extracted |
 | `doc/plots/trim_transfer.png` | `make trim-transfer` | `signoff sim signoff/gurvtc.toml trim --corner tt --out build/signoff/trim-transfer` | extracted |
 
