@@ -11,14 +11,18 @@ proc cut {layer x y h} {
     rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
 }
 
-# stacked vias from metal1 up to metal4
-proc stack {x y} {
+# stacked vias from metal1 up to metal3, and up to metal4
+proc stack3 {x y} {
     rect metal1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
     cut metal2 $x $y 0.2
     cut metal3 $x $y 0.25
-    cut metal4 $x $y 0.2
     cut via1 $x $y 0.13
     cut via2 $x $y 0.14
+}
+
+proc stack {x y} {
+    stack3 $x $y
+    cut metal4 $x $y 0.2
     cut via3 $x $y 0.16
 }
 
@@ -193,15 +197,6 @@ proc steering {x0 ys fingers gate_y} {
     stack [expr {$x0-0.6}] [expr {$ys+$gate_y}]
 }
 
-# metal1 to metal3 via stack
-proc stack3 {x y} {
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
-    cut metal2 $x $y 0.2
-    cut metal3 $x $y 0.25
-    cut via1 $x $y 0.13
-    cut via2 $x $y 0.14
-}
-
 # cascode of a row, gate on vdd: the bus joins the sources through the cell bar at ys-1.7, the drains
 # join the steering bar at ys+1.45, which drops to ys-1.7 at xjog and runs under the switches.
 # Parallel devices of one size; the gate contact sits W/2 + 0.16 um above the diffusion's centre
@@ -230,7 +225,7 @@ proc cascode {net ys} {
             }
         }
     }
-    set xlast [expr {$xc0 + $l/2.0 + 0.3 + ($count-1)*($l+1.0)}]
+    set xlast $xd
     rect metal2 [expr {$bus($net)-0.2}] [expr {$ys-1.9}] [expr {$xlast-$half+0.13}] [expr {$ys-1.5}]
     cut via2 $bus($net) [expr {$ys-1.7}] 0.14
     rect metal2 [expr {$xc0 + $l + 0.3 - 0.13}] [expr {$ys+1.25}] [expr {$xjog+0.15}] [expr {$ys+1.65}]
