@@ -248,7 +248,16 @@ which the named row must fail. The patches are in ``tests/faults``.
      - Not caught any more: a listed miss in ``signoff/pending``. A replacement was tried:
        the trim DAC's replica resistor drawn 170 um a segment instead of 130 um, which LVS
        refuses (it compares the merged resistor's length), so it is not a layout-only slip.
-       No other layout fault that LVS passes and a short bench catches has been found yet.
+       ``trimdac_msb_unit_size`` below is the layout fault that the extracted core catches.
+   * - ``trimdac_msb_unit_size``
+     - The units of trim bit 7 come from their own generated cell, drawn at W = 1.49 um and
+       L = 14.05 um instead of the unit's 1.5 um and 14 um. Each size is within LVS's 1%
+       tolerance, so DRC and LVS of the comparator core pass (``signoff run
+       signoff/comparator.toml --only drc,lvs`` on a patched copy), but bit 7 is about 1%
+       (1.3 units) weaker, and the ``trim`` bench read a smallest step of -0.186 mV at tt, at
+       the carry from code 127 to 128 (extracted, merged trim DAC; ``signoff sim`` on a
+       patched copy).
+     - ``trim`` bench, row ``trim_monotonic``
    * - ``cdac_bit2_units``
      - The bit 2 capacitor is entered with MF=8, the unit count of the bit above, so
        bit 2 weighs eight LSB instead of four. The ``model`` bench read 7.454 to 7.481 bit

@@ -32,7 +32,7 @@ class OutsideSpan(rig.RunError):
     pass
 
 
-def frontend(run):
+def frontend(run, difference="dc 0"):
     """The comparator behind the sampler and the capacitor array, with a source between hold and inn.
 
     During calibration samp_bot stays low and the DAC holds code 512, so the array is placed
@@ -58,7 +58,7 @@ Xbias st vbias vdd 0 vbias
 Xsampler vin vbias top hold {bottoms} st sb top_sense vdd 0 sampler
 Xmsb top vref sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 mult=512 m=512
 Xrest top 0 sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 mult=513 m=513
-Vdiff inn hold dc 0
+Vdiff inn hold {difference}
 Xcomparator top inn clk_cmp t7 t6 t5 t4 t3 t2 t1 t0 cal_buf cmp vdd 0 comparator
 .ic v(xcomparator.q)=0
 .option klu
@@ -105,14 +105,14 @@ def held_sources(vdd):
     return "\n".join(lines)
 
 
-def bisection(run, trim, span, steps, name):
+def bisection(run, trim, span, steps, name, centre=0.0):
     """Control lines that bisect the series voltage for the point where cmp changes."""
     when = rig.edge_time(2) - 10e-9
     stop = rig.edge_time(2) + 20e-9
     held = "\n".join(f"alter vtrim{index} dc = {run.vdd if (trim >> index) & 1 else 0}"
                       for index in range(7, -1, -1))
-    return f"""set low = {-span}
-set high = {span}
+    return f"""set low = {centre - span:.6g}
+set high = {centre + span:.6g}
 {held}
 repeat {steps}
   let middle = ($low + $high) / 2
@@ -132,7 +132,7 @@ end"""
 
 
 def bisect_deck(run, loops):
-    """loops: (trim, span, steps, name) for each bisection, all in one ngspice session."""
+    """loops: (trim, span, steps, name[, centre]) for each bisection, all in one ngspice session."""
     body = "\n".join(bisection(run, *loop) for loop in loops)
     return f"""* gurvtc offset bisection at {run.name}
 {frontend(run)}
