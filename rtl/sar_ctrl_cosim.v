@@ -6,6 +6,7 @@ module sar_ctrl_cosim (
   input  wire       clk,
   input  wire       rst_n,
   input  wire       cmp,
+  input  wire       cal_req,
   output wire       samp_top,
   output wire       samp_bot,
   output wire [9:0] code,
@@ -13,7 +14,9 @@ module sar_ctrl_cosim (
   output wire       cal,
   output wire [9:0] dout,
   output wire       eoc,
-  output wire       cal_done
+  output wire       cal_done,
+  output wire       cal_slot,
+  output wire       busy
 );
 
   sar_ctrl ctrl (.*);
