@@ -109,7 +109,8 @@ Vclk clk_source 0 pwl({pwl(clock)})
 Rclk clk_source clk 50
 Vreset rst_n 0 pwl(0 0 {rig.FIRST_EDGE - 5e-9} 0 {rig.FIRST_EDGE - 4e-9} {vdd})
 Vcmp cmp 0 pwl({pwl(stimulus)})
-Xctrl clk rst_n cmp {outputs} vdd_ctrl 0 sar_ctrl
+Vcal_req cal_req 0 0
+Xctrl clk rst_n cmp cal_req {outputs} vdd_ctrl 0 sar_ctrl
 {loads}
 
 * the replayed decisions are fixed, so the default tolerance serves the energy of the logic

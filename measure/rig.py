@@ -33,7 +33,7 @@ OPTIONS = ".option klu chgtol=5e-14"
 # controller outputs, most significant bit first
 CONTROL = (["samp_top", "samp_bot"] + [f"code{i}" for i in range(9, -1, -1)]
            + [f"trim{i}" for i in range(7, -1, -1)] + ["cal"])
-STATUS = [f"dout{i}" for i in range(9, -1, -1)] + ["eoc", "cal_done"]
+STATUS = [f"dout{i}" for i in range(9, -1, -1)] + ["eoc", "cal_done", "cal_slot", "busy"]
 
 
 class RunError(Exception):
@@ -119,17 +119,21 @@ def cosim_ports(header):
     return ports["IN"], ports["OUT"]
 
 
-def controller(vdd, clk="clk", rst="rst_n", cmp="cmp"):
-    """sar_ctrl in d_cosim; its outputs leave through bridges with 1 ns edges."""
+def controller(vdd, clk="clk", rst="rst_n", cmp="cmp", request=None):
+    """sar_ctrl in d_cosim; its outputs leave through bridges with 1 ns edges.
+
+    cal_req is held low by its own source unless request names a node that the bench drives.
+    """
     if not COSIM.is_file() or not COSIM_HEADER.is_file():
         raise RunError(f"{COSIM} is missing: run make cosim")
     inputs, outputs = cosim_ports(COSIM_HEADER.read_text())
-    nodes = {"clk": clk, "rst_n": rst, "cmp": cmp}
+    nodes = {"clk": clk, "rst_n": rst, "cmp": cmp, "cal_req": request or "cal_req_low"}
     if sorted(inputs) != sorted(nodes) or sorted(outputs) != sorted(CONTROL + STATUS):
         raise RunError("the controller's ports differ from the benches' list")
     digital_in = " ".join(f"d_{name}" for name in inputs)
     digital_out = " ".join(f"d_{name}" for name in outputs)
-    return "\n".join([
+    lines = [] if request else ["Vcal_req cal_req_low 0 0"]
+    return "\n".join(lines + [
         f"Ainputs [{' '.join(nodes[name] for name in inputs)}] [{digital_in}] to_digital",
         f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
         f"Actrl [{digital_in}] [{digital_out}] sar_ctrl",

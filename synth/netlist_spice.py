@@ -6,7 +6,8 @@ import re
 import sys
 
 SUPPLY = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
-PORTS = ("clk rst_n cmp samp_top samp_bot code[9:0] trim[7:0] cal dout[9:0] eoc cal_done")
+PORTS = ("clk rst_n cmp cal_req samp_top samp_bot code[9:0] trim[7:0] cal dout[9:0] eoc cal_done "
+         "cal_slot busy")
 
 
 class NetlistError(Exception):
@@ -32,6 +33,13 @@ def port_list():
         else:
             ports.append(word)
     return ports + ["vdd", "vss"]
+
+
+def module_ports(verilog_text):
+    header = re.search(r"\bmodule\s+sar_ctrl\s*\((.*?)\);", verilog_text, re.S)
+    if not header:
+        raise NetlistError("no sar_ctrl module header in the netlist")
+    return [net_name(word) for word in header[1].split(",") if word.strip()]
 
 
 def cell_pins(spice_text):
@@ -60,6 +68,11 @@ def instances(verilog_text):
 def write(verilog_text, spice_text):
     if re.search(r"(?m)^\s*assign\b", verilog_text):
         raise NetlistError("the netlist joins nets by assign; run opt_clean -purge before writing it")
+    # a port missing from PORTS would become a floating internal node of the subcircuit
+    ports = module_ports(verilog_text)
+    if sorted(ports) != sorted(port_list()[:-2]):
+        missing = sorted(set(ports) ^ set(port_list()[:-2]))
+        raise NetlistError("the netlist's ports differ from the subcircuit's: " + " ".join(missing))
     pins = cell_pins(spice_text)
     lines = [".subckt sar_ctrl " + " ".join(port_list())]
     for cell, name, connections in instances(verilog_text):
