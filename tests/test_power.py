@@ -1,3 +1,5 @@
+import importlib.util
+
 import numpy as np
 import pytest
 
@@ -72,3 +74,17 @@ def test_replay_clock_has_fast_then_bench_edges(tmp_path):
     assert np.diff(rises[:power.CAL_EDGES]) == pytest.approx(power.FAST_PERIOD)
     assert np.diff(rises[power.CAL_EDGES:]) == pytest.approx(rig.PERIOD)
     assert np.all(np.diff(time) >= 0)
+
+
+def test_replay_wires_the_controller_in_the_subcircuit_order(tmp_path, monkeypatch):
+    spec = importlib.util.spec_from_file_location("netlist_spice", rig.ROOT / "synth/netlist_spice.py")
+    netlist_spice = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(netlist_spice)
+    run = rig.Corner("tt", 1.8, 27.0, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    seen = [False] * (power.CAL_EDGES + power.WINDOW)
+    deck = power.replay_deck(run, seen, np.array([0.0, 1e-6]), np.array([0.0, 1.8]))
+    lines = deck.splitlines()
+    nodes = next(line for line in lines if line.startswith("Xctrl")).split()[1:]
+    assert nodes[:-3] == netlist_spice.port_list()[:-2]
+    assert nodes[-3:] == ["vdd_ctrl", "0", "sar_ctrl"]
+    assert "Vcal_req cal_req 0 0" in lines
