@@ -7,7 +7,8 @@ against a 1.6 V reference (1 LSB = 1.5625 mV) from a 1.71 to 1.89 V supply, betw
 and the held bias voltage into charging delays, and a sense-amplifier flip-flop decides which
 delay ends first. After reset the controller trims the comparator offset with a
 current-steering DAC, running its binary search through the converter's own sampling
-sequence. The datasheet is `doc/datasheet.md`.
+sequence. On request it then tracks the offset's drift with the temperature, one trim step at
+most in a slot of one conversion. The datasheet is `doc/datasheet.md`.
 
 ```
                       vref 1.6 V                         vdd
@@ -23,9 +24,9 @@ sequence. The datasheet is `doc/datasheet.md`.
                                                       |  trimdac on the MP3 sources (V1)   |
                                                       +-----------------+------------------+
                                                                         | cmp
- clk, rst_n ------------------------------------------->[sar_ctrl]<-----+
+ clk, rst_n, cal_req ---------------------------------->[sar_ctrl]<-----+
        samp_top, samp_bot, code[9:0], trim[7:0], cal --> standard-cell buffers --> blocks
-       dout[9:0], eoc, cal_done --> outputs
+       dout[9:0], eoc, cal_done, cal_slot, busy --> outputs
 ```
 
 ## Results
@@ -157,7 +158,7 @@ longest run.
 | trimdac | `xschem/trimdac.sch`, `layout/trimdac.tcl` | eight binary-weighted subthreshold NMOS cells (21 um2 a unit) steered to V1 of either converter by low-threshold switches, each bit through a cascode with its gate on vdd, a one-unit half-step cell during calibration, unit current mirrored from a replica of the converter branch. The layout places every unit in a common-centroid array inside a ring of dummies, and the cascodes at the switch block |
 | comparator | `spice/comparator.spice` | vtc_pair, saff, trimdac, clock and output buffers |
 | adc_core | `spice/adc_core.spice` | sampler, cdac, vbias, comparator, standard-cell input and clock buffers, and the reset interlock `comparator_clock` |
-| sar_ctrl | `rtl/sar_ctrl.sv` | reset, trim search, conversion |
+| sar_ctrl | `rtl/sar_ctrl.sv` | reset, trim search, conversion, trim tracking on request |
 | model | `model/sar.py` | behavioural model of the converter: sampled kT/C, comparator noise and threshold, the trim search, the array's bit weights, the SAR loop |
 
 The temperature compensation differs from the follower scheme of "A cryogenic SAR ADC for
@@ -223,6 +224,61 @@ While the `vbias` divider is off, a keeper divider of about 300 kOhm a side hold
 mid-rail, so that the open top and hold switches see no voltage across them and do not leak at
 85 C.
 
+### Trim tracking
+
+The offset left by the start-up search moves by up to 22 uV/K as the detector's cooler swings
+(design review, "Third reading", U1). A readout can therefore ask for a tracking step between
+conversions by raising `cal_req`, which is sampled at each rising edge of the clock. A rise of
+`cal_req` seen while the controller converts or tracks takes the next 11-cycle slot, which
+holds no sample. The slot starts at the edge where the running conversion ends (B below), or at
+once if the rise is first seen at that edge. The grid of samples is kept, and every 11th edge
+carries exactly one of two one-cycle pulses: `eoc` after a conversion, or `cal_slot` after a
+slot without a sample. `busy` is high from the slot's first edge to its last.
+
+| edge | event |
+|---|---|
+| B | eoc of the last conversion, samp_top rises alone (bottom plates at code 512), cal and busy rise, trim set to the tested code |
+| B + 1 | samp_top falls, first of nine comparisons |
+| B + 2 to B + 10 | one vote registered at each edge. At B + 10 the tested code is kept on five or more votes of cmp = 1, otherwise the code below it is set, and cal falls |
+| B + 11 | cal_slot instead of eoc, the next slot starts (samp_top and samp_bot rise and busy falls for a conversion) |
+
+The tested code alternates between requests, starting after every reset with the upper side:
+the code above the tracked code T (T + 1) on the upper side and T itself on the lower side. The
+code therefore moves by at most one step a request and does not move while the residual stays
+within half a step. A step saturates at 0 and 255. At 255 the upper side tests T, which can
+only hold or step down. The last cycle of the slot, with the half-step cell off, lets the trim
+DAC settle at the new code before the next sampling. `trim` shows the tested code while `busy`
+is high and the tracked code otherwise.
+
+A request held high for 23 consecutive edges, counted from the edge that first saw it, also
+reruns the whole trim search once, at the next slot boundary after the 23rd edge. The search
+runs as after reset (trim = 128, cal high, one sampling cycle and nine votes a bit) and is
+padded from its 80 cycles to eight slots of 11 cycles. `cal_slot` pulses at the end of each of
+the eight slots, and the next conversion samples at B + 88. A readout that holds `cal_req` until
+it sees `cal_slot` and drops it at the next falling clock edge keeps it high for at most 22
+edges, so such a handshake never starts a search. The start-up search after reset is not
+padded. No stored trim code is ever restored, because a code found at another temperature can
+be further off than a fresh search.
+
+A request is dropped if it rises during reset, before cal_done, or while a requested search
+runs, because that search answers it. A request still high when the search ends is not counted
+again until it has been seen low. A request held high indefinitely therefore gets its tracking
+slot and one search, and then conversions resume.
+
+`cmp` is 1 when the DAC side fires first and a higher trim code slows the DAC side, while the
+half-step cell acts as a code half a step lower, which is why the start-up search ends centred.
+With the residual r in steps, positive where the DAC side still fires first at T, a comparison
+at (T, cal high) asks whether r is above -0.5 and one at (T + 1, cal high) whether it is above
++0.5. Each edge is half a step from the band's centre, about one standard deviation of a
+comparison (0.211 mV rms against steps of 0.374 to 0.439 mV at ff_hot, 0.130 mV against 0.256
+to 0.310 mV at ss_cold). At 0.56 step rms a comparison at the centre errs with 19%, a majority
+of five of nine with 1.4%, and a residual half a step past an edge, as after such a false step,
+is corrected with 98.6%. Both edges in one slot would leave four votes a side, with 2.2% false
+steps a side and 84% correction, so each slot tests one side with the search's nine votes. A
+drift in one direction is then corrected only at every other request, and the temperature
+change allowed between two requests is half of what one step a request would allow. The sampled
+kT/C noise is common to a slot's nine votes and is not reduced by them.
+
 ### Top and hold switches
 
 The top switch's PMOS sees the top plate up to about 1.63 V while its gate sits at the supply,
@@ -269,6 +325,7 @@ requirement is placed on the reset timing instead.
 | clk | in | bit clock |
 | rst_n | in | asynchronous reset, active low |
 | cmp | in | comparator decision |
+| cal_req | in | tracking request, sampled at the rising edge of clk. A rise takes the next slot for one tracking step. Held for 23 edges, it also reruns the trim search once |
 | samp_top, samp_bot | out | sampling switches (top and hold, bottom plates) |
 | code[9:0] | out | DAC code |
 | trim[7:0] | out | comparator trim code |
@@ -276,6 +333,8 @@ requirement is placed on the reset timing instead.
 | dout[9:0] | out | last conversion result |
 | eoc | out | one-cycle pulse when dout is updated |
 | cal_done | out | high from the end of calibration |
+| cal_slot | out | one-cycle pulse at the end of a slot that held no sample, at the edge where eoc would have pulsed |
+| busy | out | high from reset to the first conversion, and during tracking slots and requested searches |
 
 ## Benches
 

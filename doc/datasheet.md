@@ -12,7 +12,9 @@ The threshold device of each converter is long and narrow with a MIM-loaded drai
 at a current density where its threshold moves least. This keeps the comparator's delay steady
 from -40 to 85 C (see "Comparator delay against temperature"). After reset the controller trims
 the comparator offset with an 8-bit current-steering DAC, running a binary search through the
-converter's own sampling sequence. The trim code is then held for every conversion.
+converter's own sampling sequence. The trim code is then held for every conversion, and on
+request the controller tracks the offset's drift with temperature, one step at most in the slot
+of one conversion.
 
 The IP consists of the analog converter core (`adc_core`) and the controller (`sar_ctrl`),
 which is synthesised to sky130_fd_sc_hd standard cells.
@@ -41,6 +43,7 @@ The controller:
 | clk | in | bit clock |
 | rst_n | in | asynchronous reset, active low |
 | cmp | in | comparator decision |
+| cal_req | in | tracking request, sampled at the rising edge of clk. A rise takes the next slot for one tracking step. Held for 23 edges, it also reruns the trim search once |
 | samp_top, samp_bot | out | sampling switches, to the converter core |
 | code[9:0] | out | DAC code, to the converter core |
 | trim[7:0] | out | trim code, to the converter core |
@@ -48,6 +51,8 @@ The controller:
 | dout[9:0] | out | result of the last conversion |
 | eoc | out | one-cycle pulse when dout is updated |
 | cal_done | out | high from the end of calibration until the next reset |
+| cal_slot | out | one-cycle pulse at the end of a slot that held no sample, at the edge where eoc would have pulsed |
+| busy | out | high from reset to the first conversion, and during tracking slots and requested searches |
 
 The controller outputs that drive the core are connected port to port. Inside the core they pass
 through standard-cell buffers.
@@ -165,7 +170,32 @@ eoc      ____________________ .. ____________ .. ____________ .. ____/---\___
          wait    |bit 7              |bit 6          |conversion 1   |conversion 2
 ```
 
-## Area and layout
+### Tracking
+
+A rise of cal_req seen at a rising edge while the controller converts or tracks takes the next
+slot of 11 cycles, which holds no sample. The slot starts at the edge B where the running
+conversion ends, or at once if the rise is first seen at that edge. Every 11th edge carries
+exactly one of eoc and cal_slot, so the grid of samples is kept.
+
+| rising edge | event |
+|---|---|
+| B | eoc of the last conversion, samp_top rises alone (code = 512), cal and busy rise, trim = tested code |
+| B + 1 | samp_top falls, first of nine comparisons |
+| B + 10 | ninth vote. The tested code is kept on five or more votes of cmp = 1, otherwise the code below it is set, and cal falls |
+| B + 11 | cal_slot pulses, and the next slot starts |
+
+Successive requests test the two edges of a dead band of half a trim step in turn, starting
+after reset with the upper one: the code above the tracked code, then the tracked code itself.
+The code thus moves by at most one step a request, only when the residual is beyond half a step
+on the tested side, and saturates at 0 and 255. trim shows the tested code while busy is high.
+
+A request held for 23 consecutive edges also reruns the trim search once at the next slot
+boundary. The search is padded to eight slots (88 cycles), with cal_slot at the end of each,
+and the next conversion samples at B + 88. The request is counted again only after it has been
+seen low. A request that rises during reset, before cal_done or during a requested search is
+dropped. No stored trim code is restored.
+
+
 
 Only the comparator core is drawn. Its three leaves pass DRC (the kit's KLayout deck and
 Magic's full rules) and LVS with netgen.
