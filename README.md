@@ -279,6 +279,33 @@ drift in one direction is then corrected only at every other request, and the te
 change allowed between two requests is half of what one step a request would allow. The sampled
 kT/C noise is common to a slot's nine votes and is not reduced by them.
 
+The controller's Icarus bench (`make logic`, RTL) compares every output with a reference model
+of its own at every clock edge, checks that every 11th edge after calibration carries exactly
+one of eoc and cal_slot, and checks each tracking slot's tested and final code and each search's
+code against the comparator model's offset. Four of the nine comparisons after every sampling
+are made wrong, so only a true majority gives the expected code.
+
+| case | requests |
+|---|---|
+| conversions_after_startup | none, five offsets with 40 conversions each |
+| request_at_every_cycle | first seen at each of the 11 edges of a conversion, one edge wide and held until cal_slot |
+| drift_across_carry | one a conversion while the offset drifts 0.3 step a request up across codes 127 and 128 and back |
+| dead_band | residuals of 0.45 and 0.55 step on either side, four requests each |
+| back_to_back | three slots in a row, the third rising at the edge that ends the second |
+| request_in_reset | within reset, across reset release, and high through the start-up search |
+| request_in_startup_search | a pulse and a request of 33 edges during the search |
+| request_stuck_high | held for 400 edges, then again for 33 edges, with requests rising during the search |
+| code_at_limits | at trim codes 0 and 255, holding and stepping away from them |
+
+At commit c914165 the bench reported 0 failures and 0 unknown outputs over 450 conversions,
+79 tracking slots (seven steps up and six down) and two requested searches. With the planted
+fault `track_upper_edge_below` (the upper side tested one code below the tracked code) it
+reported 2559 failures in six of the nine cases. The flow on the same RTL (`signoff sim` of the
+flow bench at commit 7367dd0, synthesised netlist) routed with 0 violations, with setup and hold
+slack of 357.39 and 0.919 ns at the slow corner and 361.95 and 0.245 ns at the fast corner. The
+synthesised controller grew from 212 to 387 cells (51 to 68 flip-flops), and the controller
+power in Results predates that growth and has not been measured again.
+
 ### Top and hold switches
 
 The top switch's PMOS sees the top plate up to about 1.63 V while its gate sits at the supply,
@@ -445,6 +472,9 @@ calibration. The controller's power comes from `synth/sar_ctrl.ys` (Yosys with r
 the tt Liberty of sky130_fd_sc_hd) written as SPICE by `synth/netlist_spice.py` with the kit's
 cell netlists, and driven in transistors by the recorded clock and cmp: 82 cycles at 20 ns to
 reach the end of calibration, then the two conversions at the bench clock.
+
+Every bench holds cal_req low. In d_cosim, `rig.controller()` ties it to its own 0 V source
+unless a bench names the node of its own request source, and the replay ties it to ground.
 
 ## Documents
 
