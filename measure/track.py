@@ -1,0 +1,148 @@
+"""Offset held by the controller's tracking requests after a step that stands for a temperature change.
+
+The front end of the offset bench (sampler switches, array load, comparator, interlock) runs the
+start-up search in d_cosim with a series source of -STEP/2 on the hold side. Right after
+calibration the source steps to +STEP/2, and a tracking request is raised in every slot after
+that. The trim code after each tracking slot is read where cal_slot marks the slot. Each code
+held over the last requests is then bisected with the trim fixed, and its residual is the
+distance of the source's final value from that code's threshold.
+"""
+import sys
+
+import numpy as np
+
+from measure import offset, rig
+
+CAL_EDGES = offset.CAL_EDGES
+SLOT = 11
+
+# The largest change of the residual between 27 C and either end of the temperature range,
+# over the mismatch seeds and processes of the drift record ("Offset drift over temperature"):
+# 2.59 mV, seed 2 at ss process from 27 to -40 C.
+STEP = 2.6e-3
+
+# the sides alternate, so a code moves at every other request: about 18 requests for the
+# nine codes of the step at ss_cold, then four settled ones
+REQUESTS = 24
+SETTLED = 4
+
+# requests rise this many cycles into each slot, so every one waits for the next boundary
+REQUEST_CYCLE = 5
+
+# bisection span about the source's final value and its steps: 31 uV
+SPAN = (2e-3, 7)
+
+
+def request_edges():
+    """Clock edges at which a request rises: one in the first conversion slot and each tracking slot after it."""
+    return [CAL_EDGES + SLOT * index + REQUEST_CYCLE for index in range(REQUESTS)]
+
+
+def sources(vdd):
+    """The series source's step and the request pulses, one clock period wide."""
+    step_at = rig.edge_time(CAL_EDGES + 1) + 20e-9
+    difference = (f"pwl(0 {-STEP / 2:.6g} {step_at:.9g} {-STEP / 2:.6g} "
+                  f"{step_at + rig.EDGE:.9g} {STEP / 2:.6g})")
+    points = ["0 0"]
+    for edge in request_edges():
+        rise = rig.edge_time(edge) + 20e-9
+        fall = rise + rig.PERIOD
+        points += [f"{rise:.9g} 0", f"{rise + rig.EDGE:.9g} {vdd}",
+                   f"{fall:.9g} {vdd}", f"{fall + rig.EDGE:.9g} 0"]
+    return difference, f"Vrequest cal_req 0 pwl({' '.join(points)})"
+
+
+def track_deck(run):
+    difference, request = sources(run.vdd)
+    stop = rig.edge_time(CAL_EDGES + SLOT * (REQUESTS + 1)) + 20e-9
+    trims = " ".join(f"v(trim{i})" for i in range(7, -1, -1))
+    saved = f"v(cal_done) v(cal_slot) v(busy) {trims}"
+    return f"""* gurvtc trim tracking after a step at {run.name}
+{offset.frontend(run, difference)}
+{rig.reset_source(run.vdd)}
+{request}
+{rig.controller(run.vdd, request="cal_req")}
+
+* The charge floor of the converter decks cuts a third of the iterations. It moves the sampled
+* top-to-hold difference by about 0.01 mV, a tenth of the bisection's step here.
+.option chgtol=5e-14
+
+.control
+set num_threads=1
+save {saved}
+tran {rig.STEP} {stop:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata track.txt {saved}
+rusage time
+.endc
+.end
+"""
+
+
+def tracked_codes(data, vdd):
+    """Trim code at the end of the search, then in the cycle before each cal_slot pulse.
+
+    The edge that marks a slot also sets the code that the next tracking slot tests, so the
+    tracked code is read in the slot's last cycle, after the vote has kept or lowered it.
+    """
+    done = rig.crossings(data["time"], data["cal_done"], vdd / 2)
+    if len(done) != 1:
+        raise rig.RunError("cal_done never rose")
+    marks = rig.crossings(data["time"], data["cal_slot"], vdd / 2)
+    marks = marks[marks > done[0]]
+    names = [f"trim{i}" for i in range(7, -1, -1)]
+    return ([rig.word(data, names, done[0] + rig.PERIOD / 2, vdd)]
+            + [rig.word(data, names, mark - rig.PERIOD / 2, vdd) for mark in marks])
+
+
+def settled(codes, last=SETTLED):
+    """Requests taken to converge, and the codes held over the last requests.
+
+    codes[0] is the search's code and codes[n] the code after request n. The code has converged
+    at the first request from which it stays among the codes of the last `last` requests, and
+    those requests must all come after it.
+    """
+    if len(codes) < last + 2:
+        raise rig.RunError(f"{len(codes) - 1} tracking slots marked, at least {last + 1} needed")
+    held = set(codes[-last:])
+    start = len(codes) - last
+    while codes[start - 1] in held:
+        start -= 1
+        if start == 0:
+            raise rig.RunError("the code never left the search's code: the step did not reach the comparator")
+    return start, sorted(held)
+
+
+def worst(thresholds, final):
+    """Largest distance of the source's final value from the held codes' thresholds."""
+    if not thresholds:
+        raise rig.RunError("no threshold to judge")
+    return float(np.max(np.abs(final - np.asarray(thresholds))))
+
+
+def main():
+    run = rig.corner()
+    rig.run(track_deck(run), "track", run.folder)
+    codes = tracked_codes(rig.read_table(run.folder / "track.txt"), run.vdd)
+    converged, held = settled(codes)
+
+    loops = [(code, *SPAN, f"code{code}", STEP / 2) for code in held]
+    log = rig.run(offset.bisect_deck(run, loops), "bisect", run.folder)
+    thresholds = [offset.residual(log, f"code{code}", SPAN[1]) for code in held]
+
+    print(f"trim code after the search: {codes[0]}")
+    print("trim code after each tracking request: " + " ".join(str(code) for code in codes[1:]))
+    crossed = min(codes) <= offset.MID_CODE - 1 < offset.MID_CODE <= max(codes)
+    print(f"main carry (127 to 128) crossed: {'yes' if crossed else 'no'}")
+    for code, threshold in zip(held, thresholds):
+        print(f"code {code}: residual {(STEP / 2 - threshold) * 1e3:+.4f} mV")
+    print(f"requests_to_converge = {converged}")
+    print(f"residual_mv = {worst(thresholds, STEP / 2) * 1e3:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except rig.RunError as error:
+        sys.exit(f"track: {error}")
