@@ -18,12 +18,12 @@ SLOT = 11
 
 # The largest change of the residual between 27 C and either end of the temperature range,
 # over the mismatch seeds and processes of the drift record ("Offset drift over temperature"):
-# 2.59 mV, seed 2 at ss process from 27 to -40 C.
-STEP = 2.6e-3
+# 2.875 mV, seed 6 at ss process from 27 to -40 C.
+STEP = 2.9e-3
 
-# the sides alternate, so a code moves at every other request: about 18 requests for the
-# nine codes of the step at ss_cold, then four settled ones
-REQUESTS = 24
+# the sides alternate, so a code moves at every other request: about 20 requests for the
+# ten codes of the step at ss_cold, then four settled ones
+REQUESTS = 26
 SETTLED = 4
 
 # requests rise this many cycles into each slot, so every one waits for the next boundary

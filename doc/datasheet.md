@@ -195,7 +195,7 @@ and the next conversion samples at B + 88. The request is counted again only aft
 seen low. A request that rises during reset, before cal_done or during a requested search is
 dropped. No stored trim code is restored.
 
-
+## Area and layout
 
 Only the comparator core is drawn. Its three leaves pass DRC (the kit's KLayout deck and
 Magic's full rules) and LVS with netgen.
