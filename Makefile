@@ -11,7 +11,7 @@ RTL := rtl/sar_ctrl.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: transfer crossed all build netlists layout pictures cosim synth convert logic check test signoff clean
+.PHONY: transfer drift drift-sensitivity crossed all build netlists layout pictures cosim synth convert logic check test signoff clean
 
 # typical conversion: five codes and the calibration time
 all: convert
@@ -91,6 +91,20 @@ check: test signoff
 transfer: build
 	-signoff sim sweeps/transfer.toml trim --corner tt --samples 8 --out build/signoff/transfer
 	cat build/signoff/transfer/spec/table.md
+
+# residual over temperature with the start-up trim of 27 C held, eight seeds at tt, outside CI;
+# recorded in "Offset drift over temperature". DRIFT_CORNER=ss_cold DRIFT_SAMPLES=4 for the other corners
+DRIFT_CORNER ?= tt
+DRIFT_SAMPLES ?= 8
+DRIFT_CORES ?= 3
+drift: build
+	-signoff sim sweeps/drift.toml drift --corner $(DRIFT_CORNER) --samples $(DRIFT_SAMPLES) -j $(DRIFT_CORES) --out build/signoff/drift-$(DRIFT_CORNER)
+	cat build/signoff/drift-$(DRIFT_CORNER)/spec/table.md
+
+# offset of the nominal comparator per unit mismatch of each device group, at -40, 27 and 85 C
+drift-sensitivity: build
+	-signoff sim sweeps/drift.toml sensitivity --corner tt --at temp=-40,27,85 -j $(DRIFT_CORES) --out build/signoff/drift-sensitivity
+	cat build/signoff/drift-sensitivity/spec/values.csv
 
 # block benches at the crossed corners, outside CI; recorded in "Crossed corners"
 CROSSED := ss_hot,ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
