@@ -2,17 +2,21 @@
 
 One device group of converter a (or the flip-flop's d input, or trim bit 7) is moved by a fixed
 amount, a gate voltage in series for a transistor group and a relative size for a passive one,
-and the residual at trim code 128 is bisected with the offset bench's deck. The run's
-temperature is the one signoff set, so a sweep over temperature gives each group's drift.
+and the residual at trim code 128 is bisected with the offset bench's deck. The trim step is
+read from codes 128 and 144 of the nominal design. The run's temperature is the one signoff
+set, so a sweep over temperature gives each group's drift.
 """
 import dataclasses
 import re
 import sys
 from collections import defaultdict
 
-from measure import offset, rig, threshold
+from measure import offset, rig
 
 MID_CODE = 128
+
+# bit 4 added to code 128, so no cell turns off and the offset stays inside the span
+RAISED_CODE = 144
 
 # 23 uV steps; every perturbation below moves the offset by less than 9 mV
 SPAN = (12e-3, 10)
@@ -129,16 +133,23 @@ def per_unit(group, moved, nominal):
     return (moved - nominal) / scale
 
 
-def held(run, name):
-    log = rig.run(offset.bisect_deck(run, [(MID_CODE, *SPAN, name)]), name, run.folder)
+def held(run, name, code=MID_CODE):
+    log = rig.run(offset.bisect_deck(run, [(code, *SPAN, name)]), name, run.folder)
     return offset.residual(log, name, SPAN[1])
+
+
+def trim_step(mid, raised):
+    step = (raised - mid) / (RAISED_CODE - MID_CODE)
+    if not step > 0:
+        raise rig.RunError(f"the trim step is {step * 1e3:.4g} mV, not positive")
+    return step
 
 
 def main():
     run = rig.corner()
     text = run.netlist.read_text()
     nominal = held(run, "nominal")
-    step = threshold.measure(run)["trim_step_v"]
+    step = trim_step(nominal, held(run, "raised", RAISED_CODE))
 
     print(f"temperature {run.temp:g} C")
     print(f"offset_mv = {nominal * 1e3:.4g}")

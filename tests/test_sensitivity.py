@@ -76,3 +76,9 @@ def test_per_unit_scales_by_the_perturbation():
     assert sensitivity.per_unit(GROUPS["mn2"], 2.3e-3, 0.5e-3) == pytest.approx(0.18e-3)
     assert sensitivity.per_unit(GROUPS["r1"], -2.0e-3, 0.5e-3) == pytest.approx(-2.5e-3)
     assert sensitivity.per_unit(GROUPS["r2"], 1.0e-3, 0.5e-3) == pytest.approx(0.1e-3)
+
+
+def test_trim_step_per_code_and_its_sign():
+    assert sensitivity.trim_step(0.2e-3, 0.2e-3 + 16 * 0.38e-3) == pytest.approx(0.38e-3)
+    with pytest.raises(rig.RunError):
+        sensitivity.trim_step(0.2e-3 + 16 * 0.38e-3, 0.2e-3)
