@@ -18,7 +18,7 @@ MID_CODE = 128
 # bit 4 added to code 128, so no cell turns off and the offset stays inside the span
 RAISED_CODE = 144
 
-# 23 uV steps; every perturbation below moves the offset by less than 9 mV
+# 23 uV steps; the perturbations below are sized to stay inside this span
 SPAN = (12e-3, 10)
 
 
@@ -28,21 +28,21 @@ class Group:
     cell: str
     kind: str       # "gate" shifts the gate by amount volts, "size" scales by 1 + amount
     amount: float
-    unit: str
-    model: str
+    models: tuple
     select: object  # the instance's nodes -> bool, or a (start, stop) pair of a resistor chain
 
 
 GROUPS = [
-    Group("mn2", "vtc_pair", "gate", 10e-3, "mV", "nfet_01v8", lambda n: n[1] == "rampa"),
-    Group("mp3", "vtc_pair", "gate", 5e-3, "mV", "pfet_01v8", lambda n: n[1] == "fa" and n[2] == "v1a"),
-    Group("mn3", "vtc_pair", "gate", 5e-3, "mV", "nfet_01v8", lambda n: n[1] == "ina"),
-    Group("r1", "vtc_pair", "size", 0.01, "%", "res_high_po", ("v1a", "vdd")),
-    Group("r2", "vtc_pair", "size", 0.05, "%", "res_high_po", ("fa", "vss")),
-    Group("ramp_cap", "vtc_pair", "size", 0.01, "%", "cap_mim_m3_1", lambda n: n[0] == "rampa"),
-    Group("drain_cap", "vtc_pair", "size", 0.05, "%", "cap_mim_m3_1", lambda n: n[0] == "xa"),
-    Group("saff_pair", "saff", "gate", 20e-3, "mV", "nfet_01v8", lambda n: n[1] == "d"),
-    Group("trim_bit7", "trimdac", "gate", 1e-3, "mV", "nfet_01v8", lambda n: n[0] == "cell7" and n[1] == "bias"),
+    Group("mn2", "vtc_pair", "gate", 10e-3, ("nfet_01v8",), lambda n: n[1] == "rampa"),
+    Group("mp3", "vtc_pair", "gate", 5e-3, ("pfet_01v8",), lambda n: n[1] == "fa" and n[2] == "v1a"),
+    Group("mn3", "vtc_pair", "gate", 5e-3, ("nfet_01v8",), lambda n: n[1] == "ina"),
+    Group("r1", "vtc_pair", "size", 0.01, ("res_high_po",), ("v1a", "vdd")),
+    Group("r2", "vtc_pair", "size", 0.05, ("res_high_po",), ("fa", "vss")),
+    Group("ramp_cap", "vtc_pair", "size", 0.01, ("cap_mim_m3_1",), lambda n: n[0] == "rampa"),
+    Group("drain_cap", "vtc_pair", "size", 0.05, ("cap_mim_m3_1",), lambda n: n[0] == "xa"),
+    Group("drain_inverter", "vtc_pair", "gate", 20e-3, ("nfet_01v8", "pfet_01v8"), lambda n: n[1] == "xa"),
+    Group("saff_pair", "saff", "gate", 20e-3, ("nfet_01v8",), lambda n: n[1] == "d"),
+    Group("trim_bit7", "trimdac", "gate", 1e-3, ("nfet_01v8",), lambda n: n[0] == "cell7" and n[1] == "bias"),
 ]
 
 NODES = {"nfet": 4, "pfet": 4, "res_high_po": 3, "cap_mim_m3_1": 2}
@@ -60,16 +60,17 @@ def subckt_span(lines, cell):
     return start, end
 
 
-def instances(lines, start, end, model):
-    """(index, nodes) of the kit devices of one model family inside a subcircuit."""
-    count = next(count for family, count in NODES.items() if model.startswith(family))
+def instances(lines, start, end, models):
+    """(index, nodes) of the kit devices of the given model families inside a subcircuit."""
     found = []
-    for index in range(start + 1, end):
-        words = lines[index].split()
-        if not words or not words[0].upper().startswith("X") or len(words) <= count:
-            continue
-        if re.fullmatch(rf"sky130_fd_pr__{re.escape(model)}\w*", words[count + 1]):
-            found.append((index, words[1:count + 1]))
+    for model in models:
+        count = next(count for family, count in NODES.items() if model.startswith(family))
+        for index in range(start + 1, end):
+            words = lines[index].split()
+            if not words or not words[0].upper().startswith("X") or len(words) <= count + 1:
+                continue
+            if re.fullmatch(rf"sky130_fd_pr__{re.escape(model)}\w*", words[count + 1]):
+                found.append((index, words[1:count + 1]))
     return found
 
 
@@ -96,7 +97,7 @@ def perturbed(text, group, amount):
     """The netlist with one group moved by amount; fails when the group is not found exactly."""
     lines = text.splitlines()
     start, end = subckt_span(lines, group.cell)
-    devices = instances(lines, start, end, group.model)
+    devices = instances(lines, start, end, group.models)
     if isinstance(group.select, tuple):
         chosen = chain(devices, *group.select)
     else:
@@ -116,7 +117,7 @@ def perturbed(text, group, amount):
             lines[index] = " ".join(words)
         lines.insert(end, f"Vshift_{group.name} {shifted} {gate} dc {amount:.6g}")
     else:
-        size = "w" if group.model.startswith("cap") else "l"
+        size = "w" if group.models[0].startswith("cap") else "l"
         for index in chosen:
             found = re.search(rf"(?i)\s{size}=([0-9.eE+-]+k?)", lines[index])
             if not found:
@@ -135,7 +136,12 @@ def per_unit(group, moved, nominal):
 
 def held(run, name, code=MID_CODE):
     log = rig.run(offset.bisect_deck(run, [(code, *SPAN, name)]), name, run.folder)
-    return offset.residual(log, name, SPAN[1])
+    try:
+        return offset.residual(log, name, SPAN[1])
+    except offset.OutsideSpan:
+        wide = f"{name}_wide"
+        log = rig.run(offset.bisect_deck(run, [(code, *offset.UNTRIMMED, wide)]), wide, run.folder)
+        return offset.residual(log, wide, offset.UNTRIMMED[1])
 
 
 def trim_step(mid, raised):
