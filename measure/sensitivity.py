@@ -40,7 +40,8 @@ GROUPS = [
     Group("r2", "vtc_pair", "size", 0.05, ("res_high_po",), ("fa", "vss")),
     Group("ramp_cap", "vtc_pair", "size", 0.01, ("cap_mim_m3_1",), lambda n: n[0] == "rampa"),
     Group("drain_cap", "vtc_pair", "size", 0.05, ("cap_mim_m3_1",), lambda n: n[0] == "xa"),
-    Group("drain_inverter", "vtc_pair", "gate", 20e-3, ("nfet_01v8", "pfet_01v8"), lambda n: n[1] == "xa"),
+    Group("inverter_n", "vtc_pair", "gate", 20e-3, ("nfet_01v8",), lambda n: n[1] == "xa"),
+    Group("inverter_p", "vtc_pair", "gate", 20e-3, ("pfet_01v8",), lambda n: n[1] == "xa"),
     Group("saff_pair", "saff", "gate", 20e-3, ("nfet_01v8",), lambda n: n[1] == "d"),
     Group("trim_bit7", "trimdac", "gate", 1e-3, ("nfet_01v8",), lambda n: n[0] == "cell7" and n[1] == "bias"),
 ]

@@ -84,13 +84,15 @@ def test_trim_step_per_code_and_its_sign():
         sensitivity.trim_step(0.2e-3 + 16 * 0.38e-3, 0.2e-3)
 
 
-def test_drain_inverter_shifts_both_of_its_devices():
+def test_inverter_groups_shift_one_device_each():
     text = (CASES / "sensitivity_cells.spice").read_text().replace(
         ".ends vtc_pair",
         "X18 ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
         "X19 ya xa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
         "X20 yb xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends vtc_pair")
-    new = sensitivity.perturbed(text, GROUPS["drain_inverter"], 0.02)
-    assert "X18 ya xa_shifted vdd vdd" in new and "X19 ya xa_shifted vss vss" in new
+    new = sensitivity.perturbed(text, GROUPS["inverter_n"], 0.02)
+    assert "X18 ya xa vdd vdd" in new and "X19 ya xa_shifted vss vss" in new
     assert "X20 yb xb vss vss" in new and "X17 xa vss" in new
-    assert "Vshift_drain_inverter xa_shifted xa dc 0.02" in new
+    assert "Vshift_inverter_n xa_shifted xa dc 0.02" in new
+    new = sensitivity.perturbed(text, GROUPS["inverter_p"], 0.02)
+    assert "X18 ya xa_shifted vdd vdd" in new and "X19 ya xa vss vss" in new
