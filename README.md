@@ -138,6 +138,8 @@ signed off. Items that are not met yet are listed, with their reasons, in `signo
 | `make delay-temperature` | the comparator's zero-input delay at tt from -40 to 85 C, `doc/plots/delay_temperature.png` |
 | `make trim-transfer` | the trim transfer at tt, `doc/plots/trim_transfer.png` |
 | `make crossed` | the block benches at the five crossed corners, outside CI |
+| `make drift` | the residual offset at -40, 27 and 85 C with the start-up trim of 27 C held, eight mismatch seeds at tt (`DRIFT_CORNER`, `DRIFT_SAMPLES` for others), outside CI |
+| `make drift-sensitivity` | the nominal comparator's offset per unit mismatch of each device group at -40, 27 and 85 C, outside CI |
 | `make check` | the unit tests (`pytest`) and `signoff run` on every configuration in `signoff/`, as CI does |
 | `make logic` | the controller's self-checking Icarus bench |
 
