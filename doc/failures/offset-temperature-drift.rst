@@ -16,13 +16,13 @@ passives the two worst seeds drift further (seed 2 +35.5 uV/K, -2.453 mV at -40 
 Cause
 -----
 
-Two effects add up. The larger one is the first inverter on the threshold device's drain
-(MN4, 0.42/0.15 um). Its threshold mismatch sets the level at which the slowly falling,
-MIM-loaded drain node is read, and the kit gives a device of 0.063 um2 a threshold sigma of
-55 mV (3.356 mV um with the small-geometry factors 1.42, 1.55 and 1.89). The second is the
-trim step, which rises by 29% from -40 to 85 C, while the largest mismatch offset, that of MP3,
-is flat in temperature. A code that cancels MP3's offset at 27 C therefore leaves part of it
-cold and overshoots hot.
+Two effects add up. The larger one is the first inverter on the threshold device's drain (MN5
+with MP5, 0.42/0.15 and 0.84/0.15 um). The NMOS's threshold mismatch sets the level at which
+the slowly falling, MIM-loaded drain node is read, and the kit gives a device of 0.063 um2 a
+threshold sigma of 55 mV (3.356 mV um with the small-geometry factors 1.42, 1.55 and 1.89). The
+second is the trim step, which rises by 29% from -40 to 85 C, while the largest mismatch
+offset, that of MP3, is flat in temperature. A code that cancels MP3's offset at 27 C therefore
+leaves part of it cold and overshoots hot.
 
 Both were measured with the ``sensitivity`` bench of ``sweeps/drift.toml``
 (``make drift-sensitivity``, commit 6fbf2f0, run as three ``signoff sim ... --at temp=T`` of
@@ -170,14 +170,15 @@ Fix
 
 Not applied in this change; the proposals below are for the drawn cells.
 
-The first inverter on each converter's MN2 drain is the cause to remove. At 1.68/0.6 um (same
-W/L, 16 times the area) the kit gives 4.3 mV of sigma instead of 55 mV, which takes its
-held-code drift from 11.8 to about 0.9 uV/K per sigma and its untrimmed offset from 3.8 to
-0.3 mV. The linear model then leaves about 8.3 uV/K of held-code drift per sigma, now set by
-MP3 and MN3 against the rising trim step. The larger gate adds about 9 fF to a drain node of
-about 40 fF, which slows the drain's fall and needs the MN2 drain capacitor trimmed back to
-keep ``delay_half_bit`` and ``delay_drift``. Noise and the trim range and step are not
-touched.
+The first inverter's NMOS (MN5) on each converter's MN2 drain is the cause to remove. At
+1.68/0.6 um (same W/L, 16 times the area) the kit gives 4.3 mV of sigma instead of 55 mV, which
+takes its held-code drift from 11.8 to about 0.9 uV/K per sigma and its untrimmed offset from
+3.8 to 0.3 mV. The linear model then leaves about 8.4 uV/K of held-code drift per sigma, now
+set by MP3 and MN3 against the rising trim step. The larger gate adds about 9 fF to a drain
+node of about 40 fF. With the drain capacitor kept, the trial's delay at 27 C rose by about 4%
+(119.4 to about 124 ns at tt, ``delay_half_bit``) and ``delay_drift`` fell from 5.09% to 4.19%
+at -40 C. Noise and the trim range and step are not touched, and the area grows by about 2 um2
+a converter.
 
 The trim step should then follow the offset that remains, which is nearly flat: about +8% from
 -40 to 85 C, weighted by each group's offset sigma, against +29% today. With a flat step the
