@@ -92,14 +92,14 @@ Slow and fast process
 ---------------------
 
 The two seeds with the largest residual at tt, 2 and 6, were run at the locked corners ss_cold
-(ss, 1.71 V, resistors and capacitors high) and ff_hot (ff, 1.89 V, low). The bench sets its own
-temperatures, so the search still runs at 27 C and the residual is bisected at -40, 27 and
-85 C. Only the corner's process, supply and passives count. These four runs are hand runs of
-``measure.drift`` with the header that ``signoff sim sweeps/drift.toml drift --corner
-ss_cold,ff_hot`` writes for sample 1, its seed line set to the sample's number (the header
-that signoff writes for that sample), the same extracted netlist and signoff's start-up file.
-``make drift DRIFT_CORNER=ss_cold DRIFT_SAMPLES=6`` runs the same through signoff, six
-samples, because ``signoff sim`` cannot pick two of them.
+(ss, 1.71 V, resistors and capacitors high) and ff_hot (ff, 1.89 V, low). The bench sets its
+own temperatures, so the search still runs at 27 C and the residual is bisected at -40, 27 and
+85 C. Only the corner's process, supply and passives count. These four runs, of commit 6fbf2f0
+on 2026-12-20, are hand runs of ``measure.drift`` with the header that ``signoff sim
+sweeps/drift.toml drift --corner ss_cold,ff_hot`` writes for sample 1, its seed line set to the
+sample's number (the header that signoff writes for that sample), the same extracted netlist
+and signoff's start-up file. ``make drift DRIFT_CORNER=ss_cold DRIFT_SAMPLES=6`` runs the same
+through signoff, six samples, because ``signoff sim`` cannot pick two of them.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,8 @@ Trials
 ------
 
 Two changes were tried on copies of the extracted netlist, outside the drawn cells, by hand
-runs with signoff's tt headers and start-up file.
+runs of commit 6fbf2f0 on 2026-12-20 with signoff's tt headers and start-up file (comparator
+core extracted, sampler, DAC and bias divider schematics).
 
 The first inverter on each converter's MN2 drain enlarged from 0.42/0.15 um to 1.68/0.6 um
 (NMOS only, same W/L), with the same seeds' draws:
