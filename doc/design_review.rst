@@ -5,7 +5,9 @@ The architecture was read against the specification before any circuit was drawn
 readers who had no part in it and who worked concrete cases by hand. A second reading
 later added two cases (S1 and S2), a reading of the landed converter added
 seven more (T1 to T7), the behavioural model's work added two (T8 and T9), and the trim
-transfer on the mismatch seeds added T10 and the crossed corners T11. Each finding below is listed with the fix taken and
+transfer on the mismatch seeds added T10 and the crossed corners T11. A reading of the converter with
+its comparator core drawn added U1 to U5 and V1 to V5, of which U1, V1, V2 and V5 are taken
+here. Each finding below is listed with the fix taken and
 the bench run or test that covers it. A run named here is a ``signoff`` bench of the
 configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
 
@@ -207,6 +209,45 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
      - ``sampler`` bench at every corner, project rows ``frontend_sample_error_low_supply``
        and ``frontend_dac_settle_low_supply`` (every corner at 1.71 V) and
        ``frontend_top_high_hot`` (every corner at 85 C); ``make crossed``, outside CI
+   * - U1
+     - serious
+     - A code found by the start-up search at 27 C and held leaves up to 1.547 mV at tt
+       (seed 2 at -40 C) and 2.891 mV at ss (seed 6 at -40 C), against 0.8 mV. Each
+       corner's own search hides it. The first inverter on each converter's MN2 drain
+       (0.42/0.15 um, 55 mV of threshold sigma) reads the slowly falling drain at a level
+       whose effect on the offset doubles from -40 to 85 C, and the trim step rises by 29%
+       while MP3's offset, the largest, is flat.
+     - Drift recorded on eight seeds at tt and the two worst at ss and ff (record "Offset
+       drift over temperature", failure note "Residual offset drifting with temperature
+       after the start-up trim"). A tracking mode between conversions holds the offset
+       (V1, V2).
+     - ``make drift``, outside CI; ``track`` bench, project row ``offset_tracked`` at
+       every corner
+   * - V1
+     - serious
+     - Tracking by one code a request dithers between the two codes around the threshold,
+       up to one and a half steps with no temperature change.
+     - A dead band of half a step: a request tests one edge of the band, the upper and the
+       lower in turn, and the code moves only when the residual is beyond that edge on a
+       majority of five of nine votes.
+     - ``logic`` bench, case ``dead_band``; ``track`` bench, row ``offset_tracked`` (the
+       worst residual over at least four requests after convergence, with the code
+       crossing the main carry)
+   * - V2
+     - serious
+     - A tracking step inserted between back-to-back conversions would shift every later
+       sample by a cycle of the 11-cycle grid.
+     - A request takes exactly one slot of 11 cycles, marked by ``cal_slot`` instead of
+       ``eoc``. A request held for 23 edges reruns the search, padded to eight slots.
+     - ``logic`` bench: every 11th edge after calibration carries exactly one of ``eoc``
+       and ``cal_slot``, cases ``request_at_every_cycle``, ``back_to_back`` and
+       ``request_stuck_high``
+   * - V5
+     - moderate
+     - Restoring a stored trim after a temperature change is worse than a fresh search.
+     - No stored code is restored. A reset or a held request runs a fresh search from
+       code 128.
+     - ``logic`` bench, cases ``request_stuck_high`` and ``request_in_reset``
 
 
 Planted faults
@@ -258,6 +299,11 @@ which the named row must fail. The patches are in ``tests/faults``.
        the carry from code 127 to 128 (extracted, merged trim DAC; ``signoff sim`` on a
        patched copy).
      - ``trim`` bench, row ``trim_monotonic``
+   * - ``track_upper_edge_below``
+     - The upper edge of the tracking dead band is tested one code below the tracked code
+       instead of one above. The ``logic`` bench reported 2559 failures in six of its nine
+       cases on a patched copy (RTL, commit c914165).
+     - ``logic`` bench, row ``logic_bench``
    * - ``cdac_bit2_units``
      - The bit 2 capacitor is entered with MF=8, the unit count of the bit above, so
        bit 2 weighs eight LSB instead of four. The ``model`` bench read 7.454 to 7.481 bit

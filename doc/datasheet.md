@@ -195,6 +195,41 @@ and the next conversion samples at B + 88. The request is counted again only aft
 seen low. A request that rises during reset, before cal_done or during a requested search is
 dropped. No stored trim code is restored.
 
+### Offset over temperature
+
+The start-up search trims the comparator at the temperature of reset release. With that code
+held, the residual offset moves with temperature, because the comparator's mismatch offset and
+the trim step both depend on it. On eight mismatch seeds at tt, trimmed at 27 C, the drift
+spans -23.0 to +22.5 uV/K (13.6 uV/K rms), and three seeds leave 0.8 mV inside -40 to 85 C.
+The worst seed at ss process moves by 2.875 mV from 27 to -40 C (43 uV/K), and at ff process
+by 1.28 mV from 27 to -40 C (record "Offset drift over temperature", `make drift`, extracted
+comparator core, before the change of the drain inverter). A readout that lets the cooler
+swing must therefore request tracking steps.
+
+With requests in back-to-back slots after a step of 2.9 mV on the hold side, the code moved
+one step every other request and held within the band once there. The worst residual over
+the last four requests was 0.172, 0.141 and 0.141 mV at tt, ss_cold and ff_hot, after 15, 19
+and 13 requests, with the code crossing the main carry at every corner (`signoff sim
+signoff/gurvtc.toml track` at the three corners on commit e5809f7, extracted comparator core,
+schematic front end, nominal design; row `offset_tracked`, limit 0.8 mV).
+
+The largest temperature change allowed between two requests follows from these figures. The
+code moves by at most one step for every two requests in one direction, because the tested
+edge alternates. To keep up with the drift, the change over two requests must stay below the
+smallest step, 0.256 mV at ss_cold, so at the worst drift rate of 43 uV/K the change between
+requests must stay below 0.256 / (2 x 0.043) = 3.0 K. Just before a correction the residual is
+at most half the largest step (0.22 mV at ff_hot), plus the drift over two requests, plus the
+shift of the threshold over the ten comparisons of a conversion (0.005 mV, `offset_index_drift`),
+plus about one standard deviation of the comparator noise that a majority of five of nine
+votes can still misjudge (0.211 mV at ff_hot). Held to 0.8 mV, this allows 0.365 mV of drift
+over two requests, or 4.2 K between requests. The first limit is the tighter one.
+
+A readout must therefore raise `cal_req` at least once for every 3 K of temperature change,
+for example every 3 s for a cooler that moves by 1 K/s. Each request costs one sample slot, so
+a request every millisecond removes one sample in 200 (0.5%). A request held for 23 cycles
+reruns the whole search (eight slots), which is the choice after a large, unknown temperature
+change, for example after the cooler has settled.
+
 ## Area and layout
 
 Only the comparator core is drawn. Its three leaves pass DRC (the kit's KLayout deck and
