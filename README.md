@@ -384,6 +384,7 @@ time.
 | sampler | deck | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 0.6 to 1.0 |
 | skew | deck | sampling_skew | 3 corners | 0.3 to 0.4 |
 | startup | deck | startup_trim_bias | 3 corners | under 0.1 |
+| track | command (`measure.track`), trim search and 26 tracking requests in d_cosim | offset_tracked | 3 corners | see below |
 | logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | under 0.1 |
 | flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 6.5 |
 
