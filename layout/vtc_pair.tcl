@@ -109,8 +109,9 @@ set units {dummy0 -37.5 1 c1a1 -22.5 1 c1b1 -7.5 1 c1b2 7.5 0 c1a2 22.5 0 dummy1
 foreach {name x flip} $units {
     place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x + ($flip ? -0.73 : 0.73)}] $cap $flip w 11.98 l 11.98
 }
-place c6a sky130_fd_pr__cap_mim_m3_1 -48.73 $cap 1 w 4 l 4
-place c6b sky130_fd_pr__cap_mim_m3_1 48.73 $cap 0 w 4 l 4
+set c6 2
+place c6a sky130_fd_pr__cap_mim_m3_1 -48.73 $cap 1 w $c6 l $c6
+place c6b sky130_fd_pr__cap_mim_m3_1 48.73 $cap 0 w $c6 l $c6
 
 # common bottom plate on vss
 rect metal3 -52 -2.5 52 12.69
@@ -123,7 +124,7 @@ rect metal4 43.2 [expr {$cap - 2}] 45.0 [expr {$cap + 2}]
 
 # a and b units joined by metal2 lines of the same length above the row
 foreach x {-48 48} y {16.6 16.6} {
-    rect metal4 [expr {$x - 0.5}] [expr {$cap + 1.3}] [expr {$x + 0.5}] [expr {$y + 0.4}]
+    rect metal4 [expr {$x - 0.5}] [expr {$cap + $c6 / 2.0 - 0.7}] [expr {$x + 0.5}] [expr {$y + 0.4}]
     via3 $x $y
 }
 foreach x {-22.5 22.5 -7.5 7.5} y {16.6 16.6 18.0 18.0} {
@@ -243,13 +244,16 @@ foreach side {a b} base {-38 18} {
     set c3 [expr {$base + 15}]
     set c4 [expr {$base + 20}]
     set cols {}
-    foreach n {4 5 6 7} p {4 5 6 7} cx [list $c0 $c2 $c3 $c4] wn {0.42 0.42 0.42 1} wp {0.84 0.84 0.84 2} {
+
+    # the first inverter on x is long, because its threshold mismatch sets the level at which
+    # the slowly falling drain is read, and the offset this gives grows with temperature
+    foreach n {4 5 6 7} p {4 5 6 7} cx [list $c0 $c2 $c3 $c4] wn {0.42 1.68 0.42 1} wp {0.84 3.36 0.84 2} l {0.15 0.6 0.15 0.15} {
         set hn [expr {$wn / 2.0 + 0.785}]
         set hp [expr {$wp / 2.0 + 0.83}]
         set yn [expr {$nrow3 + $hn}]
         set yp [expr {$prow3 - $hp}]
-        lassign [mos mn$n$side n $wn 0.15 $cx $yn t] out gn
-        lassign [mos mp$p$side p $wp 0.15 $cx $yp b t] out gp
+        lassign [mos mn$n$side n $wn $l $cx $yn t] out gn
+        lassign [mos mp$p$side p $wp $l $cx $yp b t] out gp
         vwire metal1 $cx $gn $gp 0.23
         vwire metal1 $out $yn $yp 0.23
         lappend cols $cx $out

@@ -211,11 +211,11 @@ C {devices/lab_pin.sym} 880 200 0 0 {name=l55 sig_type=std_logic lab=rampa}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {long and narrow, so it trips at a higher current density, where its threshold drifts less} 940 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 400 0 0 {name=C6a
-model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X
+model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1100 370 0 0 {name=l57 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {the charge drawn from the dynamic node sets the threshold noise of MN2 and lifts its trip current} 1140 440 0 0 0.3 0.3 {}
+T {the charge drawn from the dynamic node sets the threshold noise of MN2 and lifts its trip current. The kit's smallest MIM, because the long first inverter adds about 27 fF of gate} 1140 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP1a
 L=0.15
 W=0.42
@@ -271,8 +271,8 @@ C {devices/lab_pin.sym} 1120 230 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l69 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1120 200 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MP5a
-L=0.15
-W=0.84
+L=0.6
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -289,8 +289,8 @@ C {devices/lab_pin.sym} 1320 -30 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l73 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MN5a
-L=0.15
-W=0.42
+L=0.6
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -306,6 +306,7 @@ C {devices/lab_pin.sym} 1320 170 0 1 {name=l75 sig_type=std_logic lab=ya}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l77 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {first inverter on the slowly falling drain: its threshold mismatch sets the level at which the drain is read and so an offset that grows with temperature. 0.6 um long at the old W/L for 16 times the area} 1340 290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP6a
 L=0.15
 W=0.84
@@ -576,11 +577,11 @@ C {devices/lab_pin.sym} 880 1800 0 0 {name=l149 sig_type=std_logic lab=rampb}
 C {devices/lab_pin.sym} 920 1800 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {long and narrow, so it trips at a higher current density, where its threshold drifts less} 940 1840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2000 0 0 {name=C6b
-model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X
+model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1100 1970 0 0 {name=l151 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1100 2030 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {the charge drawn from the dynamic node sets the threshold noise of MN2 and lifts its trip current} 1140 2040 0 0 0.3 0.3 {}
+T {the charge drawn from the dynamic node sets the threshold noise of MN2 and lifts its trip current. The kit's smallest MIM, because the long first inverter adds about 27 fF of gate} 1140 2040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=MP1b
 L=0.15
 W=0.42
@@ -636,8 +637,8 @@ C {devices/lab_pin.sym} 1120 1830 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 1800 0 0 {name=l163 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1120 1800 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MP5b
-L=0.15
-W=0.84
+L=0.6
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -654,8 +655,8 @@ C {devices/lab_pin.sym} 1320 1570 0 1 {name=l166 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 1600 0 0 {name=l167 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1320 1600 0 1 {name=l168 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1800 0 0 {name=MN5b
-L=0.15
-W=0.42
+L=0.6
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -671,6 +672,7 @@ C {devices/lab_pin.sym} 1320 1770 0 1 {name=l169 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 1320 1830 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 1800 0 0 {name=l171 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1320 1800 0 1 {name=l172 sig_type=std_logic lab=vss}
+T {first inverter on the slowly falling drain: its threshold mismatch sets the level at which the drain is read and so an offset that grows with temperature. 0.6 um long at the old W/L for 16 times the area} 1340 1890 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MP6b
 L=0.15
 W=0.84
