@@ -177,7 +177,7 @@ seed):
      - -16.8
 
 The drift spread fell from 13.6 to 11.1 uV/K (standard deviation over the eight seeds) and
-the largest from 23.0 to 17.5 uV/K, less than the estimate. The worst seed before (seed 2)
+the largest from 23.0 to 17.5 uV/K, a smaller gain than the estimate of 8.3 uV/K. The worst seed before (seed 2)
 drifts by 8.5 uV/K instead of 22.5. The row ``offset_held_temperature`` is still missed on
 three seeds: seed 7 (-1.203 mV at -40 C), seed 8 (-1.172 mV at 85 C) and seed 6 (-1.016 mV
 at -40 C). The codes moved because the inverter no longer adds its own offset, and the
@@ -187,5 +187,11 @@ per mV of correction in the sensitivity study, about 0.8 uV/K a code) accounts f
 of that slope, and the rest was not examined. The trim step is not changed here.
 
 The offset bench (``signoff sim signoff/gurvtc.toml offset --corner tt --samples 2 -j 2
---out build/signoff/offset-new``, extracted core) gave an untrimmed offset of OFFSET_UNTRIMMED
-and a trimmed offset of OFFSET_TRIMMED (limit 0.8 mV).
+--out build/signoff/offset-new``, extracted core) searched codes 113 and 134 on seeds 1 and 2,
+the codes of the drift record at 27 C. The untrimmed offsets were 5.672 and 2.391 mV, the
+trimmed 0.083 and 0.145 mV (limit 0.8 mV), and the index drift 0.0048 and 0.0046 mV (limit
+0.1 mV).
+
+The core's own row ``core_delay_half_bit`` (``signoff sim signoff/comparator.toml delay``,
+extracted) reads 118.5, 171.0 and 85.7 ns at tt, ss_cold and ff_hot, against 119.5, 173.3
+and 85.3 ns before.
