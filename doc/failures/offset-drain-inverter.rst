@@ -176,15 +176,15 @@ seed):
      - -1.172
      - -16.8
 
-The drift spread fell from 13.6 to 11.1 uV/K (standard deviation over the eight seeds) and
-the largest from 23.0 to 17.5 uV/K, a smaller gain than the estimate of 8.3 uV/K. The worst seed before (seed 2)
-drifts by 8.5 uV/K instead of 22.5. The row ``offset_held_temperature`` is still missed on
-three seeds: seed 7 (-1.203 mV at -40 C), seed 8 (-1.172 mV at 85 C) and seed 6 (-1.016 mV
-at -40 C). The codes moved because the inverter no longer adds its own offset, and the
-remaining drift now follows the trim correction. Its correlation with the code's distance
-from 128 is 0.91, at about 1.5 uV/K a code. The trim step's rise with temperature (2.3 uV/K
-per mV of correction in the sensitivity study, about 0.8 uV/K a code) accounts for about half
-of that slope, and the rest was not examined. The trim step is not changed here.
+The drift spread fell from 13.6 to 11.1 uV/K (standard deviation over the eight seeds) and the
+largest from 23.0 to 17.5 uV/K, a smaller gain than the estimate of 8.3 uV/K. The worst seed
+before (seed 2) drifts by 8.5 uV/K instead of 22.5. The row ``offset_held_temperature`` is
+still missed on three seeds: seed 7 (-1.203 mV at -40 C), seed 8 (-1.172 mV at 85 C) and seed 6
+(-1.016 mV at -40 C). The codes moved because the inverter no longer adds its own offset, and
+the remaining drift now follows the trim correction. Its correlation with the code's distance
+from 128 is 0.91, at about 1.5 uV/K a code. The trim step's rise with temperature (2.3 uV/K per
+mV of correction in the sensitivity study, about 0.8 uV/K a code) accounts for about half of
+that slope, and the rest was not examined. The trim step is not changed here.
 
 The offset bench (``signoff sim signoff/gurvtc.toml offset --corner tt --samples 2 -j 2
 --out build/signoff/offset-new``, extracted core) searched codes 113 and 134 on seeds 1 and 2,
