@@ -204,3 +204,18 @@ then drops only an NMOS diode, so the replica resistor has to be about 1.56 time
 (4 x 1015 um of res_high_po at 0.35 um) to keep the step and the trim range. Its effect on
 the range at ss_cold, on the supply dependence of the step and on the start-up bench was not
 run. Each temperature took 2.5 to 3 CPU-minutes.
+
+After the drain inverter change
+-------------------------------
+
+The first inverter on each converter's MN2 drain was then enlarged to 16 times its gate area
+(failure note "Offset drift from the first inverter on the threshold device's drain"). The same
+bench on the changed core (commit ec454ec, ``signoff sim sweeps/drift.toml drift --corner tt
+--samples 8 -j 3``, extracted comparator core) read a drift of -16.8 to +17.5 uV/K (11.1 uV/K
+standard deviation, against 13.6 before). Three seeds still leave 0.8 mV with the code of 27 C
+held: seed 7 (-1.203 mV at -40 C), seed 8 (-1.172 mV at 85 C) and seed 6 (-1.016 mV at
+-40 C). The seeds draw differently after the change, because the changed devices take other
+draws, so the seeds of the two tables are not the same samples. The remaining drift follows
+the trim correction (0.91 correlation with the code's distance from 128). The worst seeds at
+ss and ff process were not run again on the changed core.
+

@@ -168,7 +168,9 @@ codes sit 20 codes from mid-scale, and the trim step's rise cancels most of the 
 Fix
 ---
 
-Not applied in this change; the proposals below are for the drawn cells.
+The drain inverter has been enlarged, as proposed below (failure note "Offset drift from the
+first inverter on the threshold device's drain", which has the checks and the drift record of
+the changed core). The trim step's rise with temperature is not changed yet.
 
 The first inverter's NMOS (MN5) on each converter's MN2 drain is the cause to remove. At
 1.68/0.6 um (same W/L, 16 times the area) the kit gives 4.3 mV of sigma instead of 55 mV, which
