@@ -297,8 +297,11 @@ which the named row must fail. The patches are in ``tests/faults``.
        signoff/comparator.toml --only drc,lvs`` on a patched copy), but bit 7 is about 1%
        (1.3 units) weaker, and the ``trim`` bench read a smallest step of -0.186 mV at tt, at
        the carry from code 127 to 128 (extracted, merged trim DAC; ``signoff sim`` on a
-       patched copy).
-     - ``trim`` bench, row ``trim_monotonic``
+       patched copy). In the fault run of the clean-clone sign-off of commit 32e2712 it read
+       -0.146 to -0.196 mV at the three corners.
+     - ``trim`` bench, row ``trim_monotonic`` (in the run of commit 32e2712); from the
+       following commit the project row ``trim_monotonic_typical``, the same figure at tt
+       alone, so that the fault's rerun is one trim run
    * - ``track_upper_edge_below``
      - The upper edge of the tracking dead band is tested one code below the tracked code
        instead of one above. The ``logic`` bench reported 2559 failures in six of its nine

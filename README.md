@@ -31,70 +31,66 @@ most in a slot of one conversion. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-All figures below come from one sign-off run, `bash .ci/run` on a clean clone of this
-repository at commit 1c1fcbe on 2026-12-20 (`signoff run` on `signoff/gurvtc.toml` and
-`signoff/comparator.toml`). The comparator core (vtc_pair, saff and trimdac) is simulated
-extracted, the trim DAC from its merged extraction (see Layout), and the sampler, the DAC, the
-bias divider and the standard cells are schematics. The behavioural model is fed from block
-simulations made in the same run at the same corner and seed (see Benches). Limits are the
+Figures of the sign-off run `bash .ci/run` on a clean clone of commit 32e2712 on 2026-12-20
+(`signoff run` on `signoff/comparator.toml` and `signoff/gurvtc.toml`). The comparator core
+(vtc_pair, saff and trimdac) is simulated extracted, the trim DAC from its merged extraction,
+and the sampler, the DAC, the bias divider and the standard cells are schematics. Limits are the
 specification's.
-
-In that run `signoff/comparator.toml` ends in SIGNOFF PASS and `signoff/gurvtc.toml` in
-SIGNOFF OPEN, so the converter is not signed off: all 34 spec items pass, but only four of the
-five planted faults are caught. `trimdac_tracks_every_row` (every drain track of the trim DAC
-run through every row) now raises `startup_trim_bias` only to 0.063% at ss_cold, under its 0.1%,
-since each bit of the trim DAC has a cascode; it stays in as a listed miss in
-`signoff/pending` (design review, "Planted faults").
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | conversion_typical: worst of five DC levels after calibration | 1 LSB | 0 LSB | | | met |
 | conversion_corners: same | 3 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | calibration_time: reset release to cal_done | 40 us | 37.07 us | 37.07 us | 37.07 us | met |
-| power at 200 kS/s: supply 50.89, reference 1.56, controller 2.82 uW | 120 uW | 55.27 uW | | | met |
-| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.173 | 0.130 | 0.211 | met |
-| comparator_noise_stretch | 0.4 mV rms | 0.173 | 0.130 | 0.211 | met |
-| offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 0.266 mV | 0.176 mV | 0.359 mV | met |
-| offset_untrimmed, worst of 8 seeds (reported) | none | 7.55 mV | 5.02 mV | 8.95 mV | reported |
-| delay_half_bit: zero-input decision delay | 227.2 ns | 119.4 ns | 173.4 ns | 85.2 ns | met |
-| delay_drift at tt, -40 C and 85 C against 27 C | 25% | 5.09% at -40 C, 3.87% at 85 C | | | met |
+| power at 200 kS/s: supply 50.25, reference 1.56, controller 3.90 uW | 120 uW | 55.71 uW | | | met |
+| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.174 | 0.132 | 0.211 | met |
+| comparator_noise_stretch | 0.4 mV rms | 0.174 | 0.132 | 0.211 | met |
+| offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 0.145 mV | 0.141 mV | 0.297 mV | met |
+| offset_untrimmed, worst of 8 seeds (reported) | none | 5.95 mV | 6.52 mV | 6.98 mV | reported |
+| delay_half_bit: zero-input decision delay | 227.2 ns | 118.5 ns | 171.0 ns | 85.7 ns | met |
+| delay_drift at tt, -40 C and 85 C against 27 C | 25% | 5.48% at -40 C, 3.46% at 85 C | | | met |
 | trim_range_negative | at least 30 mV | 46.69 mV | 36.80 mV | 53.45 mV | met |
 | trim_range_positive | at least 30 mV | 46.70 mV | 36.80 mV | 53.46 mV | met |
-| trim_step: largest step | 1.2 mV | 0.382 mV | 0.310 mV | 0.439 mV | met |
-| trim_monotonic: smallest signed step | above 0 | 0.328 mV | 0.256 mV | 0.374 mV | met |
-| enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.657 bit | 9.736 bit | 9.600 bit | met |
+| trim_step: largest step | 1.2 mV | 0.382 mV | 0.310 mV | 0.438 mV | met |
+| trim_monotonic: smallest signed step | above 0 | 0.328 mV | 0.257 mV | 0.374 mV | met |
+| enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.651 bit | 9.730 bit | 9.596 bit | met |
 | model_agreement: largest difference of model and transistor codes at the five levels | 1 LSB | 1 LSB | 1 LSB | 0 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0 failures, 0 unknown outputs | | | met |
 | flow_routing, sky130hd OpenROAD flow | 0 | 0 violations | | | met |
-| flow setup and hold slack, 5% derate | at least 0 | slow 360.34 ns and 0.874 ns, fast 362.60 ns and 0.236 ns | | | met |
-| core_delay_half_bit (`signoff/comparator.toml`, core alone) | 227.2 ns | 119.5 ns | 173.3 ns | 85.3 ns | met |
+| flow setup and hold slack, 5% derate | at least 0 | slow 357.39 ns and 0.919 ns, fast 361.95 ns and 0.245 ns | | | met |
+| core_delay_half_bit (`signoff/comparator.toml`, core alone) | 227.2 ns | 118.5 ns | 171.0 ns | 85.7 ns | met |
 
-The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in the same
-run. The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that
-order with full-scale steps between them and changed in the middle of the preceding conversion,
-and every level reads its own code at every corner.
+In that run `signoff/comparator.toml` ends in SIGNOFF PASS and `signoff/gurvtc.toml` in
+SIGNOFF OPEN, so the converter is not signed off: all 35 spec items pass, but of the seven
+planted faults `trimdac_tracks_every_row` is not caught. It runs every drain track of the trim
+DAC through every row, which raised `startup_trim_bias` past 0.1% before each bit had a cascode
+and reaches only 0.063% at ss_cold since; it stays in as a listed miss in `signoff/pending`.
+The layout fault that the extracted core catches is now `trimdac_msb_unit_size` (design review,
+"Planted faults"). The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
+LVS in the same run.
 
-`offset_trimmed` is met on all 24 seeds (0.016 to 0.359 mV). In the clean-clone run of commit
+The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that order
+with full-scale steps between them and changed in the middle of the preceding conversion, and
+every level reads its own code at every corner. The behavioural model is fed from block
+simulations made in the same run at the same corner and seed (see Benches). Its ENOB is 9.60
+to 9.76 bits over the 24 seeds. It gives 1009 and 765 for the levels 1008.5 and 764.5 LSB at
+tt, and 514, 1007 and 763 for 515.5, 1008.5 and 764.5 LSB at ss_cold, so `model_agreement`
+reads 1 LSB, its limit, at those two corners. It read 0 at every corner in the run of commit
+925c14a, before the top and hold switches got their dummies, and the cause was not examined in
+this run.
+
+`offset_trimmed` is met on all 24 seeds (0.016 to 0.297 mV). In the clean-clone run of commit
 086d4f0 three seeds missed (up to 1.891 mV), because the command benches' decks let the
-transient step grow to 10 ns while the ramps rise, and the bisection that judged the search
-misread the threshold by up to 2 mV. These decks now run with a largest step of 3 ns (failure
-note "Trim search stopped below the threshold on three seeds"). The model's ENOB is 9.60 to
-9.76 bits over the 24 seeds. The transistors convert every level to its own code at every
-corner, and so does the model at ff_hot, but at tt the model gives 1009 for the level 1008.5 LSB,
-and at ss_cold 1007 for 1008.5 LSB and 763 for 764.5 LSB, so `model_agreement` reads 1 LSB, its
-limit, at those two corners. It read 0 at every corner in the run of commit 925c14a, before the
-top and hold switches got their dummies; why the model moved by up to an LSB at these levels
-was not examined.
+transient step grow to 10 ns while the ramps rise. These decks now run with a largest step of
+3 ns (failure note "Trim search stopped below the threshold on three seeds"). Against the run of
+commit 1c1fcbe, the first inverter on each converter's threshold-device drain is now 16 times
+larger and the drain capacitor smaller (failure note "Offset drift from the first inverter on
+the threshold device's drain"). The zero-input delay moved by -2.4 to +0.5 ns over the corners, the untrimmed offset's
+worst seed from 8.95 to 6.98 mV, and the mismatch seeds drew anew, so the seed figures of the
+two runs are not the same samples.
 
-Two clean-clone runs were made on 2026-12-20 with this design, of commits 40dbff7 and
-925c14a; the second only added KLU to the offset bench's decks. Figures of benches that the
-change did not touch still moved slightly between them: `startup_trim_bias` at tt from 0.0079%
-to 0.0065%, `trim_step` at ss_cold from 0.3875 to 0.3867 mV and `trim_monotonic` there from
-0.0854 to 0.0851 mV. The merged extractions of the trim DAC of the two builds list their
-parasitic capacitors in different orders. Whether that order explains the differences was not
-examined.
-
-The project's own rows, from the same run, held at every corner (`enob_nominal` at tt only; the rows at 1.71 V and at 85 C at every corner with that supply or temperature):
+The project's own rows, from the same run, held at every corner (`enob_nominal` at tt only; the
+rows at 1.71 V and at 85 C at every corner with that supply or temperature):
 
 | project row | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -105,11 +101,12 @@ The project's own rows, from the same run, held at every corner (`enob_nominal` 
 | frontend_sample_error_low_supply: the same with the supply at 1.71 V | 0.2 LSB | 0.0135 | 0.0196 | 0.0752 |
 | frontend_dac_settle_low_supply: the same with the supply at 1.71 V | 0.1 LSB | 0.0007 | 0.0015 | 0.0637 |
 | frontend_top_high_hot: highest top-plate voltage at 85 C | 1.75 V | 1.693 | 1.713 | 1.702 |
-| enob_nominal: model ENOB of the nominal design, tt without mismatch | at least 8.8 bit | 9.679 | | |
+| enob_nominal: model ENOB of the nominal design, tt without mismatch | at least 8.8 bit | 9.690 | | |
 | frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.34 | 0.50 | 0.28 |
-| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0010 | 0.0006 | 0.0031 |
-| offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0049 | 0.0046 | 0.0053 |
-| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0017 | 0.0018 | 0.0020 |
+| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0011 | 0.0005 | 0.0015 |
+| offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0048 | 0.0046 | 0.0053 |
+| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0032 | 0.0054 | 0.0013 |
+| offset_tracked: worst residual over the last four tracking requests after a 2.9 mV step | 0.8 mV | 0.078 | 0.141 | 0.047 |
 
 The front-end rows come from the sampler bench (schematic). The loop time constant at ss_cold
 (48.9 ns against 50 ns) has little margin. Three project rows hold the crossings that missed
@@ -117,7 +114,17 @@ before the top and hold switches were changed: the sampled error and the DAC set
 with the supply at 1.71 V at every corner (ff_hot at 1.71 V is the crossing of fast process,
 85 C and low supply), and the top plate's highest voltage at 85 C (ss_cold at 85 C is the
 crossing of slow process, 85 C and low supply). Every row of the block benches is also met at
-the five crossed corners of `make crossed` ("Crossed corners").
+the five crossed corners of `make crossed` ("Crossed corners", run on an earlier design).
+
+`offset_tracked` comes from the `track` bench on the nominal design. After the start-up search
+with a series source of -1.45 mV on the hold side, the source steps to +1.45 mV, which stands
+for the largest drift of the record "Offset drift over temperature" (2.875 mV, seed 6 at ss
+process from 27 to -40 C, measured before the drain inverter change). A tracking request then
+takes every slot. The code moved from 122, 122 and 121 across the main carry to 130, 132 and
+128 at tt, ss_cold and ff_hot, one code every other request, and converged after 15, 19 and 13
+requests. With the code of a 27 C search held instead, three of eight seeds at tt leave 0.8 mV
+between -40 and 85 C (record "Offset drift over temperature", `make drift`, outside CI), which
+stays listed in `signoff/pending`.
 
 ## Use
 
@@ -307,8 +314,8 @@ fault `track_upper_edge_below` (the upper side tested one code below the tracked
 reported 2559 failures in six of the nine cases. The flow on the same RTL (`signoff sim` of the
 flow bench at commit 7367dd0, synthesised netlist) routed with 0 violations, with setup and hold
 slack of 357.39 and 0.919 ns at the slow corner and 361.95 and 0.245 ns at the fast corner. The
-synthesised controller grew from 212 to 387 cells (51 to 68 flip-flops), and the controller
-power in Results predates that growth and has not been measured again.
+synthesised controller grew from 212 to 387 cells (51 to 68 flip-flops), and its power in
+the power bench rose from 2.82 to 3.90 uW (clean-clone runs of commits 1c1fcbe and 32e2712).
 
 ### Top and hold switches
 
@@ -370,43 +377,47 @@ requirement is placed on the reset timing instead.
 ## Benches
 
 CPU minutes are those that `.ci/run` printed for each run of the clean-clone sign-off of commit
-1c1fcbe on 2026-12-20. For command benches they are the ngspice processes' CPU time, for decks
+32e2712 on 2026-12-20. For command benches they are the ngspice processes' CPU time, for decks
 the time that ngspice's `rusage` reports, which in this ngspice build is the analysis's elapsed
 time.
 
 | bench | kind | rows | runs | CPU minutes a run |
 |---|---|---|---|---|
-| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 11.4 to 12.3 |
-| power | command (`measure.power`) | power | tt | 13.1 for both decks |
-| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 4.9 to 6.5 |
-| model | command (`measure.enob`), block simulations and the behavioural model | enob, enob_stretch, enob_nominal | 8 seeds at 3 corners and tt without mismatch | 1.9 to 3.0 |
+| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 18.2 to 18.8 |
+| power | command (`measure.power`) | power | tt | 21.2 for both decks |
+| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 8.2 to 10.0 |
+| model | command (`measure.enob`), block simulations and the behavioural model | enob, enob_stretch, enob_nominal | 8 seeds at 3 corners and tt without mismatch | 3.8 to 5.4 |
 | noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.3 |
-| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.3 to 0.5 |
-| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic | 3 corners | 4.1 to 4.4 |
-| sampler | deck | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 0.6 to 1.0 |
-| skew | deck | sampling_skew | 3 corners | 0.3 to 0.4 |
-| startup | deck | startup_trim_bias | 3 corners | under 0.1 |
-| track | command (`measure.track`), trim search and 26 tracking requests in d_cosim | offset_tracked | 3 corners | see below |
+| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.5 to 0.7 |
+| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic, trim_monotonic_typical | 3 corners | 7.3 to 7.8 |
+| sampler | deck | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 0.8 to 1.2 |
+| skew | deck | sampling_skew | 3 corners | 0.7 |
+| startup | deck | startup_trim_bias | 3 corners | 0.1 |
+| track | command (`measure.track`), trim search and 26 tracking requests in d_cosim, then a bisection | offset_tracked | 3 corners | 18.6 to 20.1 |
 | logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | under 0.1 |
-| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 6.5 |
+| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 10.8 |
 
-The whole of `.ci/run` took 38 minutes on eight cores, and `time` put its CPU at 282 minutes
-(user and system), which includes the builds, the unit tests and the five planted faults'
-reruns (115 s of the run). The 84 sign-off runs that `.ci/run` lists add up to 273.1
-CPU-minutes, the longest being the power bench at 13.1 minutes. The aim of at most 240
-CPU-minutes is missed in this run by 33 CPU-minutes, and the rule of no run over 25 minutes is
-kept. The cause is the machine rather than the benches: the clean-clone run of commit 4e98c97,
-about two and a half hours earlier and with the same benches but for the one model run of
-`enob_nominal`, listed 196.0 CPU-minutes over 83 runs (offset runs 3.6 to 4.2, convert 8.1 to
-8.8, power 9.6), and every bench of this run took about 35% longer. That run's faults took
-48 minutes of its 75, because signoff ran the planted array fault's 24 model runs one after the
-other; that fault is now judged on the single run of `enob_nominal`. Spread over two cores, the
-273 CPU-minutes of this run would take about 140 minutes, past CI's limit of 120, and the 196
-of the earlier run about 100 minutes (estimates, not runs). The largest parts are the offset
-bench (133 CPU-minutes here, 24 runs of a 42 us trim search and one conversion in d_cosim
-followed by 17 bisection steps of two cycles each), the model bench (59) and the convert bench
-(36). The trim DAC's cascodes and low-threshold switches added devices to every comparator
-bench; their own cost was not measured apart from the machine's variation.
+The whole of `.ci/run` took 101 minutes on eight cores, and `time` put its CPU at 567 minutes
+(user and system), which includes the builds, the unit tests and the seven planted faults'
+reruns (1198 s of the run, most of it the three trim runs of `trimdac_msb_unit_size`, which ran
+one after the other). The 87 sign-off runs that `.ci/run` lists add up to 525.2 CPU-minutes,
+the longest being the power bench at 21.2 minutes. The aim of at most 240 CPU-minutes is missed
+by 285 CPU-minutes, and the aim of 30 minutes of wall time by 71 minutes, while no run took
+over 25 minutes. Two causes add up:
+- Every bench took about 1.6 to 1.9 times its CPU of the run of commit 1c1fcbe, including
+  benches that nothing changed: the trim deck 7.3 to 7.8 against 4.1 to 4.4 minutes, the
+  offset runs 8.2 to 10.0 against 4.9 to 6.5, the model runs 3.8 to 5.4 against 1.9 to 3.0.
+  Its cause was not examined.
+- The tracking bench adds 57.8 CPU-minutes (3 runs of 172 us of simulated time), more than
+  twice the 25 CPU-minutes allowed for it. A request corrects one code only every other slot,
+  because the tested edge of the dead band alternates, and the drift it must follow (2.9 mV) is
+  larger than the 1.55 mV known when the allowance was set, so the run needs 26 slots after the
+  82-cycle search. The deck ran at 6.1 to 6.6 s of CPU a simulated microsecond, against
+  3.7 s for the offset bench's search deck in the run of commit 925c14a.
+
+The planted trim DAC fault is now judged on `trim_monotonic_typical` (tt alone), so that its
+rerun is one trim run instead of three. On two cores the 525 CPU-minutes of this run would take
+well over CI's limit of 120 minutes (an estimate, not a run).
 
 The converter decks of the convert and power benches use KLU and a charge tolerance of
 5e-14 C (`rig.OPTIONS`): the truncation error of small charges, not the 1 ps delays of d_cosim

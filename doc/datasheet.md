@@ -91,7 +91,7 @@ The sign-off corners are:
 Limits are the specification's. Minimum and maximum are taken over the three corners and, in
 rows with mismatch, over the eight mismatch seeds at each corner. Typical is the tt corner, or
 the mean of its eight seeds in rows with mismatch. The figures are those of the clean-clone
-sign-off run of commit 1c1fcbe on 2026-12-20 (`bash .ci/run`, `signoff run
+sign-off run of commit 32e2712 on 2026-12-20 (`bash .ci/run`, `signoff run
 signoff/gurvtc.toml`, its `spec/values.csv`).
 
 The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
@@ -105,18 +105,19 @@ simulations of the same corner and seed.
 | DC level error | worst of five levels after calibration, tt only | | 0 | | 1 | LSB | extracted core, schematic front end | conversion_typical, convert |
 | DC level error | worst of five levels after calibration | 0 | 0 | 0 | 3 | LSB | extracted core, schematic front end | conversion_corners, convert |
 | calibration time | reset release to cal_done | 37.07 | 37.07 | 37.07 | 40 | us | extracted core, schematic front end | calibration_time, convert |
-| power | 200 kS/s, supply, reference and controller, tt only | | 55.27 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
-| comparator noise | input-referred, estimate from .noise over the charging interval | 0.1297 | 0.1728 | 0.211 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
-| offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.0967 | 0.3594 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
-| offset before calibration | magnitude, reported | 0.04688 | 3.188 | 8.953 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
-| comparator delay | zero differential input | 85.24 | 119.4 | 173.4 | 227.2 | ns | extracted | delay_half_bit, delay |
-| comparator delay drift | tt at -40 C, against 27 C | | 5.089 | | 25 | % | extracted | delay_drift, delay |
-| comparator delay drift | tt at 85 C, against 27 C | | 3.867 | | 25 | % | extracted | delay_drift, delay |
+| power | 200 kS/s, supply, reference and controller, tt only | | 55.71 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
+| comparator noise | input-referred, estimate from .noise over the charging interval | 0.1315 | 0.1743 | 0.2106 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
+| offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.1123 | 0.2969 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
+| offset while tracking | nominal design, worst of the last four requests after a 2.9 mV step on the hold side | 0.04688 | 0.07813 | 0.1406 | 0.8 | mV | extracted core, schematic front end | offset_tracked (project row), track |
+| offset before calibration | magnitude, reported | 0.2344 | 3.973 | 6.984 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
+| comparator delay | zero differential input | 85.66 | 118.5 | 171.0 | 227.2 | ns | extracted | delay_half_bit, delay |
+| comparator delay drift | tt at -40 C, against 27 C | | 5.476 | | 25 | % | extracted | delay_drift, delay |
+| comparator delay drift | tt at 85 C, against 27 C | | 3.459 | | 25 | % | extracted | delay_drift, delay |
 | trim range, negative | correction at code 0, magnitude | 36.8 | 46.69 | 53.45 | at least 30 | mV | extracted | trim_range_negative, trim |
 | trim range, positive | correction at code 255 | 36.8 | 46.7 | 53.46 | at least 30 | mV | extracted | trim_range_positive, trim |
-| trim step, largest | between adjacent codes | 0.3104 | 0.3816 | 0.4387 | 1.2 | mV | extracted | trim_step, trim |
-| trim step, smallest | signed in the direction of the code | 0.2561 | 0.3281 | 0.3739 | above 0 | mV | extracted | trim_monotonic, trim |
-| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.600 | 9.691 | 9.763 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
+| trim step, largest | between adjacent codes | 0.3096 | 0.3815 | 0.4378 | 1.2 | mV | extracted | trim_step, trim |
+| trim step, smallest | signed in the direction of the code | 0.2566 | 0.3275 | 0.374 | above 0 | mV | extracted | trim_monotonic, trim |
+| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.596 | 9.683 | 9.760 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
 | model agreement | model against transistor codes, five DC levels | 0 | 1 | 1 | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
@@ -206,12 +207,17 @@ by 1.28 mV from 27 to -40 C (record "Offset drift over temperature", `make drift
 comparator core, before the change of the drain inverter). A readout that lets the cooler
 swing must therefore request tracking steps.
 
+The first inverter on each converter's threshold-device drain has since been enlarged, which
+lowered the drift on eight seeds at tt to -16.8 to +17.5 uV/K (11.1 uV/K rms, commit ec454ec).
+Three seeds still leave 0.8 mV with the code of 27 C held, and the worst seeds at ss and ff
+were not run again, so the figures above set the tracking requirement.
+
 With requests in back-to-back slots after a step of 2.9 mV on the hold side, the code moved
 one step every other request and held within the band once there. The worst residual over
-the last four requests was 0.172, 0.141 and 0.141 mV at tt, ss_cold and ff_hot, after 15, 19
-and 13 requests, with the code crossing the main carry at every corner (`signoff sim
-signoff/gurvtc.toml track` at the three corners on commit e5809f7, extracted comparator core,
-schematic front end, nominal design; row `offset_tracked`, limit 0.8 mV).
+the last four requests was 0.078, 0.141 and 0.047 mV at tt, ss_cold and ff_hot, after 15, 19
+and 13 requests, with the code crossing the main carry at every corner (clean-clone sign-off
+run of commit 32e2712, `track` bench, extracted comparator core, schematic front end, nominal
+design; row `offset_tracked`, limit 0.8 mV).
 
 The largest temperature change allowed between two requests follows from these figures. The
 code moves by at most one step for every two requests in one direction, because the tested
@@ -242,7 +248,7 @@ Magic's full rules) and LVS with netgen.
 | trimdac | 100,549 um2 | 320 units in a common-centroid array inside a ring of dummies, a cascode per bit at the switch block |
 | comparator core, sum of leaves | 129,072 um2 | |
 
-Areas are `CELL.area_um2` of the sign-off run of commit 1c1fcbe (`bash .ci/run` on a clean
+Areas are `CELL.area_um2` of the sign-off run of commit 32e2712 (`bash .ci/run` on a clean
 clone), from the drawn layouts.
 
 The following parts are not drawn yet and are simulated as schematics (sampler, cdac, vbias)
@@ -254,7 +260,7 @@ or as a standard-cell netlist:
 | cdac, 1025 MIM units and switch drivers | schematic |
 | vbias divider and keeper | schematic |
 | comparator clock and output buffers, core input buffers | kit standard cells, not placed |
-| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of commit 1c1fcbe), not placed beside the core |
+| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of commit 32e2712), not placed beside the core |
 
 No area of the whole converter can be given until the capacitor DAC and the sampler are drawn.
 
