@@ -35,6 +35,7 @@ module sar_ctrl #(
   logic [3:0]  bit_index;
   logic [3:0]  slot_cycle;
   logic        upper;
+  logic        raised;
   logic        request;
   logic [4:0]  held;
   logic        track_pending;
@@ -65,6 +66,7 @@ module sar_ctrl #(
       bit_index      <= 4'd9;
       slot_cycle     <= '0;
       upper          <= 1'b1;
+      raised         <= 1'b0;
       request        <= 1'b0;
       held           <= '0;
       track_pending  <= 1'b0;
@@ -166,6 +168,13 @@ module sar_ctrl #(
             cal   <= 1'b0;
             if (!keep_trim && trim != 0)
               trim <= trim - 1'b1;
+
+            // a side that moved the code is tested again, so a steady drift is followed at a
+            // step a request; a code that held turns to the other side
+            if (upper)
+              upper <= keep_trim && raised;
+            else
+              upper <= keep_trim || trim == 0;
           end
         end
 
@@ -194,8 +203,8 @@ module sar_ctrl #(
           // the half-step cell moves the threshold half a code down, so the band's upper
           // edge is tested one code up and its lower edge at the code itself
           state         <= TRACK;
-          upper         <= !upper;
           track_pending <= 1'b0;
+          raised        <= upper && trim != 8'hff;
           if (upper && trim != 8'hff)
             trim <= trim + 1'b1;
         end else begin

@@ -33,6 +33,8 @@ module sar_ctrl_model #(
   int               age;
   logic [VOTES-1:0] recent;
   logic [7:0]       tested;
+  logic [7:0]       untested;
+  bit               upper_side;
   bit               upper_next;
   bit               last_request;
   bit               counting;
@@ -138,6 +140,7 @@ module sar_ctrl_model #(
           if (age == BIT_EDGES) begin
             cal = 1'b0;
             if (!majority(recent)) trim = tested == 0 ? tested : tested - 1;
+            upper_next = trim > untested ? 1'b1 : trim < untested ? 1'b0 : !upper_side;
           end
         end
 
@@ -164,9 +167,10 @@ module sar_ctrl_model #(
           want_track = 1'b0;
         end else if (want_track) begin
           kind = TRACKING;
-          tested = upper_next && trim != 8'd255 ? trim + 1'b1 : trim;
+          untested = trim;
+          upper_side = upper_next;
+          tested = upper_side && trim != 8'd255 ? trim + 1'b1 : trim;
           trim = tested;
-          upper_next = !upper_next;
           cal = 1'b1;
           busy = 1'b1;
           samp_bot = 1'b0;
@@ -312,7 +316,8 @@ module sar_ctrl_tb;
   end
 
   // slot monitor: an eoc or a cal_slot every 11 edges, never both; each tracking slot tests
-  // the side after the last one and lands on the dead-band code; a search lands on a fresh code
+  // the side that last moved the code, or the other side after a hold, and lands on the
+  // dead-band code; a search lands on a fresh code
   typedef enum {NONE, CONVERSION, TRACKING, SEARCH} slot_t;
   slot_t slot_kind = NONE;
   int    slot_age = 0;
@@ -347,7 +352,6 @@ module sar_ctrl_tb;
       check(trim == ((side_upper && code_before != 255) ? code_before + 1 : code_before),
             $sformatf("tracking slot tests trim %0d from %0d on the %s side", trim, code_before,
                       side_upper ? "upper" : "lower"));
-      side_upper = !side_upper;
     end
   endtask
 
@@ -382,6 +386,7 @@ module sar_ctrl_tb;
                           trim, code_after, code_before));
           if (trim > code_before) steps_up++;
           if (trim < code_before) steps_down++;
+          side_upper = trim > code_before ? 1'b1 : trim < code_before ? 1'b0 : !side_upper;
           code_before = trim;
         end
         if (slot_kind == SEARCH && slot_age == SEARCH_SLOTS * (VOTES + 1)) begin
@@ -539,6 +544,38 @@ module sar_ctrl_tb;
       wait_mark(1'b0);
     end
     end_case(24, 0);
+
+    // an offset moving a step a request is followed at every request; the request after a
+    // turn tests the old side and holds
+    begin_case("drift_a_step_a_request");
+    start(-0.3);
+    begin
+      int first;
+      first = trim;
+      repeat (8) begin
+        wait_mark(1'b1);
+        offset_steps += 1.0;
+        request(1);
+        wait_mark(1'b0);
+      end
+      edges(1);
+      check(trim == first + 8, $sformatf("code %0d after eight steps from %0d", trim, first));
+      repeat (8) begin
+        wait_mark(1'b1);
+        offset_steps -= 1.0;
+        request(1);
+        wait_mark(1'b0);
+      end
+      edges(1);
+      check(trim == first + 1, $sformatf("code %0d after eight steps back from %0d, one request lost at the turn",
+                                         trim, first + 8));
+      wait_mark(1'b1);
+      request(1);
+      wait_mark(1'b0);
+      edges(1);
+      check(trim == first, $sformatf("code %0d one request later, expected %0d", trim, first));
+    end
+    end_case(17, 0);
 
     // inside the band on either edge the code holds; just outside it moves on its side only
     begin_case("dead_band");
