@@ -37,10 +37,10 @@ def frontend(run, difference="dc 0"):
 
     During calibration samp_bot stays low and the DAC holds code 512, so the array is placed
     here as its capacitors with the MSB plate on vref and the others on vss, and the DAC
-    drivers, which would only hold those plates, are left out. The sampler's bottom plates are
-    separate nodes, so its bottom switches load vin as in the converter and move no plate.
+    drivers, which would only hold those plates, are left out with the code lines' buffers.
+    The sampler's bottom plates are separate nodes, so its bottom switches load vin as in the
+    converter and move no plate.
     """
-    control = " ".join(rig.CONTROL)
     bottoms = " ".join(f"bottom{index}" for index in range(10, -1, -1))
     return f"""{rig.includes(run)}
 
@@ -51,8 +51,8 @@ Vin vin_source 0 0.8
 Rin vin_source vin 1k
 {rig.clock_source(run.vdd)}
 
-Xinputs {control}
-+ st sb c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 t7 t6 t5 t4 t3 t2 t1 t0 cal_buf vdd 0 ctrl_inputs
+Xinputs samp_top samp_bot trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal
++ st sb t7 t6 t5 t4 t3 t2 t1 t0 cal_buf vdd 0 frontend_inputs
 Xclock clk top_sense clk_cmp vdd 0 comparator_clock
 Xbias st vbias vdd 0 vbias
 Xsampler vin vbias top hold {bottoms} st sb top_sense vdd 0 sampler

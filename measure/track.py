@@ -7,6 +7,7 @@ that. The trim code after each tracking slot is read where cal_slot marks the sl
 held over the last requests is then bisected with the trim fixed, and its residual is the
 distance of the source's final value from that code's threshold.
 """
+import math
 import sys
 
 import numpy as np
@@ -21,10 +22,12 @@ SLOT = 11
 # 2.875 mV, seed 6 at ss process from 27 to -40 C.
 STEP = 2.9e-3
 
-# the sides alternate, so a code moves at every other request: about 20 requests for the
-# ten codes of the step at ss_cold, then four settled ones
-REQUESTS = 26
+# smallest trim step over the corners (trim_monotonic, ss_cold): the step's codes take one
+# request each, since a side that moved the code is tested again, then one request turns to
+# the other side and four settled ones follow
+SMALLEST_STEP = 0.2566e-3
 SETTLED = 4
+REQUESTS = math.ceil(STEP / SMALLEST_STEP) + 1 + SETTLED
 
 # requests rise this many cycles into each slot, so every one waits for the next boundary
 REQUEST_CYCLE = 5

@@ -5,8 +5,8 @@
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal
 + st sb c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 t7 t6 t5 t4 t3 t2 t1 t0 cal_buf vdd vss
-Xbuf_st samp_top vss vss vdd vdd st sky130_fd_sc_hd__buf_2
-Xbuf_sb samp_bot vss vss vdd vdd sb sky130_fd_sc_hd__buf_2
+Xfrontend samp_top samp_bot trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal
++ st sb t7 t6 t5 t4 t3 t2 t1 t0 cal_buf vdd vss frontend_inputs
 Xbuf_c9 code9 vss vss vdd vdd c9 sky130_fd_sc_hd__buf_1
 Xbuf_c8 code8 vss vss vdd vdd c8 sky130_fd_sc_hd__buf_1
 Xbuf_c7 code7 vss vss vdd vdd c7 sky130_fd_sc_hd__buf_1
@@ -17,6 +17,13 @@ Xbuf_c3 code3 vss vss vdd vdd c3 sky130_fd_sc_hd__buf_1
 Xbuf_c2 code2 vss vss vdd vdd c2 sky130_fd_sc_hd__buf_1
 Xbuf_c1 code1 vss vss vdd vdd c1 sky130_fd_sc_hd__buf_1
 Xbuf_c0 code0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_1
+.ends ctrl_inputs
+
+* switch and trim lines, all that the sampler and the comparator take
+.subckt frontend_inputs samp_top samp_bot trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal
++ st sb t7 t6 t5 t4 t3 t2 t1 t0 cal_buf vdd vss
+Xbuf_st samp_top vss vss vdd vdd st sky130_fd_sc_hd__buf_2
+Xbuf_sb samp_bot vss vss vdd vdd sb sky130_fd_sc_hd__buf_2
 Xbuf_t7 trim7 vss vss vdd vdd t7 sky130_fd_sc_hd__buf_1
 Xbuf_t6 trim6 vss vss vdd vdd t6 sky130_fd_sc_hd__buf_1
 Xbuf_t5 trim5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_1
@@ -26,7 +33,7 @@ Xbuf_t2 trim2 vss vss vdd vdd t2 sky130_fd_sc_hd__buf_1
 Xbuf_t1 trim1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_1
 Xbuf_t0 trim0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_1
 Xbuf_cal cal vss vss vdd vdd cal_buf sky130_fd_sc_hd__buf_1
-.ends ctrl_inputs
+.ends frontend_inputs
 
 * The converters' reset kicks top and hold through the followers' gates, so it must not
 * start before the top and hold switches are open: the reset waits for the sampler's own
