@@ -22,12 +22,17 @@ SLOT = 11
 # 2.875 mV, seed 6 at ss process from 27 to -40 C.
 STEP = 2.9e-3
 
-# smallest trim step over the corners (trim_monotonic, ss_cold): the step's codes take one
-# request each, since a side that moved the code is tested again, then one request turns to
-# the other side and four settled ones follow
-SMALLEST_STEP = 0.2566e-3
+# Smallest trim step at each locked corner (trim_monotonic, clean-clone sign-off run of
+# 32e2712); another corner takes the smallest. A side that moved the code is tested again, so
+# the step's codes take one request each, then one request turns to the other side, one is
+# spare, and the settled ones follow.
+SMALLEST_STEP = {"tt": 0.3275e-3, "ss_cold": 0.2566e-3, "ff_hot": 0.374e-3}
 SETTLED = 4
-REQUESTS = math.ceil(STEP / SMALLEST_STEP) + 1 + SETTLED
+
+# The deck's largest transient step. The tracking slots are decided by votes at the threshold,
+# which a step of 5 ns moves by less than 10 ps of firing skew (see rig.STEP), and the held
+# codes' residuals are bisected with the converter decks' own step.
+TRACK_STEP = 5e-9
 
 # requests rise this many cycles into each slot, so every one waits for the next boundary
 REQUEST_CYCLE = 5
@@ -36,18 +41,24 @@ REQUEST_CYCLE = 5
 SPAN = (2e-3, 7)
 
 
-def request_edges():
+def requests(corner):
+    """Tracking requests that a corner needs to follow STEP and then hold for SETTLED requests."""
+    step = SMALLEST_STEP.get(corner, min(SMALLEST_STEP.values()))
+    return math.ceil(STEP / step) + 2 + SETTLED
+
+
+def request_edges(count):
     """Clock edges at which a request rises: one in the first conversion slot and each tracking slot after it."""
-    return [CAL_EDGES + SLOT * index + REQUEST_CYCLE for index in range(REQUESTS)]
+    return [CAL_EDGES + SLOT * index + REQUEST_CYCLE for index in range(count)]
 
 
-def sources(vdd):
+def sources(vdd, count):
     """The series source's step and the request pulses, one clock period wide."""
     step_at = rig.edge_time(CAL_EDGES + 1) + 20e-9
     difference = (f"pwl(0 {-STEP / 2:.6g} {step_at:.9g} {-STEP / 2:.6g} "
                   f"{step_at + rig.EDGE:.9g} {STEP / 2:.6g})")
     points = ["0 0"]
-    for edge in request_edges():
+    for edge in request_edges(count):
         rise = rig.edge_time(edge) + 20e-9
         fall = rise + rig.PERIOD
         points += [f"{rise:.9g} 0", f"{rise + rig.EDGE:.9g} {vdd}",
@@ -56,8 +67,9 @@ def sources(vdd):
 
 
 def track_deck(run):
-    difference, request = sources(run.vdd)
-    stop = rig.edge_time(CAL_EDGES + SLOT * (REQUESTS + 1)) + 20e-9
+    count = requests(run.name)
+    difference, request = sources(run.vdd, count)
+    stop = rig.edge_time(CAL_EDGES + SLOT * (count + 1)) + 20e-9
     trims = " ".join(f"v(trim{i})" for i in range(7, -1, -1))
     saved = f"v(cal_done) v(cal_slot) v(busy) {trims}"
     return f"""* gurvtc trim tracking after a step at {run.name}
@@ -73,7 +85,7 @@ def track_deck(run):
 .control
 set num_threads=1
 save {saved}
-tran {rig.STEP} {stop:.6g}
+tran {TRACK_STEP} {stop:.6g}
 set wr_singlescale
 set wr_vecnames
 wrdata track.txt {saved}
@@ -109,6 +121,8 @@ def settled(codes, last=SETTLED):
     if len(codes) < last + 2:
         raise rig.RunError(f"{len(codes) - 1} tracking slots marked, at least {last + 1} needed")
     held = set(codes[-last:])
+    if max(held) - min(held) > 1:
+        raise rig.RunError(f"the code still moved over the last {last} requests: {codes[-last:]}")
     start = len(codes) - last
     while codes[start - 1] in held:
         start -= 1

@@ -61,21 +61,36 @@ def test_worst_residual_in_either_order():
         track.worst([], 0.8e-3)
 
 
+def test_a_code_still_moving_fails():
+    with pytest.raises(rig.RunError):
+        track.settled([120, 121, 122, 123, 124, 125, 126, 127])
+    with pytest.raises(rig.RunError):
+        track.settled([120, 121, 122, 123, 124, 126, 125, 124])
+
+
+def test_requests_cover_the_step_at_the_corners_smallest_step():
+    assert track.requests("ss_cold") > track.requests("tt") > track.requests("ff_hot")
+    for corner, step in track.SMALLEST_STEP.items():
+        assert (track.requests(corner) - track.SETTLED - 2) * step >= track.STEP
+        assert (track.requests(corner) - track.SETTLED - 3) * step < track.STEP
+    assert track.requests("unlisted_corner") == track.requests("ss_cold")
+
+
 def test_requests_rise_inside_each_slot_after_calibration():
-    edges = track.request_edges()
-    assert len(edges) == track.REQUESTS
+    edges = track.request_edges(7)
+    assert len(edges) == 7
     assert edges[0] > track.CAL_EDGES
     assert np.all(np.diff(edges) == track.SLOT)
 
 
 def test_the_series_source_steps_by_the_whole_drift_after_calibration():
-    difference, request = track.sources(1.8)
+    difference, request = track.sources(1.8, 9)
     values = [float(word) for word in difference[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     assert levels[0] == pytest.approx(-track.STEP / 2)
     assert levels[-1] - levels[0] == pytest.approx(track.STEP)
     assert times[-1] > rig.edge_time(track.CAL_EDGES)
-    assert request.count(" 1.8 ") == 2 * track.REQUESTS
+    assert request.count(" 1.8 ") == 2 * 9
 
 
 def test_bisection_about_a_centre():

@@ -257,10 +257,13 @@ slot without a sample. `busy` is high from the slot's first edge to its last.
 | B + 2 to B + 10 | one vote registered at each edge. At B + 10 the tested code is kept on five or more votes of cmp = 1, otherwise the code below it is set, and cal falls |
 | B + 11 | cal_slot instead of eoc, the next slot starts (samp_top and samp_bot rise and busy falls for a conversion) |
 
-The tested code alternates between requests, starting after every reset with the upper side:
-the code above the tracked code T (T + 1) on the upper side and T itself on the lower side. The
-code therefore moves by at most one step a request and does not move while the residual stays
-within half a step. A step saturates at 0 and 255. At 255 the upper side tests T, which can
+Each request tests one side of a dead band around the tracked code T: the code above it
+(T + 1) on the upper side and T itself on the lower side. The first request after reset tests
+the upper side. A request that moved the code tests the same side again at the next request,
+and one that held it turns to the other side. The code therefore moves by at most one step a
+request, follows a drift in one direction at every request, and does not move while the
+residual stays within half a step. A turn of the drift costs one request, which tests the old
+side and holds. A step saturates at 0 and 255. At 255 the upper side tests T, which can
 only hold or step down. The last cycle of the slot, with the half-step cell off, lets the trim
 DAC settle at the new code before the next sampling. `trim` shows the tested code while `busy`
 is high and the tracked code otherwise.
@@ -290,9 +293,9 @@ to 0.310 mV at ss_cold). At 0.56 step rms a comparison at the centre errs with 1
 of five of nine with 1.4%, and a residual half a step past an edge, as after such a false step,
 is corrected with 98.6%. Both edges in one slot would leave four votes a side, with 2.2% false
 steps a side and 84% correction, so each slot tests one side with the search's nine votes. A
-drift in one direction is then corrected only at every other request, and the temperature
-change allowed between two requests is half of what one step a request would allow. The sampled
-kT/C noise is common to a slot's nine votes and is not reduced by them.
+false step is followed by a test of the same side, which holds, so it is undone at the second
+request after it, with the residual at most one and a half steps in between. The sampled kT/C
+noise is common to a slot's nine votes and is not reduced by them.
 
 The controller's Icarus bench (`make logic`, RTL) compares every output with a reference model
 of its own at every clock edge, checks that every 11th edge after calibration carries exactly
@@ -305,6 +308,7 @@ are made wrong, so only a true majority gives the expected code.
 | conversions_after_startup | none, five offsets with 40 conversions each |
 | request_at_every_cycle | first seen at each of the 11 edges of a conversion, one edge wide and held until cal_slot |
 | drift_across_carry | one a conversion while the offset drifts 0.3 step a request up across codes 127 and 128 and back |
+| drift_a_step_a_request | one a conversion while the offset moves a step a request, eight up and eight back, then one more |
 | dead_band | residuals of 0.45 and 0.55 step on either side, four requests each |
 | back_to_back | three slots in a row, the third rising at the edge that ends the second |
 | request_in_reset | within reset, across reset release, and high through the start-up search |
