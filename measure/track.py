@@ -29,9 +29,10 @@ STEP = 2.9e-3
 SMALLEST_STEP = {"tt": 0.3275e-3, "ss_cold": 0.2566e-3, "ff_hot": 0.374e-3}
 SETTLED = 4
 
-# The deck's largest transient step. The tracking slots are decided by votes at the threshold,
-# which a step of 5 ns moves by less than 10 ps of firing skew (see rig.STEP), and the held
-# codes' residuals are bisected with the converter decks' own step.
+# The tracking deck's largest step and device bypass. A step of 5 ns moves the firing skew by
+# less than 10 ps (see rig.STEP). Bypass cut the device evaluation time by a third and moved a
+# held code's threshold by 0.03 to 0.06 mV at tt, a fifth of the half step that the votes
+# decide. The held codes' residuals are bisected without either.
 TRACK_STEP = 5e-9
 
 # requests rise this many cycles into each slot, so every one waits for the next boundary
@@ -80,7 +81,7 @@ def track_deck(run):
 
 * The charge floor of the converter decks cuts a third of the iterations. It moves the sampled
 * top-to-hold difference by about 0.01 mV, a tenth of the bisection's step here.
-.option chgtol=5e-14
+.option chgtol=5e-14 bypass=1
 
 .control
 set num_threads=1
