@@ -319,40 +319,26 @@ rect locali [expr {$xp+1.0}] [expr {$ys_low-1.2}] [expr {$xp+1.4}] [expr {$ys_hi
 rect mcon [expr {$xp+1.115}] [expr {$ys_low-1.0}] [expr {$xp+1.285}] [expr {$ys_high+1.0}]
 rect metal1 [expr {$xp+1.0}] [expr {$ys_low-1.2}] [expr {$xp+1.4}] [expr {$ys_high+1.2}]
 
-# replica branch: res_high_po snake from vdd to v1r, mp3 copy in its own n-well, diode units on bias
-# twenty segments of 130 um, about 2.6 MOhm; the heads sit 1.08 um inside the segment ends
-set lsnake 130
-set res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $lsnake nx 20 snake 1 \
+# replica branch: res_high_po snake from vdd straight into the diode units on bias
+# 24 segments of 172 um, about 3.8 MOhm; the heads sit 1.08 um inside the segment ends, 0.83 um apart
+set nsnake 24
+set lsnake 172
+set res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $lsnake nx $nsnake snake 1 \
     guard 0 full_metal 1]
-set xsnake -26.0
-set ysnake 82.0
+set xsnake -21.1
+set ysnake 96.0
 place $res $xsnake $ysnake
-set xh1 [expr {$xsnake-7.885}]
-set xh2 [expr {$xsnake+7.885}]
+set xh1 [expr {$xsnake-($nsnake-1)*0.415}]
+set xh2 [expr {$xsnake+($nsnake-1)*0.415}]
 set yh [expr {$ysnake-$lsnake/2.0+1.08}]
 foreach xh [list $xh1 $xh2] {
     rect mcon [expr {$xh-0.085}] [expr {$yh-0.8}] [expr {$xh+0.085}] [expr {$yh+0.8}]
     rect metal1 [expr {$xh-0.15}] [expr {$yh-0.9}] [expr {$xh+0.15}] [expr {$yh+0.9}]
 }
 
-set rep [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8 l 1 nf 1 guard 1 \
-    topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100]
-set xm -12.0
-set ym 8.0
-place $rep $xm $ym
-rect mcon [expr {$xm-1.3}] [expr {$ym-4.2}] [expr {$xm-1.13}] [expr {$ym+4.2}]
-rect metal1 [expr {$xm-1.33}] [expr {$ym-4.2}] [expr {$xm-1.1}] [expr {$ym+4.2}]
-rect metal1 [expr {$xm-1.33}] [expr {$ym-3.0}] [expr {$xm-0.53}] [expr {$ym+3.0}]
-rect metal1 [expr {$xh2-0.15}] [expr {$ym+1.8}] [expr {$xh2+0.15}] $yh
-rect metal1 [expr {$xh2-0.15}] [expr {$ym+1.8}] [expr {$xm-1.1}] [expr {$ym+2.2}]
-label_net v1r metal1 [expr {$xm-1.33}] [expr {$ym-1.0}] [expr {$xm-1.1}] [expr {$ym+1.0}]
-
-rect metal1 [expr {$xm-0.13}] -1.65 [expr {$xm+0.13}] [expr {$ym-4.03}]
-rect metal1 [expr {$xm-0.13}] -1.65 -8.0 -1.2
-
-stack [expr {$xm+0.645}] $ym
-rect metal4 [expr {$xm+0.445}] -4.2 [expr {$xm+0.845}] [expr {$ym+0.2}]
-rect metal4 [expr {$xm+0.445}] -4.2 [expr {$bus(bias)+0.2}] -3.8
+rect metal1 [expr {$xh2-0.15}] -4.2 [expr {$xh2+0.15}] $yh
+stack $xh2 -4.0
+rect metal4 [expr {$xh2-0.2}] -4.2 [expr {$bus(bias)+0.2}] -3.8
 cut via3 $bus(bias) -4.0 0.16
 
 rect metal1 [expr {$xh1-0.15}] -8.2 [expr {$xh1+0.15}] $yh

@@ -19,7 +19,7 @@ C {devices/iopin.sym} -400 -980 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -400 -960 0 0 {name=p_vss lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -400 -800 0 0 {name=RREP1
 W=0.35
-L=650
+L=1032
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -400 -770 0 0 {name=l2 sig_type=std_logic lab=rep1}
 C {devices/lab_pin.sym} -420 -800 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -400 -680 0 0 {name=RREP2
 W=0.35
-L=650
+L=1032
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} -400 -650 0 0 {name=l5 sig_type=std_logic lab=rep2}
 C {devices/lab_pin.sym} -420 -680 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -400 -560 0 0 {name=RREP3
 W=0.35
-L=650
+L=1032
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -49,35 +49,17 @@ C {devices/lab_pin.sym} -400 -530 0 0 {name=l8 sig_type=std_logic lab=rep3}
 C {devices/lab_pin.sym} -420 -560 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -400 -440 0 0 {name=RREP4
 W=0.35
-L=650
+L=1032
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} -400 -470 0 0 {name=l10 sig_type=std_logic lab=rep3}
-C {devices/lab_pin.sym} -400 -410 0 0 {name=l11 sig_type=std_logic lab=v1r}
+C {devices/lab_pin.sym} -400 -410 0 0 {name=l11 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -420 -440 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {res_high_po like r1 of the vtc, about 2.6 MOhm in four pieces for 0.33 uA at tt} -360 -830 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -250 0 0 {name=MREP
-L=1
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -380 -280 0 1 {name=l13 sig_type=std_logic lab=v1r}
-C {devices/lab_pin.sym} -380 -220 0 1 {name=l14 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} -420 -250 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -380 -250 0 1 {name=l16 sig_type=std_logic lab=v1r}
-T {like mp3, own n-well. with its gate on vss the unit scales as (vdd - vgs) / r,} -360 -230 0 0 0.3 0.3 {}
-T {which holds the step between 0.29 and 0.43 mV over the corners} -360 -210 0 0 0.3 0.3 {}
+T {res_high_po like r1 of the vtc, 4 x 1032 um, about 3.8 MOhm straight into the diode units for 0.33 uA at tt} -360 -830 0 0 0.3 0.3 {}
+T {no copy of mp3 in this branch. its |vgs| fell with temperature and raised the step by 29% from -40 to 85 c,} -360 -800 0 0 0.3 0.3 {}
+T {against about 11% with the diode alone. the length keeps the step of 0.36 mV at 27 c and with it the trim range} -360 -780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -50 0 0 {name=MDIODE
 L=14
 W=1.5
