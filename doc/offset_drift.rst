@@ -219,3 +219,11 @@ draws, so the seeds of the two tables are not the same samples. The remaining dr
 the trim correction (0.91 correlation with the code's distance from 128). The worst seeds at
 ss and ff process were not run again on the changed core.
 
+After the replica change
+------------------------
+
+The trim DAC's replica has since lost its PMOS, with the resistor lengthened to 4 x 1032 um
+(failure note "Trim DAC step rising with temperature"). The sensitivity bench on that design
+(commit 58d40bb, ``signoff sim sweeps/drift.toml sensitivity --corner tt --at temp=-40,27,85
+-j 3``, extracted comparator core) read a trim step of 0.3457, 0.3589 and 0.3838 mV at -40, 27
+and 85 C, a rise of 10.6% of the 27 C value. The drift bench has not been run on it.

@@ -320,7 +320,7 @@ rect mcon [expr {$xp+1.115}] [expr {$ys_low-1.0}] [expr {$xp+1.285}] [expr {$ys_
 rect metal1 [expr {$xp+1.0}] [expr {$ys_low-1.2}] [expr {$xp+1.4}] [expr {$ys_high+1.2}]
 
 # replica branch: res_high_po snake from vdd straight into the diode units on bias
-# 24 segments of 172 um, about 3.8 MOhm; the heads sit 1.08 um inside the segment ends, 0.83 um apart
+# 24 segments of 172 um at a pitch of 0.83 um, about 3.8 MOhm; the heads sit 1.08 um inside the segment ends
 set nsnake 24
 set lsnake 172
 set res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $lsnake nx $nsnake snake 1 \

@@ -170,7 +170,8 @@ Fix
 
 The drain inverter has been enlarged, as proposed below (failure note "Offset drift from the
 first inverter on the threshold device's drain", which has the checks and the drift record of
-the changed core). The trim step's rise with temperature is not changed yet.
+the changed core). The replica's PMOS has since been removed as well, which flattens the trim
+step (failure note "Trim DAC step rising with temperature").
 
 The first inverter's NMOS (MN5) on each converter's MN2 drain is the cause to remove. At
 1.68/0.6 um (same W/L, 16 times the area) the kit gives 4.3 mV of sigma instead of 55 mV, which
