@@ -22,11 +22,11 @@ SLOT = 11
 # 2.875 mV, seed 6 at ss process from 27 to -40 C.
 STEP = 2.9e-3
 
-# Smallest trim step at each locked corner (trim_monotonic, clean-clone sign-off run of
-# 32e2712); another corner takes the smallest. A side that moved the code is tested again, so
-# the step's codes take one request each, then one request turns to the other side, one is
-# spare, and the settled ones follow.
-SMALLEST_STEP = {"tt": 0.3275e-3, "ss_cold": 0.2566e-3, "ff_hot": 0.374e-3}
+# Smallest trim step at each locked corner (trim_monotonic, signoff sim of the trim bench at
+# commit 58d40bb); another corner takes the smallest. A side that moved the code is tested
+# again, so the step's codes take one request each, then one request turns to the other
+# side, one is spare, and the settled ones follow.
+SMALLEST_STEP = {"tt": 0.3209e-3, "ss_cold": 0.3097e-3, "ff_hot": 0.3209e-3}
 SETTLED = 4
 
 # The tracking deck's largest step and device bypass. A step of 5 ns moves the firing skew by

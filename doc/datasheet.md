@@ -185,10 +185,12 @@ exactly one of eoc and cal_slot, so the grid of samples is kept.
 | B + 10 | ninth vote. The tested code is kept on five or more votes of cmp = 1, otherwise the code below it is set, and cal falls |
 | B + 11 | cal_slot pulses, and the next slot starts |
 
-Successive requests test the two edges of a dead band of half a trim step in turn, starting
-after reset with the upper one: the code above the tracked code, then the tracked code itself.
-The code thus moves by at most one step a request, only when the residual is beyond half a step
-on the tested side, and saturates at 0 and 255. trim shows the tested code while busy is high.
+Each request tests one edge of a dead band of half a trim step around the tracked code: the
+upper edge at the code above it, or the lower edge at the code itself. The first request after
+reset tests the upper edge. A request that moved the code tests the same edge again, and one
+that held it tests the other edge. The code thus moves by at most one step a request, only when
+the residual is beyond half a step on the tested side, follows a drift in one direction at
+every request, and saturates at 0 and 255. trim shows the tested code while busy is high.
 
 A request held for 23 consecutive edges also reruns the trim search once at the next slot
 boundary. The search is padded to eight slots (88 cycles), with cal_slot at the end of each,
