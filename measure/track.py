@@ -19,8 +19,8 @@ SLOT = 11
 
 # The largest change of the residual between 27 C and either end of the temperature range,
 # over the mismatch seeds and processes of the drift record ("Offset drift over temperature"):
-# 2.875 mV, seed 6 at ss process from 27 to -40 C.
-STEP = 2.9e-3
+# 0.563 mV, seed 2 at ff process from 27 to -40 C.
+STEP = 0.6e-3
 
 # Smallest trim step at each locked corner (trim_monotonic, signoff sim of the trim bench at
 # commit 58d40bb); another corner takes the smallest. A side that moved the code is tested
