@@ -1,8 +1,8 @@
 """Offset held by the controller's tracking requests after a step that stands for a temperature change.
 
 The front end of the offset bench (sampler switches, array load, comparator, interlock) runs the
-start-up search in d_cosim with a series source of -STEP/2 on the hold side. Right after
-calibration the source steps to +STEP/2, and a tracking request is raised in every slot after
+start-up search in d_cosim with a series source of CENTRE - STEP/2 on the hold side. Right
+after calibration the source steps to CENTRE + STEP/2, and a tracking request is raised in every slot after
 that. The trim code after each tracking slot is read where cal_slot marks the slot. Each code
 held over the last requests is then bisected with the trim fixed, and its residual is the
 distance of the source's final value from that code's threshold.
@@ -19,7 +19,7 @@ SLOT = 11
 
 # The largest change of the residual between 27 C and either end of the temperature range,
 # over the mismatch seeds and processes of the drift record ("Offset drift over temperature"):
-# 0.563 mV, seed 2 at ff process from 27 to -40 C.
+# 0.5625 mV, seed 2 at ff process from 27 to -40 C and seed 8 at tt from 27 to 85 C.
 STEP = 0.6e-3
 
 # Smallest trim step at each locked corner (trim_monotonic, signoff sim of the trim bench at
@@ -34,6 +34,12 @@ SETTLED = 4
 # held code's threshold by 0.03 to 0.06 mV at tt, a fifth of the half step that the votes
 # decide. The held codes' residuals are bisected without either.
 TRACK_STEP = 5e-9
+
+# Centre of the step at each locked corner, about the nominal design's offset there, so that
+# the code crosses the trim DAC's main carry (127 to 128). With the step centred on 0 V the
+# code went from 125 to 127, 126 to 128 and 123 to 125 at tt, ss_cold and ff_hot (signoff sim
+# of this bench at commit 3ec54c3). Another corner takes 0 V.
+CENTRE = {"tt": 0.5e-3, "ss_cold": 0.3e-3, "ff_hot": 1.1e-3}
 
 # requests rise this many cycles into each slot, so every one waits for the next boundary
 REQUEST_CYCLE = 5
@@ -53,11 +59,18 @@ def request_edges(count):
     return [CAL_EDGES + SLOT * index + REQUEST_CYCLE for index in range(count)]
 
 
-def sources(vdd, count):
+def levels(corner):
+    """The series source before and after the step."""
+    centre = CENTRE.get(corner, 0.0)
+    return centre - STEP / 2, centre + STEP / 2
+
+
+def sources(vdd, count, corner):
     """The series source's step and the request pulses, one clock period wide."""
     step_at = rig.edge_time(CAL_EDGES + 1) + 20e-9
-    difference = (f"pwl(0 {-STEP / 2:.6g} {step_at:.9g} {-STEP / 2:.6g} "
-                  f"{step_at + rig.EDGE:.9g} {STEP / 2:.6g})")
+    before, after = levels(corner)
+    difference = (f"pwl(0 {before:.6g} {step_at:.9g} {before:.6g} "
+                  f"{step_at + rig.EDGE:.9g} {after:.6g})")
     points = ["0 0"]
     for edge in request_edges(count):
         rise = rig.edge_time(edge) + 20e-9
@@ -69,7 +82,7 @@ def sources(vdd, count):
 
 def track_deck(run):
     count = requests(run.name)
-    difference, request = sources(run.vdd, count)
+    difference, request = sources(run.vdd, count, run.name)
     stop = rig.edge_time(CAL_EDGES + SLOT * (count + 1)) + 20e-9
     trims = " ".join(f"v(trim{i})" for i in range(7, -1, -1))
     saved = f"v(cal_done) v(cal_slot) v(busy) {trims}"
@@ -145,7 +158,8 @@ def main():
     codes = tracked_codes(rig.read_table(run.folder / "track.txt"), run.vdd)
     converged, held = settled(codes)
 
-    loops = [(code, *SPAN, f"code{code}", STEP / 2) for code in held]
+    final = levels(run.name)[1]
+    loops = [(code, *SPAN, f"code{code}", final) for code in held]
     log = rig.run(offset.bisect_deck(run, loops), "bisect", run.folder)
     thresholds = [offset.residual(log, f"code{code}", SPAN[1]) for code in held]
 
@@ -154,9 +168,9 @@ def main():
     crossed = min(codes) <= offset.MID_CODE - 1 < offset.MID_CODE <= max(codes)
     print(f"main carry (127 to 128) crossed: {'yes' if crossed else 'no'}")
     for code, threshold in zip(held, thresholds):
-        print(f"code {code}: residual {(STEP / 2 - threshold) * 1e3:+.4f} mV")
+        print(f"code {code}: residual {(final - threshold) * 1e3:+.4f} mV")
     print(f"requests_to_converge = {converged}")
-    print(f"residual_mv = {worst(thresholds, STEP / 2) * 1e3:.4g}")
+    print(f"residual_mv = {worst(thresholds, final) * 1e3:.4g}")
 
 
 if __name__ == "__main__":

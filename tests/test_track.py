@@ -84,11 +84,12 @@ def test_requests_rise_inside_each_slot_after_calibration():
 
 
 def test_the_series_source_steps_by_the_whole_drift_after_calibration():
-    difference, request = track.sources(1.8, 9)
+    difference, request = track.sources(1.8, 9, "ff_hot")
     values = [float(word) for word in difference[4:-1].split()]
     times, levels = values[0::2], values[1::2]
-    assert levels[0] == pytest.approx(-track.STEP / 2)
+    assert levels[0] == pytest.approx(track.CENTRE["ff_hot"] - track.STEP / 2)
     assert levels[-1] - levels[0] == pytest.approx(track.STEP)
+    assert track.levels("unlisted_corner") == pytest.approx((-track.STEP / 2, track.STEP / 2))
     assert times[-1] > rig.edge_time(track.CAL_EDGES)
     assert request.count(" 1.8 ") == 2 * 9
 
