@@ -16,8 +16,214 @@ under the controller's edges, then one comparison, 31 uV steps). The drift is th
 The comparator core (vtc_pair, saff and trimdac) is simulated extracted, the trim DAC from its
 merged extraction, and the sampler, the DAC and the bias divider are schematics.
 
-Typical process
----------------
+Present design
+--------------
+
+The record of the present design (drain inverter at 1.68/0.6 um, trim DAC replica without its
+PMOS) was taken at commit 3ec54c3 on 2026-12-21 with ``make drift DRIFT_CORNER=C
+DRIFT_SAMPLES=8`` at tt, ss_cold and ff_hot, that is ``signoff sim sweeps/drift.toml drift
+--corner C --samples 8``, eight seeds at each corner. At ss_cold and ff_hot only the corner's
+process, supply and passives count, because the bench sets its own temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Code at 27 C
+     - -40 C (mV)
+     - 27 C (mV)
+     - 85 C (mV)
+     - Drift (uV/K)
+   * - tt
+     - 1
+     - 144
+     - -0.391
+     - -0.172
+     - -0.016
+     - +3.00
+   * - tt
+     - 2
+     - 142
+     - -0.328
+     - +0.016
+     - +0.203
+     - +4.25
+   * - tt
+     - 3
+     - 120
+     - +0.109
+     - -0.078
+     - +0.016
+     - -0.75
+   * - tt
+     - 4
+     - 137
+     - +0.266
+     - +0.141
+     - -0.172
+     - -3.50
+   * - tt
+     - 5
+     - 140
+     - -0.391
+     - -0.203
+     - -0.109
+     - +2.25
+   * - tt
+     - 6
+     - 129
+     - +0.203
+     - +0.047
+     - -0.297
+     - -4.00
+   * - tt
+     - 7
+     - 141
+     - +0.297
+     - -0.016
+     - -0.422
+     - -5.75
+   * - tt
+     - 8
+     - 100
+     - +0.328
+     - +0.172
+     - -0.391
+     - -5.75
+   * - ss_cold
+     - 1
+     - 146
+     - -0.078
+     - +0.109
+     - +0.297
+     - +3.00
+   * - ss_cold
+     - 2
+     - 144
+     - -0.141
+     - +0.234
+     - +0.422
+     - +4.50
+   * - ss_cold
+     - 3
+     - 120
+     - +0.109
+     - -0.078
+     - -0.266
+     - -3.00
+   * - ss_cold
+     - 4
+     - 137
+     - +0.047
+     - -0.047
+     - -0.328
+     - -3.00
+   * - ss_cold
+     - 5
+     - 142
+     - -0.078
+     - +0.141
+     - +0.266
+     - +2.75
+   * - ss_cold
+     - 6
+     - 130
+     - +0.609
+     - +0.078
+     - -0.141
+     - -6.00
+   * - ss_cold
+     - 7
+     - 142
+     - +0.359
+     - -0.016
+     - -0.391
+     - -6.00
+   * - ss_cold
+     - 8
+     - 99
+     - +0.297
+     - -0.047
+     - -0.516
+     - -6.50
+   * - ff_hot
+     - 1
+     - 142
+     - -0.609
+     - -0.141
+     - +0.203
+     - +6.50
+   * - ff_hot
+     - 2
+     - 140
+     - -0.609
+     - -0.047
+     - +0.359
+     - +7.75
+   * - ff_hot
+     - 3
+     - 119
+     - -0.172
+     - -0.047
+     - +0.172
+     - +2.75
+   * - ff_hot
+     - 4
+     - 135
+     - -0.078
+     - -0.047
+     - -0.078
+     - +0.00
+   * - ff_hot
+     - 5
+     - 139
+     - -0.234
+     - +0.297
+     - +0.609
+     - +6.75
+   * - ff_hot
+     - 6
+     - 127
+     - +0.078
+     - -0.234
+     - -0.391
+     - -3.75
+   * - ff_hot
+     - 7
+     - 139
+     - +0.078
+     - -0.047
+     - -0.234
+     - -2.50
+   * - ff_hot
+     - 8
+     - 100
+     - +0.203
+     - +0.172
+     - +0.203
+     - +0.00
+
+Every one of the 24 seeds stays within the 0.8 mV of ``offset_trimmed`` from -40 to 85 C with
+the code of 27 C held, the worst being 0.609 mV (seed 6 at ss_cold at -40 C, and seeds 1 and 2
+at ff_hot at -40 C and seed 5 at 85 C). The drift spans -5.75 to +4.25 uV/K at tt (4.0 uV/K
+rms), -6.5 to +4.5 uV/K at ss_cold (4.6 rms) and -3.75 to +7.75 uV/K at ff_hot (4.7 rms). The
+largest change of the residual from its 27 C value is 0.5625 mV (seed 2 at ff_hot from 27 to
+-40 C and seed 8 at tt from 27 to 85 C), and the largest rate is 9.7 uV/K (seed 8 at tt from
+27 to 85 C). The residual at 27 C is the search's own, within half a step of zero. Each seed
+took 9.4 to 11.1 CPU-minutes, about 7 of them in the search, with eight runs at a time.
+
+Against the first record below, the drift per seed fell by about a factor of three, as the
+linear model of the failure notes had estimated (3.9 uV/K per sigma). The seeds draw
+differently from the earlier tables, because the changed devices and the front end's input
+buffers (the code lines' buffers are no longer placed in the offset decks, where they drove
+nothing) take other draws, so the seeds are not the same samples.
+
+The records that follow are those of the earlier designs, kept for the failure notes that
+cite them.
+
+Typical process, first design
+-----------------------------
 
 Run of commit 1f72a9a on 2026-12-20, ``signoff sim sweeps/drift.toml drift --corner tt
 --samples 8 -j 3 --out build/signoff/drift`` (the target ``make drift`` runs the same into
@@ -88,8 +294,8 @@ code of 27 C held: seed 2 (-1.547 mV at -40 C, +1.266 mV at 85 C), seed 6 (+1.45
 Seeds 1 to 4 repeat the figures of the design review's third reading to the bisection step.
 Each seed took 9.8 to 13.1 CPU-minutes, about 7 of them in the search.
 
-Slow and fast process
----------------------
+Slow and fast process, first design
+-----------------------------------
 
 The two seeds with the largest residual at tt, 2 and 6, were run at the locked corners ss_cold
 (ss, 1.71 V, resistors and capacitors high) and ff_hot (ff, 1.89 V, low). The bench sets its
@@ -226,4 +432,4 @@ The trim DAC's replica has since lost its PMOS, with the resistor lengthened to 
 (failure note "Trim DAC step rising with temperature"). The sensitivity bench on that design
 (commit 58d40bb, ``signoff sim sweeps/drift.toml sensitivity --corner tt --at temp=-40,27,85
 -j 3``, extracted comparator core) read a trim step of 0.3457, 0.3589 and 0.3838 mV at -40, 27
-and 85 C, a rise of 10.6% of the 27 C value. The drift bench has not been run on it.
+and 85 C, a rise of 10.6% of the 27 C value. Its record is the first section above.

@@ -154,7 +154,9 @@ Each trim run took 7.7 to 8.2 CPU-minutes, each delay run about 2.5 and the sens
 DRC (the kit's KLayout deck and Magic's full rules) and LVS pass for all three cells of the
 core (``signoff run signoff/comparator.toml --only drc,lvs`` on commit 58d40bb).
 
-The drift record was not run again, so the held-code drift of the eight seeds and the pending
-row ``offset_held_temperature`` still stand on the old step. The noise, offset, track, convert
-and model benches, the crossed corners, the supply dependence of the step, the sensitivity
-bench at ss_cold and ff_hot and the planted trim DAC faults were not run either.
+The drift record on this design (commit 3ec54c3, eight seeds at each of tt, ss_cold and
+ff_hot, record "Offset drift over temperature", section "Present design") reads a drift of
+-6.5 to +7.75 uV/K, 4.0 to 4.7 uV/K rms at each corner, and every seed stays within 0.8 mV from
+-40 to 85 C with the code of 27 C held (worst 0.609 mV), so the row ``offset_held_temperature``
+is met. The supply dependence of the step and the sensitivity bench at ss_cold and ff_hot were
+not run.
