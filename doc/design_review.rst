@@ -217,22 +217,27 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
        (0.42/0.15 um, 55 mV of threshold sigma) reads the slowly falling drain at a level
        whose effect on the offset doubles from -40 to 85 C, and the trim step rises by 29%
        while MP3's offset, the largest, is flat.
-     - Drift recorded on eight seeds at tt and the two worst at ss and ff (record "Offset
-       drift over temperature", failure note "Residual offset drifting with temperature
-       after the start-up trim"). A tracking mode between conversions holds the offset
-       (V1, V2).
-     - ``make drift``, outside CI; ``track`` bench, project row ``offset_tracked`` at
-       every corner
+     - The drain inverter enlarged to 1.68/0.6 um (failure note "Offset drift from the first
+       inverter on the threshold device's drain") and the trim DAC's replica without its
+       PMOS, which flattens the step to a 10.6% rise (failure note "Trim DAC step rising with
+       temperature"). On eight seeds at each of tt, ss_cold and ff_hot the held code then
+       stays within 0.609 mV, at 4.0 to 4.7 uV/K rms (record "Offset drift over temperature",
+       commit 3ec54c3). A tracking mode between conversions holds the offset for the tail
+       beyond the record (V1, V2).
+     - ``make drift`` at the three corners, outside CI, row ``offset_held_temperature`` of
+       ``sweeps/drift.toml``; ``track`` bench, project row ``offset_tracked`` at every
+       corner
    * - V1
      - serious
      - Tracking by one code a request dithers between the two codes around the threshold,
        up to one and a half steps with no temperature change.
-     - A dead band of half a step: a request tests one edge of the band, the upper and the
-       lower in turn, and the code moves only when the residual is beyond that edge on a
-       majority of five of nine votes.
-     - ``logic`` bench, case ``dead_band``; ``track`` bench, row ``offset_tracked`` (the
-       worst residual over at least four requests after convergence, with the code
-       crossing the main carry)
+     - A dead band of half a step: a request tests one edge of the band, and the code moves
+       only when the residual is beyond that edge on a majority of five of nine votes. A
+       request that moved the code tests the same edge again and one that held it the other
+       edge, so a drift in one direction is followed at every request.
+     - ``logic`` bench, cases ``dead_band`` and ``drift_a_step_a_request``; ``track`` bench,
+       row ``offset_tracked`` (the worst residual over at least four requests after
+       convergence, with the code crossing the main carry)
    * - V2
      - serious
      - A tracking step inserted between back-to-back conversions would shift every later
@@ -304,8 +309,14 @@ which the named row must fail. The patches are in ``tests/faults``.
        alone, so that the fault's rerun is one trim run
    * - ``track_upper_edge_below``
      - The upper edge of the tracking dead band is tested one code below the tracked code
-       instead of one above. The ``logic`` bench reported 2559 failures in six of its nine
-       cases on a patched copy (RTL, commit c914165).
+       instead of one above. The ``logic`` bench reported 3229 failures in seven of its ten
+       cases on a patched copy (RTL, commit a738262).
+     - ``logic`` bench, row ``logic_bench``
+   * - ``track_side_alternates``
+     - The tested side of the dead band turns after every tracking request, also after one
+       that moved the code, so a steady drift is followed at one step every two requests.
+       The ``logic`` bench reported 1445 failures in six of its ten cases on a patched copy
+       (RTL, commit a738262).
      - ``logic`` bench, row ``logic_bench``
    * - ``cdac_bit2_units``
      - The bit 2 capacitor is entered with MF=8, the unit count of the bit above, so

@@ -31,14 +31,14 @@ SETTLED = 4
 
 # The tracking deck's largest step and device bypass. A step of 5 ns moves the firing skew by
 # less than 10 ps (see rig.STEP). Bypass cut the device evaluation time by a third and moved a
-# held code's threshold by 0.03 to 0.06 mV at tt, a fifth of the half step that the votes
+# held code's threshold by about 0.03 mV at tt, a fifth of the half step that the votes
 # decide. The held codes' residuals are bisected without either.
 TRACK_STEP = 5e-9
 
 # Centre of the step at each locked corner, about the nominal design's offset there, so that
 # the code crosses the trim DAC's main carry (127 to 128). With the step centred on 0 V the
 # code went from 125 to 127, 126 to 128 and 123 to 125 at tt, ss_cold and ff_hot (signoff sim
-# of this bench at commit 3ec54c3). Another corner takes 0 V.
+# of this bench at commit bd4e940). Another corner takes 0 V.
 CENTRE = {"tt": 0.5e-3, "ss_cold": 0.3e-3, "ff_hot": 1.1e-3}
 
 # requests rise this many cycles into each slot, so every one waits for the next boundary

@@ -241,9 +241,10 @@ mid-rail, so that the open top and hold switches see no voltage across them and 
 
 ### Trim tracking
 
-The offset left by the start-up search moves by up to 22 uV/K as the detector's cooler swings
-(design review, "Third reading", U1). A readout can therefore ask for a tracking step between
-conversions by raising `cal_req`, which is sampled at each rising edge of the clock. A rise of
+The offset left by the start-up search moves with temperature as the detector's cooler swings,
+by up to 7.75 uV/K on the 24 seeds of the record "Offset drift over temperature" and by up to
+22 uV/K before the drain inverter and the trim DAC's replica were changed (design review, U1).
+A readout can therefore ask for a tracking step between conversions by raising `cal_req`, which is sampled at each rising edge of the clock. A rise of
 `cal_req` seen while the controller converts or tracks takes the next 11-cycle slot, which
 holds no sample. The slot starts at the edge where the running conversion ends (B below), or at
 once if the rise is first seen at that edge. The grid of samples is kept, and every 11th edge
@@ -316,10 +317,12 @@ are made wrong, so only a true majority gives the expected code.
 | request_stuck_high | held for 400 edges, then again for 33 edges, with requests rising during the search |
 | code_at_limits | at trim codes 0 and 255, holding and stepping away from them |
 
-At commit c914165 the bench reported 0 failures and 0 unknown outputs over 450 conversions,
-79 tracking slots (seven steps up and six down) and two requested searches. With the planted
+At commit a738262 the bench reported 0 failures and 0 unknown outputs over 484 conversions,
+96 tracking slots (16 steps up and 14 down) and two requested searches. With the planted
 fault `track_upper_edge_below` (the upper side tested one code below the tracked code) it
-reported 2559 failures in six of the nine cases. The flow on the same RTL (`signoff sim` of the
+reported 3229 failures in seven of the ten cases, and with `track_side_alternates` (the tested
+side turning after every request, also after one that moved the code) 1445 failures in six
+(patched copies of the same commit). The flow on the same RTL (`signoff sim` of the
 flow bench at commit 7367dd0, synthesised netlist) routed with 0 violations, with setup and hold
 slack of 357.39 and 0.919 ns at the slow corner and 361.95 and 0.245 ns at the fast corner. The
 synthesised controller grew from 212 to 387 cells (51 to 68 flip-flops), and its power in
@@ -461,7 +464,9 @@ shows how often a noisy comparison misleads the trim search. The controller take
 per trim bit to keep that rate low at the noise that the noise row allows.
 
 The offset bench measures the offset that a conversion sees. The comparator sits behind the
-sampler and the capacitor array, clocked through the reset interlock. The controller in d_cosim
+sampler and the capacitor array, clocked through the reset interlock. The switch, trim and cal
+lines enter through the core's own input buffers (`frontend_inputs`), while the code lines'
+buffers, which would drive nothing in this deck, are left out. The controller in d_cosim
 runs its trim search and one conversion, and the top-to-hold difference is read at the end of
 each of the ten reset phases after that conversion's sampling. With the trim code held, a
 series voltage on the hold side is then bisected, each step a sampling cycle with the

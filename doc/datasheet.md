@@ -202,41 +202,44 @@ dropped. No stored trim code is restored.
 
 The start-up search trims the comparator at the temperature of reset release. With that code
 held, the residual offset moves with temperature, because the comparator's mismatch offset and
-the trim step both depend on it. On eight mismatch seeds at tt, trimmed at 27 C, the drift
-spans -23.0 to +22.5 uV/K (13.6 uV/K rms), and three seeds leave 0.8 mV inside -40 to 85 C.
-The worst seed at ss process moves by 2.875 mV from 27 to -40 C (43 uV/K), and at ff process
-by 1.28 mV from 27 to -40 C (record "Offset drift over temperature", `make drift`, extracted
-comparator core, before the change of the drain inverter). A readout that lets the cooler
-swing must therefore request tracking steps.
+the trim step both depend on it. On eight mismatch seeds at each of tt, ss_cold and ff_hot,
+trimmed at 27 C, the drift spans -6.5 to +7.75 uV/K (4.0 to 4.7 uV/K rms a corner), and every
+seed stays within 0.8 mV from -40 to 85 C, the worst at 0.609 mV. The largest change from the
+27 C residual is 0.5625 mV, and the largest rate 9.7 uV/K (record "Offset drift over
+temperature", section "Present design", `make drift` at commit 3ec54c3, extracted comparator
+core, schematic front end). The drift was three times larger before the first inverter on each
+converter's threshold-device drain was enlarged and the trim DAC's replica lost its PMOS, which
+made the trim step nearly flat over temperature.
 
-The first inverter on each converter's threshold-device drain has since been enlarged, which
-lowered the drift on eight seeds at tt to -16.8 to +17.5 uV/K (11.1 uV/K rms, commit ec454ec).
-Three seeds still leave 0.8 mV with the code of 27 C held, and the worst seeds at ss and ff
-were not run again, so the figures above set the tracking requirement.
+Twenty-four seeds do not bound the tail of the mismatch. A seed at three standard deviations
+of the drift (about 14 uV/K) would move by about 0.9 mV over the range, so a readout that lets
+the cooler swing should still request tracking steps.
 
-With requests in back-to-back slots after a step of 2.9 mV on the hold side, the code moved
-one step every other request and held within the band once there. The worst residual over
-the last four requests was 0.078, 0.141 and 0.047 mV at tt, ss_cold and ff_hot, after 15, 19
-and 13 requests, with the code crossing the main carry at every corner (clean-clone sign-off
-run of commit 32e2712, `track` bench, extracted comparator core, schematic front end, nominal
-design; row `offset_tracked`, limit 0.8 mV).
+With requests in back-to-back slots after a step of 0.6 mV on the hold side, which stands for
+the record's largest change, the code followed at one step a request across the main carry and
+held within the band. The worst residual over the last four requests was 0.047, 0.141 and
+0.047 mV at tt, ss_cold and ff_hot, after 2, 1 and 2 requests (`signoff sim` of the `track`
+bench at commit a80890d, extracted comparator core, schematic front end, nominal design; row
+`offset_tracked`, limit 0.8 mV).
 
-The largest temperature change allowed between two requests follows from these figures. The
-code moves by at most one step for every two requests in one direction, because the tested
-edge alternates. To keep up with the drift, the change over two requests must stay below the
-smallest step, 0.256 mV at ss_cold, so at the worst drift rate of 43 uV/K the change between
-requests must stay below 0.256 / (2 x 0.043) = 3.0 K. Just before a correction the residual is
-at most half the largest step (0.22 mV at ff_hot), plus the drift over two requests, plus the
-shift of the threshold over the ten comparisons of a conversion (0.005 mV, `offset_index_drift`),
-plus about one standard deviation of the comparator noise that a majority of five of nine
-votes can still misjudge (0.211 mV at ff_hot). Held to 0.8 mV, this allows 0.365 mV of drift
-over two requests, or 4.2 K between requests. The first limit is the tighter one.
+The largest temperature change allowed between two requests follows from these figures. A
+drift in one direction is followed at one step a request, which keeps up while the change
+between requests stays below the smallest trim step over the corners, 0.310 mV at ss_cold:
+0.310 / 0.0097 = 32 K. Just before a correction the residual is at most half the largest step
+(0.198 mV at ff_hot), plus the drift since the last correction, plus the shift of the threshold
+over the ten comparisons of a conversion (0.005 mV, `offset_index_drift`), plus about one
+standard deviation of the comparator noise that a majority of five of nine votes can still
+misjudge (0.211 mV at ff_hot). Held to 0.8 mV, this leaves 0.386 mV for the drift since the
+last correction. Where the drift turns, one request tests the old side and holds, so the drift
+of two requests accumulates: 0.386 / (2 x 0.0097) = 20 K between requests, the tightest of the
+three limits.
 
-A readout must therefore raise `cal_req` at least once for every 3 K of temperature change,
-for example every 3 s for a cooler that moves by 1 K/s. Each request costs one sample slot, so
-a request every millisecond removes one sample in 200 (0.5%). A request held for 23 cycles
-reruns the whole search (eight slots), which is the choice after a large, unknown temperature
-change, for example after the cooler has settled.
+A readout must therefore raise `cal_req` at least once for every 20 K of temperature change,
+and once for every 10 K leaves room for seeds that drift to 14 uV/K, for example every 10 s for
+a cooler that moves by 1 K/s. Each request costs one sample slot, so a request every
+millisecond removes one sample in 200 (0.5%). A request held for 23 cycles reruns the whole
+search (eight slots), which is the choice after a large, unknown temperature change, for
+example after the cooler has settled.
 
 ## Area and layout
 
