@@ -3,7 +3,7 @@
 The converter runs with the controller in d_cosim, and the supply and reference power is
 averaged over two conversions. The controller's own power comes from its synthesised
 sky130_fd_sc_hd netlist in transistors, driven by the clock and the cmp decisions that the
-first run recorded. The replay reaches the end of calibration with a 20 ns clock, because
+first run recorded. The replay reaches the end of calibration with a 40 ns clock, because
 the controller is fully synchronous and its state depends only on the decisions it saw;
 the two conversions are then replayed with the bench clock and the recorded cmp edges.
 """
@@ -15,7 +15,9 @@ from measure import rig
 
 CAL_EDGES = 82
 WINDOW = 22
-FAST_PERIOD = 20e-9
+# The synthesised netlist is not buffered, and at 20 ns its first trim bit took 18 edges
+# instead of 10 in transistors (power bench, clean-clone sign-off of 684ea33)
+FAST_PERIOD = 40e-9
 LEAD = 10e-9
 REPLAY_STEP = 20e-9
 

@@ -25,7 +25,7 @@ STEP = 0.6e-3
 # Smallest trim step at each locked corner (trim_monotonic, signoff sim of the trim bench at
 # commit 58d40bb); another corner takes the smallest. A side that moved the code is tested
 # again, so the step's codes take one request each, then one request turns to the other
-# side, one is spare, and the settled ones follow.
+# side and the settled ones follow.
 SMALLEST_STEP = {"tt": 0.3209e-3, "ss_cold": 0.3097e-3, "ff_hot": 0.3209e-3}
 SETTLED = 4
 
@@ -51,7 +51,7 @@ SPAN = (2e-3, 7)
 def requests(corner):
     """Tracking requests that a corner needs to follow STEP and then hold for SETTLED requests."""
     step = SMALLEST_STEP.get(corner, min(SMALLEST_STEP.values()))
-    return math.ceil(STEP / step) + 2 + SETTLED
+    return math.ceil(STEP / step) + 1 + SETTLED
 
 
 def request_edges(count):

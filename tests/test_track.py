@@ -71,8 +71,8 @@ def test_a_code_still_moving_fails():
 def test_requests_cover_the_step_at_the_corners_smallest_step():
     assert track.requests("ss_cold") >= track.requests("tt") >= track.requests("ff_hot")
     for corner, step in track.SMALLEST_STEP.items():
-        assert (track.requests(corner) - track.SETTLED - 2) * step >= track.STEP
-        assert (track.requests(corner) - track.SETTLED - 3) * step < track.STEP
+        assert (track.requests(corner) - track.SETTLED - 1) * step >= track.STEP
+        assert (track.requests(corner) - track.SETTLED - 2) * step < track.STEP
     assert track.requests("unlisted_corner") == track.requests("ss_cold")
 
 

@@ -360,7 +360,7 @@ has the analysis and the attempts.
 ### Power-up
 
 The trim DAC's bias node carries the gates of all unit cells and diode units (about 6,700 um2)
-and is charged only by the 0.33 uA replica branch, so reset must be released at least 100 us
+and is charged only by the 0.32 uA replica branch, so reset must be released at least 100 us
 after the supply is good. With reset released then, the unit current is within 0.1% of its
 settled value at the first trim decision at every corner (`startup` bench, row
 `startup_trim_bias`). A precharge of the bias node would need a new port through the comparator

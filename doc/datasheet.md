@@ -74,7 +74,7 @@ One LSB is 1.5625 mV. The converter benches drive vin through 1 kOhm and vref an
 50 Ohm, with clock edges of 1 ns. Sources of higher impedance have not been simulated.
 
 Reset must be released at least 100 us after the supply is good. The bias node of the trim DAC
-carries the gates of every unit cell and is charged only by a 0.33 uA replica branch. Released
+carries the gates of every unit cell and is charged only by a 0.32 uA replica branch. Released
 later than that, the unit current is within 0.1% of its settled value at the first trim
 decision at every corner (row `startup_trim_bias`, `startup` bench).
 
