@@ -303,7 +303,8 @@ which the named row must fail. The patches are in ``tests/faults``.
        (1.3 units) weaker, and the ``trim`` bench read a smallest step of -0.186 mV at tt, at
        the carry from code 127 to 128 (extracted, merged trim DAC; ``signoff sim`` on a
        patched copy). In the fault run of the clean-clone sign-off of commit 32e2712 it read
-       -0.146 to -0.196 mV at the three corners.
+       -0.146 to -0.196 mV at the three corners, and -0.184 mV at tt in that of commit
+       684ea33, after the trim DAC's replica lost its PMOS.
      - ``trim`` bench, row ``trim_monotonic`` (in the run of commit 32e2712); from the
        following commit the project row ``trim_monotonic_typical``, the same figure at tt
        alone, so that the fault's rerun is one trim run

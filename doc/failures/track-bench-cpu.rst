@@ -52,7 +52,9 @@ The step of the bench follows the drift record, which after the drain inverter a
 changes reads a largest change of 0.5625 mV (record "Offset drift over temperature", section
 "Present design"), so the bench now steps by 0.6 mV, centred at each corner about the nominal
 design's offset so that the code crosses the main carry. The number of requests is set per
-corner from its smallest trim step: one a code of the step, one turn, one spare and four
-settled, eight in all. With these changes each corner took 427 to 430 s of CPU for the
-tracking deck and 60 to 66 s for the bisection (``signoff sim`` of the ``track`` bench at
-commit a80890d, three corners run at once beside other work), 24.6 CPU-minutes for the three.
+corner from its smallest trim step: one a code of the step, one turn and four settled, seven in
+all. In the clean-clone sign-off of commit 684ea33, still with a spare request (eight), the
+bench took 25.1 CPU-minutes for its three corners (8.1 to 8.6 a corner). Without the spare it
+took 23.0 CPU-minutes, 385 to 404 s for the tracking deck and 58 to 68 s for the bisection
+(``signoff sim`` of the ``track`` bench at commit 93882c7, three corners and the power bench
+run at once), with the same codes at every corner.

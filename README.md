@@ -31,8 +31,10 @@ most in a slot of one conversion. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Figures of the sign-off run `bash .ci/run` on a clean clone of commit 32e2712 on 2026-12-20
-(`signoff run` on `signoff/comparator.toml` and `signoff/gurvtc.toml`). The comparator core
+Figures of the sign-off run `bash .ci/run` on a clean clone of commit 684ea33 on 2026-12-21
+(`signoff run` on `signoff/comparator.toml` and `signoff/gurvtc.toml`), except power, which
+that run could not measure (see below) and which comes from `signoff sim` of the power bench
+at the commit that followed it. The comparator core
 (vtc_pair, saff and trimdac) is simulated extracted, the trim DAC from its merged extraction,
 and the sampler, the DAC, the bias divider and the standard cells are schematics. Limits are the
 specification's.
@@ -42,29 +44,36 @@ specification's.
 | conversion_typical: worst of five DC levels after calibration | 1 LSB | 0 LSB | | | met |
 | conversion_corners: same | 3 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | calibration_time: reset release to cal_done | 40 us | 37.07 us | 37.07 us | 37.07 us | met |
-| power at 200 kS/s: supply 50.25, reference 1.56, controller 3.90 uW | 120 uW | 55.71 uW | | | met |
-| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.174 | 0.132 | 0.211 | met |
-| comparator_noise_stretch | 0.4 mV rms | 0.174 | 0.132 | 0.211 | met |
-| offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 0.145 mV | 0.141 mV | 0.297 mV | met |
-| offset_untrimmed, worst of 8 seeds (reported) | none | 5.95 mV | 6.52 mV | 6.98 mV | reported |
-| delay_half_bit: zero-input decision delay | 227.2 ns | 118.5 ns | 171.0 ns | 85.7 ns | met |
-| delay_drift at tt, -40 C and 85 C against 27 C | 25% | 5.48% at -40 C, 3.46% at 85 C | | | met |
-| trim_range_negative | at least 30 mV | 46.69 mV | 36.80 mV | 53.45 mV | met |
-| trim_range_positive | at least 30 mV | 46.70 mV | 36.80 mV | 53.46 mV | met |
-| trim_step: largest step | 1.2 mV | 0.382 mV | 0.310 mV | 0.438 mV | met |
-| trim_monotonic: smallest signed step | above 0 | 0.328 mV | 0.257 mV | 0.374 mV | met |
-| enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.651 bit | 9.730 bit | 9.596 bit | met |
+| power at 200 kS/s: POWER_PARTS | 120 uW | POWER_TOTAL | | | met |
+| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.174 | 0.132 | 0.210 | met |
+| comparator_noise_stretch | 0.4 mV rms | 0.174 | 0.132 | 0.210 | met |
+| offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 0.177 mV | 0.145 mV | 0.297 mV | met |
+| offset_untrimmed, worst of 8 seeds (reported) | none | 10.17 mV | 10.08 mV | 10.64 mV | reported |
+| delay_half_bit: zero-input decision delay | 227.2 ns | 118.4 ns | 172.4 ns | 85.2 ns | met |
+| delay_drift at tt, -40 C and 85 C against 27 C | 25% | 6.11% at -40 C, 3.86% at 85 C | | | met |
+| trim_range_negative | at least 30 mV | 46.08 mV | 42.72 mV | 47.90 mV | met |
+| trim_range_positive | at least 30 mV | 46.08 mV | 42.72 mV | 47.90 mV | met |
+| trim_step: largest step | 1.2 mV | 0.377 mV | 0.354 mV | 0.396 mV | met |
+| trim_monotonic: smallest signed step | above 0 | 0.321 mV | 0.310 mV | 0.321 mV | met |
+| enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.662 bit | 9.730 bit | 9.594 bit | met |
 | model_agreement: largest difference of model and transistor codes at the five levels | 1 LSB | 1 LSB | 1 LSB | 0 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0 failures, 0 unknown outputs | | | met |
 | flow_routing, sky130hd OpenROAD flow | 0 | 0 violations | | | met |
-| flow setup and hold slack, 5% derate | at least 0 | slow 357.39 ns and 0.919 ns, fast 361.95 ns and 0.245 ns | | | met |
-| core_delay_half_bit (`signoff/comparator.toml`, core alone) | 227.2 ns | 118.5 ns | 171.0 ns | 85.7 ns | met |
+| flow setup and hold slack, 5% derate | at least 0 | slow 357.78 ns and 0.861 ns, fast 361.94 ns and 0.243 ns | | | met |
+| core_delay_half_bit (`signoff/comparator.toml`, core alone) | 227.2 ns | 118.4 ns | 172.4 ns | 85.2 ns | met |
 
 In that run `signoff/comparator.toml` ends in SIGNOFF PASS and `signoff/gurvtc.toml` in
-SIGNOFF OPEN, so the converter is not signed off: all 35 spec items pass, but of the seven
-planted faults `trimdac_tracks_every_row` is not caught. It runs every drain track of the trim
-DAC through every row, which raised `startup_trim_bias` past 0.1% before each bit had a cascode
-and reaches only 0.063% at ss_cold since; it stays in as a listed miss in `signoff/pending`.
+SIGNOFF FAIL, and `.ci/run` exited with 2, so the converter is not signed off. 35 of the 36 spec
+items pass. The power bench gave no figure: its replay of the synthesised controller in
+transistors reaches the end of calibration with a fast clock, and at 20 ns the unbuffered
+netlist of the changed controller took 18 edges instead of 10 for its first trim bit, so
+calibration ended 8 edges late. The replay now runs at 40 ns, at which the first bits take 10
+edges (hand run of the replay deck to 1.2 us), and the power figure above comes from `signoff
+sim signoff/gurvtc.toml power --corner tt` on that commit. No whole sign-off run was made after
+that change. Of the eight planted faults `trimdac_tracks_every_row` is not caught. It runs every
+drain track of the trim DAC through every row, which raised `startup_trim_bias` past 0.1%
+before each bit had a cascode and reaches only 0.063% at ss_cold since; it stays in as a listed
+miss in `signoff/pending`.
 The layout fault that the extracted core catches is now `trimdac_msb_unit_size` (design review,
 "Planted faults"). The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
 LVS in the same run.
@@ -73,9 +82,9 @@ The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied i
 with full-scale steps between them and changed in the middle of the preceding conversion, and
 every level reads its own code at every corner. The behavioural model is fed from block
 simulations made in the same run at the same corner and seed (see Benches). Its ENOB is 9.60
-to 9.76 bits over the 24 seeds. It gives 1009 and 765 for the levels 1008.5 and 764.5 LSB at
-tt, and 514, 1007 and 763 for 515.5, 1008.5 and 764.5 LSB at ss_cold, so `model_agreement`
-reads 1 LSB, its limit, at those two corners. It read 0 at every corner in the run of commit
+to 9.76 bits over the 24 seeds. It gives 1009 for the level 1008.5 LSB at tt, and 514, 1007
+and 763 for 515.5, 1008.5 and 764.5 LSB at ss_cold, so `model_agreement` reads 1 LSB, its
+limit, at those two corners. It read 0 at every corner in the run of commit
 925c14a, before the top and hold switches got their dummies, and the cause was not examined in
 this run.
 
@@ -83,11 +92,12 @@ this run.
 086d4f0 three seeds missed (up to 1.891 mV), because the command benches' decks let the
 transient step grow to 10 ns while the ramps rise. These decks now run with a largest step of
 3 ns (failure note "Trim search stopped below the threshold on three seeds"). Against the run of
-commit 1c1fcbe, the first inverter on each converter's threshold-device drain is now 16 times
-larger and the drain capacitor smaller (failure note "Offset drift from the first inverter on
-the threshold device's drain"). The zero-input delay moved by -2.4 to +0.5 ns over the corners, the untrimmed offset's
-worst seed from 8.95 to 6.98 mV, and the mismatch seeds drew anew, so the seed figures of the
-two runs are not the same samples.
+commit 32e2712, the trim DAC's replica has lost its PMOS (failure note "Trim DAC step rising
+with temperature") and the offset decks no longer place the code lines' buffers, which drove
+nothing there. The mismatch seeds therefore drew anew, so the seed figures of the two runs are
+not the same samples, and the untrimmed offset's worst seed moved from 6.98 to 10.64 mV. The
+weakest trim range rose from 36.80 to 42.72 mV at ss_cold, and the zero-input delay moved by
+-0.5 to +1.4 ns over the corners.
 
 The project's own rows, from the same run, held at every corner (`enob_nominal` at tt only; the
 rows at 1.71 V and at 85 C at every corner with that supply or temperature):
@@ -101,16 +111,16 @@ rows at 1.71 V and at 85 C at every corner with that supply or temperature):
 | frontend_sample_error_low_supply: the same with the supply at 1.71 V | 0.2 LSB | 0.0135 | 0.0196 | 0.0752 |
 | frontend_dac_settle_low_supply: the same with the supply at 1.71 V | 0.1 LSB | 0.0007 | 0.0015 | 0.0637 |
 | frontend_top_high_hot: highest top-plate voltage at 85 C | 1.75 V | 1.693 | 1.713 | 1.702 |
-| enob_nominal: model ENOB of the nominal design, tt without mismatch | at least 8.8 bit | 9.690 | | |
+| enob_nominal: model ENOB of the nominal design, tt without mismatch | at least 8.8 bit | 9.682 | | |
 | frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.34 | 0.50 | 0.28 |
-| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0011 | 0.0005 | 0.0015 |
-| offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0048 | 0.0046 | 0.0053 |
-| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0032 | 0.0054 | 0.0013 |
-| offset_tracked: worst residual over the last four tracking requests after a 2.9 mV step | 0.8 mV | 0.078 | 0.141 | 0.047 |
+| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0011 | 0.0006 | 0.0015 |
+| offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0051 | 0.0047 | 0.0054 |
+| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0026 | 0.0002 | 0.0051 |
+| offset_tracked: worst residual over the last four tracking requests after a 0.6 mV step | 0.8 mV | 0.047 | 0.172 | 0.047 |
 
-The project row `trim_monotonic_typical`, on which the planted trim DAC fault is judged, was
-added after that run. It reads the figure of `trim_monotonic` at tt alone (0.328 mV in that run,
-and 0.328 mV in a `signoff sim` of the trim bench at tt with the row in place).
+The project row `trim_monotonic_typical`, on which the planted trim DAC fault is judged, reads
+the figure of `trim_monotonic` at tt alone (0.321 mV). With the fault `trimdac_msb_unit_size`
+it read -0.184 mV in the same run.
 
 The front-end rows come from the sampler bench (schematic). The loop time constant at ss_cold
 (48.9 ns against 50 ns) has little margin. Three project rows hold the crossings that missed
@@ -121,14 +131,19 @@ crossing of slow process, 85 C and low supply). Every row of the block benches i
 the five crossed corners of `make crossed` ("Crossed corners", run on an earlier design).
 
 `offset_tracked` comes from the `track` bench on the nominal design. After the start-up search
-with a series source of -1.45 mV on the hold side, the source steps to +1.45 mV, which stands
-for the largest drift of the record "Offset drift over temperature" (2.875 mV, seed 6 at ss
-process from 27 to -40 C, measured before the drain inverter change). A tracking request then
-takes every slot. The code moved from 122, 122 and 121 across the main carry to 130, 132 and
-128 at tt, ss_cold and ff_hot, one code every other request, and converged after 15, 19 and 13
-requests. With the code of a 27 C search held instead, three of eight seeds at tt leave 0.8 mV
-between -40 and 85 C (record "Offset drift over temperature", `make drift`, outside CI), which
-stays listed in `signoff/pending`.
+with a series source of C - 0.3 mV on the hold side, the source steps to C + 0.3 mV. The step
+stands for the largest change of the record "Offset drift over temperature" (0.5625 mV, seed 2
+at ff process from 27 to -40 C and seed 8 at tt from 27 to 85 C), and its centre C (0.5, 0.3
+and 1.1 mV at tt, ss_cold and ff_hot) sits about the nominal design's offset, so that the code
+crosses the trim DAC's main carry. A tracking request then takes every slot, eight in the run
+above. The code moved from 126, 127 and 126 across the main carry to 128 at every corner and
+converged after 2, 1 and 2 requests. The bench now takes seven requests a corner, one a code of
+the step, one turn and four settled. With them the codes were the same at every corner and the
+residuals 0.047, 0.141 and 0.047 mV, and the three corners took 23.0 CPU-minutes (`signoff sim`
+of the `track` bench at commit 93882c7, run beside the power bench). The ss_cold residual of
+the same code differs from the sign-off run's by one bisection step of 31 uV. With the code of a 27 C search held instead, every
+one of 24 seeds, eight at each corner, stays within 0.8 mV between -40 and 85 C, the worst at
+0.609 mV (record "Offset drift over temperature", `make drift`, outside CI).
 
 ## Use
 
@@ -289,11 +304,12 @@ half-step cell acts as a code half a step lower, which is why the start-up searc
 With the residual r in steps, positive where the DAC side still fires first at T, a comparison
 at (T, cal high) asks whether r is above -0.5 and one at (T + 1, cal high) whether it is above
 +0.5. Each edge is half a step from the band's centre, about one standard deviation of a
-comparison (0.211 mV rms against steps of 0.374 to 0.439 mV at ff_hot, 0.130 mV against 0.256
-to 0.310 mV at ss_cold). At 0.56 step rms a comparison at the centre errs with 19%, a majority
-of five of nine with 1.4%, and a residual half a step past an edge, as after such a false step,
-is corrected with 98.6%. Both edges in one slot would leave four votes a side, with 2.2% false
-steps a side and 84% correction, so each slot tests one side with the search's nine votes. A
+comparison (0.210 mV rms against steps of 0.321 to 0.396 mV at ff_hot, 0.132 mV against 0.310
+to 0.354 mV at ss_cold). At 0.65 step rms, the ff_hot noise over its smallest step, a
+comparison at the centre errs with 22%, a majority of five of nine with 3.0%, and a residual
+half a step past an edge, as after such a false step, is corrected with 97%. Both edges in one
+slot would leave four votes a side, with 3.7% false steps a side and 78% correction, so each
+slot tests one side with the search's nine votes. A
 false step is followed by a test of the same side, which holds, so it is undone at the second
 request after it, with the residual at most one and a half steps in between. The sampled kT/C
 noise is common to a slot's nine votes and is not reduced by them.
@@ -394,37 +410,36 @@ time.
 
 | bench | kind | rows | runs | CPU minutes a run |
 |---|---|---|---|---|
-| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 18.2 to 18.8 |
-| power | command (`measure.power`) | power | tt | 21.2 for both decks |
-| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 8.2 to 10.0 |
-| model | command (`measure.enob`), block simulations and the behavioural model | enob, enob_stretch, enob_nominal | 8 seeds at 3 corners and tt without mismatch | 3.8 to 5.4 |
-| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.3 |
-| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.5 to 0.7 |
-| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic, trim_monotonic_typical | 3 corners | 7.3 to 7.8 |
-| sampler | deck | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 0.8 to 1.2 |
-| skew | deck | sampling_skew | 3 corners | 0.7 |
+| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 20.5 to 21.9 |
+| power | command (`measure.power`) | power | tt | 22.7 for both decks (replay at 20 ns, no figure) |
+| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 8.8 to 10.5 |
+| model | command (`measure.enob`), block simulations and the behavioural model | enob, enob_stretch, enob_nominal | 8 seeds at 3 corners and tt without mismatch | 3.8 to 4.6 |
+| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.5 to 0.6 |
+| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.5 to 0.8 |
+| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic, trim_monotonic_typical | 3 corners | 6.8 to 7.4 |
+| sampler | deck | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 1.1 to 1.4 |
+| skew | deck | sampling_skew | 3 corners | 0.8 to 0.9 |
 | startup | deck | startup_trim_bias | 3 corners | 0.1 |
-| track | command (`measure.track`), trim search and 26 tracking requests in d_cosim, then a bisection | offset_tracked | 3 corners | 18.6 to 20.1 |
+| track | command (`measure.track`), trim search and eight tracking requests in d_cosim (seven from the next commit), then a bisection | offset_tracked | 3 corners | 8.1 to 8.6 |
 | logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | under 0.1 |
-| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 10.8 |
+| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 10.0 |
 
-The whole of `.ci/run` took 101 minutes on eight cores, and `time` put its CPU at 567 minutes
-(user and system), which includes the builds, the unit tests and the seven planted faults'
-reruns (1198 s of the run, most of it the three trim runs of `trimdac_msb_unit_size`, which ran
-one after the other). The 87 sign-off runs that `.ci/run` lists add up to 525.2 CPU-minutes,
-the longest being the power bench at 21.2 minutes. The aim of at most 240 CPU-minutes is missed
-by 285 CPU-minutes, and the aim of 30 minutes of wall time by 71 minutes, while no run took
-over 25 minutes. Two causes add up:
-- Every bench took about 1.6 to 1.9 times its CPU of the run of commit 1c1fcbe, including
-  benches that nothing changed: the trim deck 7.3 to 7.8 against 4.1 to 4.4 minutes, the
-  offset runs 8.2 to 10.0 against 4.9 to 6.5, the model runs 3.8 to 5.4 against 1.9 to 3.0.
-  Its cause was not examined.
-- The tracking bench adds 57.8 CPU-minutes (3 runs of 172 us of simulated time), more than
-  twice the 25 CPU-minutes allowed for it. A request corrects one code only every other slot,
-  because the tested edge of the dead band alternates, and the drift it must follow (2.9 mV) is
-  larger than the 1.55 mV known when the allowance was set, so the run needs 26 slots after the
-  82-cycle search. The deck ran at 6.1 to 6.6 s of CPU a simulated microsecond, against
-  3.7 s for the offset bench's search deck in the run of commit 925c14a.
+`.ci/run` on the clean clone of commit 684ea33 stopped after `signoff/gurvtc.toml` failed, so
+it printed no CPU totals. `measure.cputime` on that run's folders gives 505.8 CPU-minutes over
+the 87 sign-off runs, the longest being the power bench at 22.7 minutes, and the run took 76
+minutes of wall time on eight cores from start to the verdict, including the builds, the unit
+tests and the eight planted faults' reruns (556 s). The aim of at most 240 CPU-minutes is
+missed by 266 CPU-minutes, and the aim of 30 minutes of wall time by 46 minutes, while no run
+took over 25 minutes.
+- Every bench still takes about 1.6 to 1.9 times its CPU of the run of commit 1c1fcbe,
+  including benches that nothing changed since. With eight runs at a time the CPU of one run
+  rises: the same first 10 us of the tracking deck took 48 s and 58 s of CPU in two runs on
+  this machine beside different work. The cause on the machine was not examined further.
+- The tracking bench took 25.1 CPU-minutes over its three corners (8.1 to 8.6 a corner, 82 us
+  of simulated time each), against 57.8 in the run of 32e2712 and the 25 allowed for it. Its
+  savings are in the failure note "Tracking bench over its CPU allowance". From the next
+  commit it takes seven requests a corner instead of eight, 5 us of simulated time less, and
+  the three corners took 23.0 CPU-minutes in a `signoff sim` of commit 93882c7.
 
 The planted trim DAC fault is now judged on `trim_monotonic_typical` (tt alone), so that its
 rerun is one trim run instead of three. On two cores the 525 CPU-minutes of this run would take

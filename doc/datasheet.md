@@ -91,8 +91,10 @@ The sign-off corners are:
 Limits are the specification's. Minimum and maximum are taken over the three corners and, in
 rows with mismatch, over the eight mismatch seeds at each corner. Typical is the tt corner, or
 the mean of its eight seeds in rows with mismatch. The figures are those of the clean-clone
-sign-off run of commit 32e2712 on 2026-12-20 (`bash .ci/run`, `signoff run
-signoff/gurvtc.toml`, its `spec/values.csv`).
+sign-off run of commit 684ea33 on 2026-12-21 (`bash .ci/run`, `signoff run
+signoff/gurvtc.toml`, its `spec/values.csv`), except power, which that run could not measure
+and which comes from `signoff sim` of the power bench at the commit that followed it (README,
+Results).
 
 The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
 saff and trimdac) from its extraction, the trim DAC from its merged extraction. "Extracted core,
@@ -105,19 +107,19 @@ simulations of the same corner and seed.
 | DC level error | worst of five levels after calibration, tt only | | 0 | | 1 | LSB | extracted core, schematic front end | conversion_typical, convert |
 | DC level error | worst of five levels after calibration | 0 | 0 | 0 | 3 | LSB | extracted core, schematic front end | conversion_corners, convert |
 | calibration time | reset release to cal_done | 37.07 | 37.07 | 37.07 | 40 | us | extracted core, schematic front end | calibration_time, convert |
-| power | 200 kS/s, supply, reference and controller, tt only | | 55.71 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
-| comparator noise | input-referred, estimate from .noise over the charging interval | 0.1315 | 0.1743 | 0.2106 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
-| offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.1123 | 0.2969 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
-| offset while tracking | nominal design, worst of the last four requests after a 2.9 mV step on the hold side | 0.04688 | 0.07813 | 0.1406 | 0.8 | mV | extracted core, schematic front end | offset_tracked (project row), track |
-| offset before calibration | magnitude, reported | 0.2344 | 3.973 | 6.984 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
-| comparator delay | zero differential input | 85.66 | 118.5 | 171.0 | 227.2 | ns | extracted | delay_half_bit, delay |
-| comparator delay drift | tt at -40 C, against 27 C | | 5.476 | | 25 | % | extracted | delay_drift, delay |
-| comparator delay drift | tt at 85 C, against 27 C | | 3.459 | | 25 | % | extracted | delay_drift, delay |
-| trim range, negative | correction at code 0, magnitude | 36.8 | 46.69 | 53.45 | at least 30 | mV | extracted | trim_range_negative, trim |
-| trim range, positive | correction at code 255 | 36.8 | 46.7 | 53.46 | at least 30 | mV | extracted | trim_range_positive, trim |
-| trim step, largest | between adjacent codes | 0.3096 | 0.3815 | 0.4378 | 1.2 | mV | extracted | trim_step, trim |
-| trim step, smallest | signed in the direction of the code | 0.2566 | 0.3275 | 0.374 | above 0 | mV | extracted | trim_monotonic, trim |
-| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.596 | 9.683 | 9.760 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
+| power | 200 kS/s, supply, reference and controller, tt only | | POWER_TOTAL | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
+| comparator noise | input-referred, estimate from .noise over the charging interval | 0.1321 | 0.1743 | 0.2101 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
+| offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.1034 | 0.2969 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
+| offset while tracking | nominal design, worst of the last four requests after a 0.6 mV step on the hold side | 0.04688 | 0.04687 | 0.1719 | 0.8 | mV | extracted core, schematic front end | offset_tracked (project row), track |
+| offset before calibration | magnitude, reported | 0.1406 | 4.617 | 10.64 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
+| comparator delay | zero differential input | 85.16 | 118.4 | 172.4 | 227.2 | ns | extracted | delay_half_bit, delay |
+| comparator delay drift | tt at -40 C, against 27 C | | 6.111 | | 25 | % | extracted | delay_drift, delay |
+| comparator delay drift | tt at 85 C, against 27 C | | 3.859 | | 25 | % | extracted | delay_drift, delay |
+| trim range, negative | correction at code 0, magnitude | 42.72 | 46.08 | 47.9 | at least 30 | mV | extracted | trim_range_negative, trim |
+| trim range, positive | correction at code 255 | 42.72 | 46.08 | 47.9 | at least 30 | mV | extracted | trim_range_positive, trim |
+| trim step, largest | between adjacent codes | 0.3538 | 0.3772 | 0.3956 | 1.2 | mV | extracted | trim_step, trim |
+| trim step, smallest | signed in the direction of the code | 0.3095 | 0.3209 | 0.3209 | above 0 | mV | extracted | trim_monotonic, trim |
+| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.594 | 9.692 | 9.759 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
 | model agreement | model against transistor codes, five DC levels | 0 | 1 | 1 | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
@@ -217,21 +219,21 @@ the cooler swing should still request tracking steps.
 
 With requests in back-to-back slots after a step of 0.6 mV on the hold side, which stands for
 the record's largest change, the code followed at one step a request across the main carry and
-held within the band. The worst residual over the last four requests was 0.047, 0.141 and
-0.047 mV at tt, ss_cold and ff_hot, after 2, 1 and 2 requests (`signoff sim` of the `track`
-bench at commit a80890d, extracted comparator core, schematic front end, nominal design; row
-`offset_tracked`, limit 0.8 mV).
+held within the band. The worst residual over the last four requests was 0.047, 0.172 and
+0.047 mV at tt, ss_cold and ff_hot, after 2, 1 and 2 requests (clean-clone sign-off run of
+commit 684ea33, `track` bench, extracted comparator core, schematic front end, nominal design;
+row `offset_tracked`, limit 0.8 mV).
 
 The largest temperature change allowed between two requests follows from these figures. A
 drift in one direction is followed at one step a request, which keeps up while the change
-between requests stays below the smallest trim step over the corners, 0.310 mV at ss_cold:
-0.310 / 0.0097 = 32 K. Just before a correction the residual is at most half the largest step
+between requests stays below the smallest trim step over the corners, 0.309 mV at ss_cold:
+0.309 / 0.0097 = 32 K. Just before a correction the residual is at most half the largest step
 (0.198 mV at ff_hot), plus the drift since the last correction, plus the shift of the threshold
 over the ten comparisons of a conversion (0.005 mV, `offset_index_drift`), plus about one
 standard deviation of the comparator noise that a majority of five of nine votes can still
-misjudge (0.211 mV at ff_hot). Held to 0.8 mV, this leaves 0.386 mV for the drift since the
+misjudge (0.210 mV at ff_hot). Held to 0.8 mV, this leaves 0.387 mV for the drift since the
 last correction. Where the drift turns, one request tests the old side and holds, so the drift
-of two requests accumulates: 0.386 / (2 x 0.0097) = 20 K between requests, the tightest of the
+of two requests accumulates: 0.387 / (2 x 0.0097) = 20 K between requests, the tightest of the
 three limits.
 
 A readout must therefore raise `cal_req` at least once for every 20 K of temperature change,
