@@ -44,7 +44,7 @@ specification's.
 | conversion_typical: worst of five DC levels after calibration | 1 LSB | 0 LSB | | | met |
 | conversion_corners: same | 3 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | calibration_time: reset release to cal_done | 40 us | 37.07 us | 37.07 us | 37.07 us | met |
-| power at 200 kS/s: POWER_PARTS | 120 uW | POWER_TOTAL | | | met |
+| power at 200 kS/s: supply 50.22, reference 1.56, controller 3.97 uW | 120 uW | 55.74 uW | | | met |
 | comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.174 | 0.132 | 0.210 | met |
 | comparator_noise_stretch | 0.4 mV rms | 0.174 | 0.132 | 0.210 | met |
 | offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 0.177 mV | 0.145 mV | 0.297 mV | met |
@@ -338,11 +338,13 @@ At commit a738262 the bench reported 0 failures and 0 unknown outputs over 484 c
 fault `track_upper_edge_below` (the upper side tested one code below the tracked code) it
 reported 3229 failures in seven of the ten cases, and with `track_side_alternates` (the tested
 side turning after every request, also after one that moved the code) 1445 failures in six
-(patched copies of the same commit). The flow on the same RTL (`signoff sim` of the
-flow bench at commit 7367dd0, synthesised netlist) routed with 0 violations, with setup and hold
-slack of 357.39 and 0.919 ns at the slow corner and 361.95 and 0.245 ns at the fast corner. The
-synthesised controller grew from 212 to 387 cells (51 to 68 flip-flops), and its power in
-the power bench rose from 2.82 to 3.90 uW (clean-clone runs of commits 1c1fcbe and 32e2712).
+(patched copies of the same commit). The flow on the same RTL (clean-clone sign-off run of
+commit 684ea33, synthesised netlist) routed with 0 violations, with setup and hold slack of
+357.78 and 0.861 ns at the slow corner and 361.94 and 0.243 ns at the fast corner. The
+synthesised controller grew from 212 cells (51 flip-flops) before the tracking mode to 387
+(68) with it and 389 (69) with the side rule, and its power in the power bench rose from 2.82
+to 3.90 and 3.97 uW (clean-clone runs of commits 1c1fcbe and 32e2712, and `signoff sim` of the
+power bench at commit 93882c7).
 
 ### Top and hold switches
 
@@ -411,7 +413,7 @@ time.
 | bench | kind | rows | runs | CPU minutes a run |
 |---|---|---|---|---|
 | convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 20.5 to 21.9 |
-| power | command (`measure.power`) | power | tt | 22.7 for both decks (replay at 20 ns, no figure) |
+| power | command (`measure.power`) | power | tt | 22.7 for both decks (replay at 20 ns, no figure); 22.8 with the replay at 40 ns in `signoff sim` of 93882c7 |
 | offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 8.8 to 10.5 |
 | model | command (`measure.enob`), block simulations and the behavioural model | enob, enob_stretch, enob_nominal | 8 seeds at 3 corners and tt without mismatch | 3.8 to 4.6 |
 | noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.5 to 0.6 |

@@ -107,7 +107,7 @@ simulations of the same corner and seed.
 | DC level error | worst of five levels after calibration, tt only | | 0 | | 1 | LSB | extracted core, schematic front end | conversion_typical, convert |
 | DC level error | worst of five levels after calibration | 0 | 0 | 0 | 3 | LSB | extracted core, schematic front end | conversion_corners, convert |
 | calibration time | reset release to cal_done | 37.07 | 37.07 | 37.07 | 40 | us | extracted core, schematic front end | calibration_time, convert |
-| power | 200 kS/s, supply, reference and controller, tt only | | POWER_TOTAL | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
+| power | 200 kS/s, supply, reference and controller, tt only | | 55.74 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
 | comparator noise | input-referred, estimate from .noise over the charging interval | 0.1321 | 0.1743 | 0.2101 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
 | offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.1034 | 0.2969 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
 | offset while tracking | nominal design, worst of the last four requests after a 0.6 mV step on the hold side | 0.04688 | 0.04687 | 0.1719 | 0.8 | mV | extracted core, schematic front end | offset_tracked (project row), track |
