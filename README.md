@@ -34,7 +34,7 @@ most in a slot of one conversion. The datasheet is `doc/datasheet.md`.
 Figures of the sign-off run `bash .ci/run` on a clean clone of commit 684ea33 on 2026-12-21
 (`signoff run` on `signoff/comparator.toml` and `signoff/gurvtc.toml`), except power, which
 that run could not measure (see below) and which comes from `signoff sim` of the power bench
-at the commit that followed it. The comparator core
+at commit 93882c7. The comparator core
 (vtc_pair, saff and trimdac) is simulated extracted, the trim DAC from its merged extraction,
 and the sampler, the DAC, the bias divider and the standard cells are schematics. Limits are the
 specification's.
@@ -69,7 +69,7 @@ transistors reaches the end of calibration with a fast clock, and at 20 ns the u
 netlist of the changed controller took 18 edges instead of 10 for its first trim bit, so
 calibration ended 8 edges late. The replay now runs at 40 ns, at which the first bits take 10
 edges (hand run of the replay deck to 1.2 us), and the power figure above comes from `signoff
-sim signoff/gurvtc.toml power --corner tt` on that commit. No whole sign-off run was made after
+sim signoff/gurvtc.toml power --corner tt` at commit 93882c7. No whole sign-off run was made after
 that change. Of the eight planted faults `trimdac_tracks_every_row` is not caught. It runs every
 drain track of the trim DAC through every row, which raised `startup_trim_bias` past 0.1%
 before each bit had a cascode and reaches only 0.063% at ss_cold since; it stays in as a listed
@@ -422,7 +422,7 @@ time.
 | sampler | deck | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 1.1 to 1.4 |
 | skew | deck | sampling_skew | 3 corners | 0.8 to 0.9 |
 | startup | deck | startup_trim_bias | 3 corners | 0.1 |
-| track | command (`measure.track`), trim search and eight tracking requests in d_cosim (seven from the next commit), then a bisection | offset_tracked | 3 corners | 8.1 to 8.6 |
+| track | command (`measure.track`), trim search and eight tracking requests in d_cosim (seven from commit 93882c7), then a bisection | offset_tracked | 3 corners | 8.1 to 8.6 |
 | logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | under 0.1 |
 | flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 10.0 |
 
@@ -439,12 +439,12 @@ took over 25 minutes.
   this machine beside different work. The cause on the machine was not examined further.
 - The tracking bench took 25.1 CPU-minutes over its three corners (8.1 to 8.6 a corner, 82 us
   of simulated time each), against 57.8 in the run of 32e2712 and the 25 allowed for it. Its
-  savings are in the failure note "Tracking bench over its CPU allowance". From the next
-  commit it takes seven requests a corner instead of eight, 5 us of simulated time less, and
-  the three corners took 23.0 CPU-minutes in a `signoff sim` of commit 93882c7.
+  savings are in the failure note "Tracking bench over its CPU allowance". From commit 93882c7
+  it takes seven requests a corner instead of eight, 5 us of simulated time less, and the
+  three corners took 23.0 CPU-minutes in a `signoff sim` of that commit.
 
-The planted trim DAC fault is now judged on `trim_monotonic_typical` (tt alone), so that its
-rerun is one trim run instead of three. On two cores the 525 CPU-minutes of this run would take
+The planted trim DAC fault is judged on `trim_monotonic_typical` (tt alone), so that its
+rerun is one trim run instead of three. On two cores the 506 CPU-minutes of this run would take
 well over CI's limit of 120 minutes (an estimate, not a run).
 
 The converter decks of the convert and power benches use KLU and a charge tolerance of

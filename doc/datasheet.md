@@ -93,7 +93,7 @@ rows with mismatch, over the eight mismatch seeds at each corner. Typical is the
 the mean of its eight seeds in rows with mismatch. The figures are those of the clean-clone
 sign-off run of commit 684ea33 on 2026-12-21 (`bash .ci/run`, `signoff run
 signoff/gurvtc.toml`, its `spec/values.csv`), except power, which that run could not measure
-and which comes from `signoff sim` of the power bench at the commit that followed it (README,
+and which comes from `signoff sim` of the power bench at commit 93882c7 (README,
 Results).
 
 The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
