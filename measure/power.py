@@ -16,7 +16,8 @@ from measure import rig
 CAL_EDGES = 82
 WINDOW = 22
 # The synthesised netlist is not buffered, and at 20 ns its first trim bit took 18 edges
-# instead of 10 in transistors (power bench, clean-clone sign-off of 684ea33)
+# instead of 10 in transistors (the replay deck of the clean-clone sign-off of 684ea33, rerun
+# by hand to 2.2 us)
 FAST_PERIOD = 40e-9
 LEAD = 10e-9
 REPLAY_STEP = 20e-9
