@@ -405,8 +405,8 @@ requirement is placed on the reset timing instead.
 
 ## Benches
 
-CPU minutes are those that `.ci/run` printed for each run of the clean-clone sign-off of commit
-32e2712 on 2026-12-20. For command benches they are the ngspice processes' CPU time, for decks
+CPU minutes are those of each run of the clean-clone sign-off of commit 684ea33 on 2026-12-21,
+as `measure.cputime` gives them from that run's folders. For command benches they are the ngspice processes' CPU time, for decks
 the time that ngspice's `rusage` reports, which in this ngspice build is the analysis's elapsed
 time.
 

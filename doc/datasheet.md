@@ -252,10 +252,10 @@ Magic's full rules) and LVS with netgen.
 |---|---|---|
 | vtc_pair | 27,689 um2 | both voltage-to-time converters, resistors interdigitated, ramp capacitors in common centroid |
 | saff | 834 um2 | sense-amplifier flip-flop and SR latch |
-| trimdac | 100,549 um2 | 320 units in a common-centroid array inside a ring of dummies, a cascode per bit at the switch block |
-| comparator core, sum of leaves | 129,072 um2 | |
+| trimdac | 99,904 um2 | 320 units in a common-centroid array inside a ring of dummies, a cascode per bit at the switch block, the replica resistor beside the array |
+| comparator core, sum of leaves | 128,427 um2 | |
 
-Areas are `CELL.area_um2` of the sign-off run of commit 32e2712 (`bash .ci/run` on a clean
+Areas are `CELL.area_um2` of the sign-off run of commit 684ea33 (`bash .ci/run` on a clean
 clone), from the drawn layouts.
 
 The following parts are not drawn yet and are simulated as schematics (sampler, cdac, vbias)
@@ -267,7 +267,7 @@ or as a standard-cell netlist:
 | cdac, 1025 MIM units and switch drivers | schematic |
 | vbias divider and keeper | schematic |
 | comparator clock and output buffers, core input buffers | kit standard cells, not placed |
-| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of commit 32e2712), not placed beside the core |
+| sar_ctrl | routed by the sky130hd OpenROAD flow (`flow` bench, no violation in the sign-off run of commit 684ea33), not placed beside the core |
 
 No area of the whole converter can be given until the capacitor DAC and the sampler are drawn.
 
