@@ -1,10 +1,10 @@
 """Offset held by the controller's tracking requests after a step that stands for a temperature change.
 
 The front end of the offset bench (sampler switches, array load, comparator, interlock) runs the
-start-up search in d_cosim with a series source of CENTRE - STEP/2 on the hold side. Right
-after calibration the source steps to CENTRE + STEP/2, and a tracking request is raised in
-every slot after that. The trim code after each tracking slot is read where cal_slot marks the slot. Each code
-held over the last requests is then bisected with the trim fixed, and its residual is the
+start-up search in d_cosim with a series source of CENTRE - STEP/2 on the hold side. Right after
+calibration the source steps to CENTRE + STEP/2, and a tracking request is raised in every slot
+after that. The trim code after each tracking slot is read where cal_slot marks the slot. Each
+code held over the last requests is then bisected with the trim fixed, and its residual is the
 distance of the source's final value from that code's threshold.
 """
 import math
