@@ -3,9 +3,13 @@ gurvtc comparator noise, estimate from .noise over the charging interval
 
 Vdd vdd 0 {vdd}
 
-* inputs driven directly: the sampled kT/C of the array and the hold capacitor is the model's
-Vinp inp 0 {vdd/2} ac 1
-Vinn inn 0 {vdd/2} ac 1
+* inputs driven directly: the sampled kT/C of the array and the hold capacitor is the model's.
+* The transient splits them by +0.5 mV in the first cycle and -0.5 mV in the third for the
+* race slope, which refers the ramp's voltage errors to the input where the small-signal
+* gain at mid-ramp overstates it. .noise runs at the DC values.
+.param split=0.25m
+Vinp inp 0 dc {vdd/2} ac 1 pwl(0 {vdd/2+split} 750n {vdd/2+split} 751n {vdd/2} 1200n {vdd/2} 1201n {vdd/2-split})
+Vinn inn 0 dc {vdd/2} ac 1 pwl(0 {vdd/2-split} 750n {vdd/2-split} 751n {vdd/2} 1200n {vdd/2} 1201n {vdd/2+split})
 
 * clk starts low, so the operating point is the charging state
 Vclk clksrc 0 pulse(0 {vdd} 400n 1n 1n 112.6n 454.5n)
@@ -49,7 +53,7 @@ set num_threads=1
 save clk vdd xcmp.outa xcmp.outb xcmp.xvtc.rampa xcmp.xvtc.rampb
 
 * charging interval and trip voltage, second cycle
-tran 0.1n 1250n
+tran 0.1n 1560n
 let half = v(vdd)[0] / 2
 meas tran interval_a trig v(clk) val=$&half fall=2 targ v(xcmp.outa) val=$&half rise=2
 meas tran interval_b trig v(clk) val=$&half fall=2 targ v(xcmp.outb) val=$&half rise=2
@@ -64,6 +68,12 @@ set interval_a = $&interval_a
 set interval_b = $&interval_b
 set trip_a = $&trip_a
 set trip_b = $&trip_b
+meas tran upper_a trig v(clk) val=$half fall=1 targ v(xcmp.outa) val=$half rise=1
+meas tran upper_b trig v(clk) val=$half fall=1 targ v(xcmp.outb) val=$half rise=1
+meas tran lower_a trig v(clk) val=$half fall=3 targ v(xcmp.outa) val=$half rise=3
+meas tran lower_b trig v(clk) val=$half fall=3 targ v(xcmp.outb) val=$half rise=3
+let slope = (upper_a - upper_b - lower_a + lower_b) / 1e-3
+set slope = $&slope
 
 * charging current noise: ramps held at half their trip voltage
 alter rholda resistance=1
@@ -83,6 +93,7 @@ echo "trip_b = $trip_b" >> charging.txt
 echo "current_a = $&current_a" >> charging.txt
 echo "current_b = $&current_b" >> charging.txt
 echo "temperature = $&temperature" >> charging.txt
+echo "race_slope = $slope" >> charging.txt
 
 noise v(sensea) vinp dec 20 10 1g
 setplot noise1
@@ -109,6 +120,7 @@ wrdata threshold_a.dat onoise_spectrum inoise_spectrum
 noise v(sensexb) vholdb dec 20 10 1g
 setplot noise7
 wrdata threshold_b.dat onoise_spectrum inoise_spectrum
+
 rusage time
 .endc
 

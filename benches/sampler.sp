@@ -1,4 +1,6 @@
 front-end settling testbench: sampler, cdac and vbias
+.include spice/comparator.spice
+.include spice/adc_core.spice
 
 * Figures, all from the schematic. Each conversion runs the trial codes 512, 768, 1023 after
 * the rising input step (0 to 1.6 V) and 512, 256, 1 after the falling one.
@@ -62,9 +64,17 @@ xdac top bot10 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 code9 code8 cod
 + samp_bot vref vdd vss cdac
 xbias samp_top vbias vdd vss vbias
 
-* comparator inputs, estimates
-cinp top vss 30f
-cinn hold vss 30f
+* comparator as the load of top and hold, trim at mid code. Its clock is held high, so the
+* interlock keeps it in reset once the top switch has opened: the settling figures read top
+* as the comparator sees it at the end of a reset phase, without the kickback of the
+* evaluations that follow, which the converter benches include.
+vclk clk 0 {vdd}
+xclock clk top_sense clk_cmp vdd vss comparator_clock
+vtrim7 trim7 0 {vdd}
+vtrim0 trim0 0 0
+xcmp top hold clk_cmp trim7 trim0 trim0 trim0 trim0 trim0 trim0 trim0 trim0 cmp vdd vss comparator
+xnext cmp vss vss vdd vdd next sky130_fd_sc_hd__inv_1
+.ic v(xcmp.q)=0
 
 .control
 save v(top) v(hold) v(vbias) v(vdd) v(vin) v(vin_src) v(samp_top) v(xsamp.top_onb) v(xsamp.bot_on) v(xdac.en)

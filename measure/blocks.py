@@ -17,6 +17,7 @@ READ_BEFORE = 5e-9
 
 VIN_MID = 0.8
 VIN_STEP = 0.1
+INPUTS = (VIN_MID, VIN_MID + VIN_STEP, VIN_MID - VIN_STEP, VIN_MID)
 
 # Each node gives up half its charge, takes all of it and gives up half again, so the steps
 # are centred on vbias and the nonlinear parasitics cancel to first order. The full charge
@@ -49,7 +50,7 @@ def timeline():
     codes = code_walk()
     instants = {"codes": [START + GAP * index for index in range(1, len(codes))]}
     after = instants["codes"][-1]
-    names = ("release", "sample_bottom", "vin_up", "vin_down", "vin_back", "hold_bottom",
+    names = ("sample_bottom", "vin_up", "vin_down", "vin_back", "hold_bottom", "release",
              "top_out", "top_in", "top_back", "hold_out", "hold_in", "hold_back", "end")
     for index, name in enumerate(names, start=1):
         instants[name] = after + GAP * index
@@ -92,12 +93,11 @@ def array_sources(vdd):
         levels = [vdd * ((code >> bit) & 1) for code in codes]
         lines.append(f"Vcode{bit} code{bit} 0 {steps(levels, instants['codes'])}")
 
-    # bottom plates on vin for the gain
+    # bottom plates on vin for the gain, top still clamped
     bottom = [instants["sample_bottom"], instants["hold_bottom"]]
     lines.append(f"Vsamp_bot samp_bot 0 {steps([0, vdd, 0], bottom)}")
     moves = [instants["vin_up"], instants["vin_down"], instants["vin_back"]]
-    levels = [VIN_MID, VIN_MID + VIN_STEP, VIN_MID - VIN_STEP, VIN_MID]
-    lines.append(f"Vin vin 0 {steps(levels, moves)}")
+    lines.append(f"Vin vin 0 {steps(INPUTS, moves)}")
 
     # charge into the floating nodes
     top = [instants[name] for name in ("top_out", "top_in", "top_back")]
@@ -140,8 +140,9 @@ def array_deck(run):
 Xadc vin vref clk {control} cmp vdd 0 adc_core
 
 * With the sampler's switches open, top and hold have no DC path. Ideal switches hold them at
-* vbias for the operating point and while the bits step, so each bit's charge is counted at
-* the level where the converter decides. They open before the floating steps.
+* vbias for the operating point and while the bits and the input step, so each bit's charge
+* and the input's are counted at the level where the converter decides. They open before the
+* floating steps.
 {clamps(run.vdd)}
 .ic v(xadc.xcomparator.q)=0
 .option klu
@@ -185,11 +186,11 @@ def bit_charges(codes, levels):
     return [float(np.mean(estimates[bit])) for bit in range(BITS - 1, -1, -1)]
 
 
-def gain(inputs, levels):
-    """Top-plate step per volt of the bottom plates, over every step of the input."""
-    moved, stepped = np.diff(inputs), np.diff(levels)
+def input_charge(inputs, counted):
+    """Charge into the clamped top plate per volt of the bottom plates, over every input step."""
+    moved, stepped = np.diff(inputs), np.diff(counted)
     if np.any(stepped / moved <= 0):
-        raise rig.RunError("the top plate moved against the bottom plates")
+        raise rig.RunError("the input moved charge against its step")
     return float(np.sum(np.abs(stepped)) / np.sum(np.abs(moved)))
 
 
@@ -210,10 +211,11 @@ def quiet(data, vdd):
 def analyse(data, vdd):
     """The array's figures from the table of the array deck.
 
-    Each weight is the bit's charge into the top plate held at vbias, over the top plate's
-    capacitance there, which is the step of the linearised array where the converter decides.
-    At tt a floating step of bit 9 is 0.7 % larger above vbias than below it, because the
-    comparator's input and the switch junctions lose capacitance as the top plate rises.
+    The bit weights and the input gain are the charges that the bits and the input move into
+    the top plate held at vbias, each over the top plate's capacitance there. Their ratio is
+    the one that the converter's charge balance uses, whatever that capacitance is. The top
+    plate's capacitance is not linear (at tt a floating step of bit 9 is 0.7 % larger above
+    vbias than below it), so a floating step of the input would give another gain.
     """
     missing = [name for name in COLUMNS if name not in data]
     if missing:
@@ -222,17 +224,17 @@ def analyse(data, vdd):
         raise rig.RunError("the array table holds values that are not finite")
     instants = timeline()
     quiet(data, vdd)
-    counted = COUNTER * readings(data, "count", instants["codes"] + [instants["release"]])
+    counted = COUNTER * readings(data, "count", instants["codes"] + [instants["sample_bottom"]])
     charges = bit_charges(code_walk(), counted)
-    inputs = readings(data, "xadc.top",
-                      [instants[name] for name in ("vin_up", "vin_down", "vin_back", "hold_bottom")])
+    moves = [instants[name] for name in ("vin_up", "vin_down", "vin_back", "hold_bottom")]
+    per_volt = input_charge(INPUTS, COUNTER * readings(data, "count", moves))
     top = readings(data, "xadc.top", [instants[name] for name in ("top_out", "top_in", "top_back", "hold_out")])
     hold = readings(data, "xadc.hold", [instants[name] for name in ("hold_out", "hold_in", "hold_back", "end")])
 
     top_cap = capacitance(injected(TOP_CHARGE), top)
     return {
         "weights_v": [charge / top_cap for charge in charges],
-        "input_gain": gain([VIN_MID, VIN_MID + VIN_STEP, VIN_MID - VIN_STEP, VIN_MID], inputs),
+        "input_gain": per_volt / top_cap,
         "top_cap_f": top_cap,
         "hold_cap_f": capacitance(injected(HOLD_CHARGE), hold),
     }

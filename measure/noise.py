@@ -8,7 +8,7 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 CHARGING_KEYS = ("interval_a", "interval_b", "trip_a", "trip_b", "current_a", "current_b",
-                 "threshold_current_a", "threshold_current_b", "temperature")
+                 "threshold_current_a", "threshold_current_b", "temperature", "race_slope")
 POINTS_PER_DECADE = 400
 
 
@@ -62,21 +62,24 @@ def window_power(frequency, density, interval):
     return float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(fine)))
 
 
-def side_power(charging_spectrum, threshold_spectrum, interval, trip, current, threshold_current, temperature):
+def side_power(charging_spectrum, threshold_spectrum, interval, trip, current, threshold_current, temperature,
+               race_slope):
     """Branch, reset and threshold noise power of one side, in V^2 at the input.
 
     The ramp integrates its current for the charging interval, so the branch noise is
     weighted by an integrate-and-dump window of that length (white noise sees 1/(2T)).
     MN2 integrates its own drain current on the dynamic node for about I / (gm slope)
     before the output flips, so its gate-referred noise gets a window of that length.
-    Ramp voltage errors (kT/C and MN2) reach the input through C / (gain T).
+    A ramp voltage error (kT/C and MN2) moves the firing by itself over the ramp's slope
+    (trip / T), which the race's slope in the transient (seconds per volt between the
+    inputs) refers to the input.
     """
     frequency, output, input_referred = charging_spectrum
     gain = output[0] / input_referred[0]
     branch = window_power(frequency, output / gain, interval)
 
     capacitance = current * interval / trip
-    to_input = capacitance / (gain * interval)
+    to_input = interval / (trip * race_slope)
     reset = BOLTZMANN * (temperature + 273.15) / capacitance * to_input ** 2
 
     frequency, output, input_referred = threshold_spectrum
@@ -95,7 +98,7 @@ def estimate(folder):
                                  read_spectrum(folder / f"threshold_{side}.dat"),
                                  charging[f"interval_{side}"], charging[f"trip_{side}"],
                                  charging[f"current_{side}"], charging[f"threshold_current_{side}"],
-                                 charging["temperature"])
+                                 charging["temperature"], charging["race_slope"])
     total = sum(sum(side) for side in parts.values())
     return np.sqrt(total) * 1e3, parts
 

@@ -186,8 +186,7 @@ def _voltages(vin):
     return vin
 
 
-def convert_given(blocks, vin, threshold, held_v, compare_v):
-    """Codes for given noise, held_v per sample and compare_v per bit (bit 9 first) and sample."""
+def _conversion(blocks, vin, threshold, held_v, compare_v):
     vin = _voltages(vin)
     threshold = _finite("threshold", threshold)
     held_v = np.broadcast_to(_noise("held_v", held_v, np.shape(held_v)), vin.shape)
@@ -201,7 +200,17 @@ def convert_given(blocks, vin, threshold, held_v, compare_v):
         difference = np.where(keep, trial, difference)
         code |= keep.astype(np.int64) << (BITS - 1 - index)
 
-    return code
+    return code, trial
+
+
+def convert_given(blocks, vin, threshold, held_v, compare_v):
+    """Codes for given noise, held_v per sample and compare_v per bit (bit 9 first) and sample."""
+    return _conversion(blocks, vin, threshold, held_v, compare_v)[0]
+
+
+def last_residue_given(blocks, vin, threshold, held_v, compare_v):
+    """Top-to-hold difference at the last decision, against the one held after sampling, in volts."""
+    return _conversion(blocks, vin, threshold, held_v, compare_v)[1]
 
 
 def convert(blocks, vin, threshold, rng):

@@ -14,7 +14,7 @@ VBIAS = 0.9
 UNIT = 3.64e-15
 TOP_CAP = 3.9e-12
 HOLD_CAP = 1.13e-12
-GAIN = 0.953
+INPUT_CHARGE = 1024.3 * UNIT
 
 # charges of bits 9 .. 0, each off by its own amount so that a bit read in the wrong place shows
 CHARGES = [1.6 * UNIT * 2 ** bit * (1 + 0.001 * (bit + 1)) for bit in range(9, -1, -1)]
@@ -29,7 +29,8 @@ def waveform(start, changes):
     return points
 
 
-def write_table(path, charges=CHARGES, top_cap=TOP_CAP, hold_cap=HOLD_CAP, gain=GAIN, cmp_toggles=False):
+def write_table(path, charges=CHARGES, top_cap=TOP_CAP, hold_cap=HOLD_CAP, input_charge=INPUT_CHARGE,
+                cmp_toggles=False):
     instants = blocks.timeline()
     codes = blocks.code_walk()
     charge_of = dict(zip(range(9, -1, -1), charges))
@@ -40,10 +41,13 @@ def write_table(path, charges=CHARGES, top_cap=TOP_CAP, hold_cap=HOLD_CAP, gain=
         sign = 1 if after > before else -1
         count.append((when, sign * charge_of[bit] / blocks.COUNTER))
 
-    top = [(instants["sample_bottom"], 1e-3)]
+    # the bottom plates go from code 512 to the input and back while the top is clamped
+    count.append((instants["sample_bottom"], 0.3 * UNIT / blocks.COUNTER))
     for name, moved in (("vin_up", 0.1), ("vin_down", -0.2), ("vin_back", 0.1)):
-        top.append((instants[name], gain * moved))
-    top.append((instants["hold_bottom"], -1e-3))
+        count.append((instants[name], input_charge * moved / blocks.COUNTER))
+    count.append((instants["hold_bottom"], -0.3 * UNIT / blocks.COUNTER))
+
+    top = [(instants["release"], 1e-3)]
     for name, charge in zip(("top_out", "top_in", "top_back"), blocks.injected(blocks.TOP_CHARGE)):
         top.append((instants[name], charge / top_cap))
     hold = [(instants[name], charge / hold_cap)
@@ -67,7 +71,7 @@ def analysed(path):
 def test_known_array_figures(tmp_path):
     result = analysed(write_table(tmp_path / "array.txt"))
     assert result["weights_v"] == pytest.approx([charge / TOP_CAP for charge in CHARGES], rel=1e-9, abs=0)
-    assert result["input_gain"] == pytest.approx(GAIN, rel=1e-9, abs=0)
+    assert result["input_gain"] == pytest.approx(INPUT_CHARGE / TOP_CAP, rel=1e-9, abs=0)
     assert result["top_cap_f"] == pytest.approx(TOP_CAP, rel=1e-9, abs=0)
     assert result["hold_cap_f"] == pytest.approx(HOLD_CAP, rel=1e-9, abs=0)
 
@@ -75,7 +79,17 @@ def test_known_array_figures(tmp_path):
 def test_weights_follow_the_top_capacitance(tmp_path):
     result = analysed(write_table(tmp_path / "array.txt", top_cap=2 * TOP_CAP))
     assert result["weights_v"][0] == pytest.approx(CHARGES[0] / (2 * TOP_CAP), rel=1e-9, abs=0)
+    assert result["input_gain"] == pytest.approx(INPUT_CHARGE / (2 * TOP_CAP), rel=1e-9, abs=0)
     assert result["top_cap_f"] == pytest.approx(2 * TOP_CAP, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("top_cap", [TOP_CAP, 0.5 * TOP_CAP])
+def test_ideal_binary_array_balances_1023_of_1024(tmp_path, top_cap):
+    ideal = [1.6 * UNIT * 2 ** bit for bit in range(9, -1, -1)]
+    result = analysed(write_table(tmp_path / "array.txt", charges=ideal, top_cap=top_cap,
+                                  input_charge=1024 * UNIT))
+    ratio = sum(result["weights_v"]) / (result["input_gain"] * 1.6)
+    assert ratio == pytest.approx(1023 / 1024, abs=1e-5)
 
 
 @pytest.mark.parametrize("base", [0, 1023])
@@ -114,7 +128,7 @@ def test_capacitance_from_a_known_charge(node):
 
 def test_gain_against_the_input_fails(tmp_path):
     with pytest.raises(rig.RunError, match="against"):
-        analysed(write_table(tmp_path / "array.txt", gain=-GAIN))
+        analysed(write_table(tmp_path / "array.txt", input_charge=-INPUT_CHARGE))
 
 
 def test_comparator_that_fires_fails(tmp_path):
@@ -163,7 +177,7 @@ def deck(monkeypatch):
 
 def test_deck_sources_hold_each_code_and_input_at_its_reading(deck):
     instants = blocks.timeline()
-    reads = np.array(instants["codes"] + [instants["release"]]) - blocks.READ_BEFORE
+    reads = np.array(instants["codes"] + [instants["sample_bottom"]]) - blocks.READ_BEFORE
     codes = np.zeros(len(reads), dtype=int)
     for bit in range(10):
         time, level = pwl_points(deck, f"Vcode{bit}")

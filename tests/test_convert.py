@@ -169,3 +169,56 @@ def test_disagreement_needs_matching_lists():
         convert.disagreement([1, 2, 3], [1, 2])
     with pytest.raises(rig.RunError):
         convert.disagreement([], [])
+
+
+def residue_table(values, pedestal=2.1e-3, shift=0.0):
+    """top and hold with a known difference in each reset phase read, eoc after each level."""
+    time = np.arange(0, 70e-6, 1e-9)
+    difference = np.zeros_like(time)
+    reference = convert.reset_read(convert.CAL_EDGES - 1)
+    difference[np.abs(time - reference) < 20e-9] = pedestal
+    eoc = np.zeros_like(time)
+    for index, value in enumerate(values):
+        last = convert.CAL_EDGES + convert.CYCLES * index + convert.COMPARISONS
+        difference[np.abs(time - convert.reset_read(last)) < 20e-9] = pedestal + value
+        end = rig.edge_time(last + 1) + shift
+        eoc[(time > end) & (time < end + rig.PERIOD)] = VDD
+    return {"time": time, "xadc.top": 0.9 + difference, "xadc.hold": np.full_like(time, 0.9), "eoc": eoc}
+
+
+def test_residues_are_read_against_the_calibration_pedestal():
+    values = [0.4e-3, -0.7e-3, 0.1e-3, -0.2e-3, 0.6e-3]
+    found = convert.residues(residue_table(values), VDD)
+    assert found == pytest.approx(values, abs=1e-12)
+
+
+def test_residues_of_a_conversion_out_of_step_fail():
+    with pytest.raises(rig.RunError, match="did not end"):
+        convert.residues(residue_table([0.0] * 5, shift=rig.PERIOD), VDD)
+    with pytest.raises(rig.RunError, match="did not end"):
+        convert.residues(residue_table([0.0] * 4), VDD)
+
+
+def test_ideal_model_residues_are_half_an_lsb_either_side():
+    blocks = model_blocks()
+    scale = blocks.input_gain * rig.LSB
+    # odd codes keep their last trial, even ones reject the code above
+    expected = [-0.5, 0.5, 0.5, -0.5, 0.5]
+    assert np.array(convert.model_residues(blocks)) / scale == pytest.approx(expected, abs=1e-6)
+
+
+def test_residue_error_in_lsb_in_either_order():
+    gain = 0.8
+    scale = gain * rig.LSB
+    measured = [0.1 * scale, -0.45 * scale, 0.3 * scale]
+    modelled = [0.12 * scale, -0.5 * scale, 0.05 * scale]
+    assert convert.residue_error(measured, modelled, gain) == pytest.approx(0.25, rel=1e-9)
+    assert convert.residue_error(modelled, measured, gain) == pytest.approx(0.25, rel=1e-9)
+    assert convert.residue_error(measured, modelled, 2 * gain) == pytest.approx(0.125, rel=1e-9)
+
+
+def test_residue_error_needs_matching_lists_and_a_gain():
+    with pytest.raises(rig.RunError):
+        convert.residue_error([1e-3, 2e-3], [1e-3], 0.9)
+    with pytest.raises(rig.RunError):
+        convert.residue_error([1e-3], [1e-3], 0.0)

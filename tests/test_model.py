@@ -151,6 +151,24 @@ def test_input_on_a_level_gives_the_code_below():
     assert codes.tolist() == [4, 5, 5]
 
 
+@pytest.mark.parametrize("level, residue", [(516, 0.5), (517, -0.5), (16, 0.5), (1007, -0.5)])
+def test_last_residue_of_a_level_half_an_lsb_up(level, residue):
+    # the last trial sets bit 0: an even code tests the code above its input and rejects it
+    gain = 0.5
+    blocks = blocks_for(input_gain=gain)
+    found = sar.last_residue_given(blocks, [(level + 0.5) * LSB], 0.0, 0.0, 0.0)
+    assert found[0] == pytest.approx(residue * gain * LSB, rel=1e-9)
+
+
+def test_last_residue_moves_with_a_bit_weight():
+    gain = 0.5
+    units = ideal_units()
+    units[-1] = 1.2
+    blocks = with_units(blocks_for(input_gain=gain), units)
+    found = sar.last_residue_given(blocks, [516.5 * LSB], 0.0, 0.0, 0.0)
+    assert found[0] == pytest.approx(0.7 * gain * LSB, rel=1e-9)
+
+
 def test_convert_rejects_garbled_input():
     blocks = blocks_for()
     rng = np.random.default_rng(0)

@@ -24,7 +24,10 @@ def write_charging(path, **values):
 
 def white_case(folder, density_a, density_b, interval_a=70e-9, interval_b=70e-9, gain=20e-6,
                temperature=85.0, current=10e-6, trip=0.75, threshold_density=0.0,
-               threshold_current=2e-6, transconductance=5e-6):
+               threshold_current=2e-6, transconductance=5e-6, race_slope=None):
+    # by default the race's slope is the small-signal one, gain T / I
+    if race_slope is None:
+        race_slope = gain * interval_a / current
     frequency = np.logspace(1, 9, 161)
     for side, density in (("a", density_a), ("b", density_b)):
         output = np.full_like(frequency, density * gain)
@@ -34,7 +37,7 @@ def white_case(folder, density_a, density_b, interval_a=70e-9, interval_b=70e-9,
     write_charging(folder / "charging.txt", interval_a=interval_a, interval_b=interval_b,
                    trip_a=trip, trip_b=trip, current_a=current, current_b=current,
                    threshold_current_a=threshold_current, threshold_current_b=threshold_current,
-                   temperature=temperature)
+                   temperature=temperature, race_slope=race_slope)
 
 
 def reset_power(interval, gain=20e-6, temperature=85.0, current=10e-6, trip=0.75):
@@ -117,12 +120,31 @@ def test_flicker_follows_sinc_window(tmp_path):
     assert window > 2 * (50e-9) ** 2 / (2 * interval)
 
 
-def test_gain_is_taken_from_the_spectra(tmp_path):
-    white_case(tmp_path, 100e-9, 100e-9, gain=10e-6)
-    low_gain = noise.estimate(tmp_path)[1]["a"][1]
-    white_case(tmp_path, 100e-9, 100e-9, gain=40e-6)
-    high_gain = noise.estimate(tmp_path)[1]["a"][1]
-    assert low_gain / high_gain == pytest.approx(16, rel=1e-6)
+def test_ramp_errors_follow_the_race_slope(tmp_path):
+    # 0.14 ns/mV against the small-signal 0.14 ns/mV x 1.25: 1.25 more in amplitude
+    small_signal = 20e-6 * 70e-9 / 10e-6
+    white_case(tmp_path, 100e-9, 100e-9, threshold_density=100e-9)
+    reference = noise.estimate(tmp_path)[1]["a"]
+    white_case(tmp_path, 100e-9, 100e-9, threshold_density=100e-9, race_slope=small_signal / 1.25)
+    slower = noise.estimate(tmp_path)[1]["a"]
+    assert slower[0] == pytest.approx(reference[0], rel=1e-9)
+    assert slower[1] / reference[1] == pytest.approx(1.25 ** 2, rel=1e-6)
+    assert slower[2] / reference[2] == pytest.approx(1.25 ** 2, rel=1e-6)
+
+
+def test_reset_noise_from_a_known_race_slope(tmp_path):
+    # T / (trip S) = 70 ns / (0.75 V x 0.2 ns/mV) = 0.4667
+    white_case(tmp_path, 1e-12, 1e-12, race_slope=0.2e-6)
+    reset = noise.estimate(tmp_path)[1]["b"][1]
+    expected = BOLTZMANN * 358.15 / 0.9333e-12 * 0.46667 ** 2
+    assert reset == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("slope", [-0.2e-6, 0.0])
+def test_race_slope_that_is_not_positive_fails(tmp_path, slope):
+    white_case(tmp_path, 100e-9, 100e-9, race_slope=slope)
+    with pytest.raises(ValueError, match="race_slope"):
+        noise.estimate(tmp_path)
 
 
 def test_command_prints_figure(tmp_path):
