@@ -221,7 +221,7 @@ def white_noise(folder, density=100e-9, interval=70e-9, gain=20e-6):
         np.savetxt(folder / f"threshold_{side}.dat", np.column_stack([frequency, flat * 5e-14, frequency, flat * 1e-8]))
     values = {"interval_a": interval, "interval_b": interval, "trip_a": 0.75, "trip_b": 0.75,
               "current_a": 10e-6, "current_b": 10e-6, "threshold_current_a": 2e-6,
-              "threshold_current_b": 2e-6, "temperature": 27.0}
+              "threshold_current_b": 2e-6, "temperature": 27.0, "race_slope": gain * interval / 10e-6}
     (folder / "charging.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
 
 
