@@ -2,7 +2,7 @@
 import os
 import sys
 
-from measure import blocks, rig, threshold
+from measure import blocks, moving, rig, threshold
 from model import sar
 
 
@@ -20,6 +20,7 @@ def collect(run):
     array = blocks.array(run)
     comparator = blocks.noise(run)
     trim = threshold.measure(run)
+    delay = moving.measure(run, array["input_gain"])
 
     origin = blocks.source("bisection of the comparator behind the front end", run)
     data = {
@@ -31,8 +32,10 @@ def collect(run):
         "offset_v": trim["offset_v"],
         "trim_step_v": trim["trim_step_v"],
         "temperature_c": run.temp,
+        "sampling_delay": delay,
         "sources": {**array["sources"], **comparator["sources"],
                     "offset_v": origin, "trim_step_v": origin,
+                    "sampling_delay": blocks.source("transient of the converter core on pieces of the sine", run),
                     "temperature_c": f"the run's temperature at {run.name}"},
     }
     try:
@@ -55,6 +58,10 @@ def report(found):
           f"{sar.sampled_noise_v(found) * 1e3:.4f} mV rms")
     print(f"untrimmed threshold {found.offset_v * 1e3:+.4f} mV, trim step "
           f"{found.trim_step_v * 1e3:.4f} mV")
+    table = found.sampling_delay
+    print("sampling delay, ns (level V: rising falling): " + ", ".join(
+        f"{level:.2f}: {rising * 1e9:.3f} {falling * 1e9:.3f}"
+        for level, rising, falling in zip(table["levels_v"], table["rising_s"], table["falling_s"])))
 
 
 def main():
@@ -67,6 +74,7 @@ def main():
     linear = sar.linearity(found)
     print(f"worst dnl {linear.worst_dnl:+.3f} LSB, worst inl {linear.worst_inl:+.3f} LSB (noise-free)")
     print(f"enob_bits = {sar.enob(found, seed):.4f}")
+    print(f"sine_error_lsb = {sar.sine_error_lsb(found):.4f}")
 
 
 if __name__ == "__main__":

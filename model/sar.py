@@ -22,14 +22,17 @@ TRIM_MID = 128
 VOTES = 9
 MAJORITY = VOTES // 2 + 1
 
+SAMPLE_RATE = 200e3
 SINE_SAMPLES = 4096
 SINE_CYCLES = 2047
 SINE_CENTRE = 0.8
 SINE_AMPLITUDE = 0.8 * 10 ** (-1 / 20)
 RAMP_POINTS_PER_LSB = 64
+SINE_ERROR_POINTS = 4096
 
 SCALARS = ("input_gain", "top_cap_f", "hold_cap_f", "noise_v", "offset_v", "trim_step_v", "temperature_c")
-PARAMETERS = ("weights_v",) + SCALARS
+PARAMETERS = ("weights_v", "sampling_delay") + SCALARS
+DELAY_KEYS = ("levels_v", "rising_s", "falling_s")
 POSITIVE = ("input_gain", "top_cap_f", "hold_cap_f", "trim_step_v")
 
 
@@ -42,6 +45,25 @@ def _finite(name, value):
     return value
 
 
+def _delay_table(table):
+    if not isinstance(table, dict):
+        raise ValueError("sampling_delay must map " + ", ".join(DELAY_KEYS) + " to lists of numbers")
+    if sorted(table) != sorted(DELAY_KEYS):
+        raise ValueError(f"sampling_delay has keys {', '.join(sorted(table))}, expected {', '.join(DELAY_KEYS)}")
+    checked = {}
+    for key in DELAY_KEYS:
+        values = table[key]
+        if isinstance(values, (str, bytes, dict)) or not hasattr(values, "__len__"):
+            raise ValueError(f"sampling_delay {key} must be a list of numbers")
+        checked[key] = tuple(_finite(f"sampling_delay {key}[{index}]", value) for index, value in enumerate(values))
+    levels = checked["levels_v"]
+    if len(levels) < 2 or any(len(checked[key]) != len(levels) for key in DELAY_KEYS):
+        raise ValueError("sampling_delay needs two or more levels, each with a rising and a falling delay")
+    if any(upper <= lower for lower, upper in zip(levels, levels[1:])):
+        raise ValueError("sampling_delay levels must rise")
+    return checked
+
+
 @dataclass(frozen=True)
 class Blocks:
     weights_v: tuple
@@ -52,6 +74,7 @@ class Blocks:
     offset_v: float
     trim_step_v: float
     temperature_c: float
+    sampling_delay: dict
     sources: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -64,6 +87,7 @@ class Blocks:
             if weight <= 0:
                 raise ValueError(f"weights_v[{index}] (bit {BITS - 1 - index}) must be positive, got {weight}")
         object.__setattr__(self, "weights_v", weights)
+        object.__setattr__(self, "sampling_delay", _delay_table(self.sampling_delay))
 
         for name in SCALARS:
             object.__setattr__(self, name, _finite(name, getattr(self, name)))
@@ -99,6 +123,7 @@ class Blocks:
     def to_dict(self):
         data = {name: getattr(self, name) for name in SCALARS}
         data["weights_v"] = list(self.weights_v)
+        data["sampling_delay"] = {key: list(self.sampling_delay[key]) for key in DELAY_KEYS}
         data["sources"] = dict(self.sources)
         return data
 
@@ -123,8 +148,10 @@ def ideal_blocks(*, input_gain, noise_v, top_cap_f, hold_cap_f, trim_step_v, off
     weights = [input_gain * VREF * 2 ** bit / 2 ** BITS for bit in range(BITS - 1, -1, -1)]
     sources = {name: "given to ideal_blocks" for name in SCALARS}
     sources["weights_v"] = "ideal binary weights scaled by input_gain"
+    sources["sampling_delay"] = "no sampling delay in ideal_blocks"
+    delay = {"levels_v": [0.0, VREF], "rising_s": [0.0, 0.0], "falling_s": [0.0, 0.0]}
     return Blocks(weights, input_gain, top_cap_f, hold_cap_f, noise_v, offset_v, trim_step_v,
-                  temperature_c, sources)
+                  temperature_c, delay, sources)
 
 
 def sampled_noise_v(blocks):
@@ -213,9 +240,49 @@ def convert(blocks, vin, threshold, rng):
 
 # dynamic test
 
-def sine_input(rng, samples=SINE_SAMPLES, cycles=SINE_CYCLES):
+def sine_phases(rng, samples=SINE_SAMPLES, cycles=SINE_CYCLES):
     phase = rng.uniform(0.0, 2 * np.pi)
-    return SINE_CENTRE + SINE_AMPLITUDE * np.sin(2 * np.pi * cycles * np.arange(samples) / samples + phase)
+    return 2 * np.pi * cycles * np.arange(samples) / samples + phase
+
+
+def sine_input(rng, samples=SINE_SAMPLES, cycles=SINE_CYCLES):
+    return SINE_CENTRE + SINE_AMPLITUDE * np.sin(sine_phases(rng, samples, cycles))
+
+
+def sampling_delay_s(blocks, vin, slope):
+    """Delay of the front end at each input level, interpolated in level for the slope's direction.
+
+    Beyond the measured levels the end values hold. A sample without slope has no delay.
+    """
+    vin, slope = np.broadcast_arrays(np.asarray(vin, dtype=float), np.asarray(slope, dtype=float))
+    table = blocks.sampling_delay
+    rising = np.interp(vin, table["levels_v"], table["rising_s"])
+    falling = np.interp(vin, table["levels_v"], table["falling_s"])
+    return np.where(slope > 0, rising, np.where(slope < 0, falling, 0.0))
+
+
+def sampled_sine(blocks, phases):
+    """The model's sine as the front end takes it: each sample its own delay early."""
+    angular = 2 * np.pi * SAMPLE_RATE * SINE_CYCLES / SINE_SAMPLES
+    phases = np.asarray(phases, dtype=float)
+    delay = sampling_delay_s(blocks, SINE_CENTRE + SINE_AMPLITUDE * np.sin(phases), np.cos(phases))
+    return SINE_CENTRE + SINE_AMPLITUDE * np.sin(phases - angular * delay)
+
+
+def sine_error_lsb(blocks, points=SINE_ERROR_POINTS):
+    """Rms input error over the model's sine from the level-dependent delay, in LSB.
+
+    The mean error, an offset, and the constant delay that fits best, weighted by the slope
+    squared, a phase shift, are removed first.
+    """
+    angular = 2 * np.pi * SAMPLE_RATE * SINE_CYCLES / SINE_SAMPLES
+    phases = 2 * np.pi * (np.arange(points) + 0.5) / points
+    slope = SINE_AMPLITUDE * angular * np.cos(phases)
+    delay = sampling_delay_s(blocks, SINE_CENTRE + SINE_AMPLITUDE * np.sin(phases), slope)
+    constant = np.sum(slope ** 2 * delay) / np.sum(slope ** 2)
+    error = slope * (delay - constant)
+    error -= np.mean(error)
+    return float(np.sqrt(np.mean(error ** 2)) / LSB)
 
 
 def sinad_db(codes, cycles):
@@ -242,7 +309,7 @@ def sine_record(blocks, seed):
     # the trim code is decided once at start-up
     _, threshold = search(blocks, rng)
 
-    return convert(blocks, sine_input(rng), threshold, rng)
+    return convert(blocks, sampled_sine(blocks, sine_phases(rng)), threshold, rng)
 
 
 def enob_of(codes):

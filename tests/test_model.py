@@ -32,6 +32,21 @@ def valid_dict():
     return blocks_for(input_gain=0.9, noise_v=0.2e-3, temperature_c=27.0).to_dict()
 
 
+def with_delay(blocks, levels, rising, falling):
+    return replace(blocks, sampling_delay={"levels_v": levels, "rising_s": rising, "falling_s": falling})
+
+
+def linear_delay(blocks, constant, per_volt):
+    """Delay constant + per_volt x (vin - centre) in both directions, exact over the whole sine."""
+    levels = [0.0, 1.6]
+    delays = [constant + per_volt * (level - 0.8) for level in levels]
+    return with_delay(blocks, levels, delays, delays)
+
+
+ANGULAR = 2 * np.pi * 200e3 * 2047 / 4096
+AMPLITUDE = 0.8 * 10 ** (-1 / 20)
+
+
 def sine_power_lsb():
     return (0.8 * 10 ** (-1 / 20) / LSB) ** 2 / 2
 
@@ -125,6 +140,82 @@ def test_sinad_counts_nyquist_bin_once():
 def test_sinad_rejects_cycles_beyond_nyquist():
     with pytest.raises(ValueError):
         sar.sinad_db(np.arange(64.0), 32)
+
+
+# sampling delay
+
+def test_ideal_blocks_have_no_delay():
+    blocks = blocks_for(input_gain=0.8)
+    phases = sar.sine_phases(np.random.default_rng(3))
+    assert np.array_equal(sar.sampled_sine(blocks, phases), sar.sine_input(np.random.default_rng(3)))
+    assert sar.sine_error_lsb(blocks) == 0.0
+
+
+def test_delay_picks_the_direction():
+    blocks = with_delay(blocks_for(), [0.0, 1.6], [3e-9, 3e-9], [1e-9, 1e-9])
+    assert sar.sampling_delay_s(blocks, [0.5, 0.5, 0.5], [1.0, -1.0, 0.0]).tolist() == [3e-9, 1e-9, 0.0]
+    blocks = with_delay(blocks_for(), [0.0, 1.6], [1e-9, 1e-9], [3e-9, 3e-9])
+    assert sar.sampling_delay_s(blocks, [0.5, 0.5], [1.0, -1.0]).tolist() == [1e-9, 3e-9]
+
+
+def test_delay_interpolates_in_level():
+    blocks = with_delay(blocks_for(), [0.1, 0.5, 1.5], [1e-9, 3e-9, 8e-9], [0.0, 0.0, 0.0])
+    assert sar.sampling_delay_s(blocks, [0.0, 0.3, 1.0, 1.6], 1.0) == pytest.approx([1e-9, 2e-9, 5.5e-9, 8e-9])
+
+
+def test_delayed_sample_is_the_earlier_value():
+    blocks = linear_delay(blocks_for(), 10e-9, 0.0)
+    phases = np.array([0.0, np.pi, np.pi / 2])
+    taken = sar.sampled_sine(blocks, phases)
+    assert taken == pytest.approx(0.8 + AMPLITUDE * np.sin(phases - ANGULAR * 10e-9), abs=1e-12)
+    assert taken[0] < 0.8 < taken[1]
+
+
+def test_constant_delay_is_no_error():
+    blocks = linear_delay(blocks_for(input_gain=0.8), 7e-9, 0.0)
+    assert sar.sine_error_lsb(blocks) == pytest.approx(0.0, abs=1e-9)
+    assert sar.enob(blocks, 2) == pytest.approx(sar.enob(blocks_for(input_gain=0.8), 2), abs=0.02)
+
+
+def test_sine_error_of_a_delay_linear_in_level():
+    # the error is amplitude^2 x angular x slope / 2 x sin(2 phase), its rms that over root 2
+    blocks = linear_delay(blocks_for(), 5e-9, 1e-9)
+    expected = AMPLITUDE ** 2 * ANGULAR * 1e-9 / (2 * math.sqrt(2)) / LSB
+    assert sar.sine_error_lsb(blocks) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(0.0722, abs=1e-3)
+
+
+def test_sine_error_of_a_delay_in_one_direction():
+    # half the delay is fitted out and amplitude x angular x (|cos| / 2 - 1 / pi) is left
+    expected = AMPLITUDE * ANGULAR * 1e-9 * math.sqrt(1 / 8 - 1 / math.pi ** 2) / LSB
+    for rising, falling in ((1e-9, 0.0), (0.0, 1e-9)):
+        blocks = with_delay(blocks_for(), [0.0, 1.6], [rising] * 2, [falling] * 2)
+        assert sar.sine_error_lsb(blocks) == pytest.approx(expected, rel=1e-3)
+
+
+def test_offset_on_a_moving_input_is_no_error():
+    # delays that put the same error on every moving sample at the measured levels
+    levels = np.linspace(0.1, 1.5, 281)
+    slope = AMPLITUDE * ANGULAR * np.sqrt(1 - ((levels - 0.8) / AMPLITUDE) ** 2)
+    blocks = with_delay(blocks_for(), levels.tolist(), (1e-4 / slope).tolist(), (-1e-4 / slope).tolist())
+    # what is left comes from the peaks beyond the outer levels, where the table holds its ends
+    assert sar.sine_error_lsb(blocks) < 0.2 * 1e-4 / LSB
+
+
+def test_enob_includes_the_delay():
+    ideal = blocks_for(input_gain=0.8)
+    blocks = linear_delay(ideal, 5e-9, 4e-9)
+    error = sar.sine_error_lsb(blocks)
+    assert error == pytest.approx(0.289, abs=1e-3)
+    measured = np.mean([sar.enob(blocks, seed) for seed in (1, 2, 3)])
+    assert measured == pytest.approx(enob_of(1 / 12 + error ** 2), abs=0.05)
+    assert measured < np.mean([sar.enob(ideal, seed) for seed in (1, 2, 3)]) - 0.2
+
+
+def test_dc_conversion_ignores_the_delay():
+    blocks = linear_delay(blocks_for(input_gain=0.5), 5e-9, 4e-9)
+    levels = np.array([3, 200, 517, 1000])
+    assert sar.convert(blocks, (levels + 0.5) * LSB, 0.0, np.random.default_rng(0)).tolist() == levels.tolist()
 
 
 # conversion
@@ -349,6 +440,15 @@ def test_negative_offset_is_accepted():
     ("trim_step_v", 0.0),
     ("temperature_c", -300.0),
     ("temperature_c", None),
+    ("sampling_delay", [0.0, 1e-9]),
+    ("sampling_delay", {"levels_v": [0.1, 1.5], "rising_s": [1e-9, 1e-9]}),
+    ("sampling_delay", {"levels_v": [0.1, 1.5], "rising_s": [1e-9, 1e-9], "falling_s": [1e-9]}),
+    ("sampling_delay", {"levels_v": [1.5, 0.1], "rising_s": [1e-9, 1e-9], "falling_s": [1e-9, 1e-9]}),
+    ("sampling_delay", {"levels_v": [0.8], "rising_s": [1e-9], "falling_s": [1e-9]}),
+    ("sampling_delay", {"levels_v": [0.1, 1.5], "rising_s": [1e-9, float("nan")], "falling_s": [1e-9, 1e-9]}),
+    ("sampling_delay", {"levels_v": [0.1, 1.5], "rising_s": "1e-9", "falling_s": [1e-9, 1e-9]}),
+    ("sampling_delay", {"levels_v": [0.1, 1.5], "rising_s": [1e-9, 1e-9], "falling_s": [1e-9, 1e-9],
+                        "delay_s": [0.0, 0.0]}),
     ("sources", {"weight": "typo in the name"}),
     ("sources", {"noise_v": "two\nlines"}),
 ])
