@@ -113,7 +113,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -300 0 0 {name=C1 model=cap_mim_m3_1 W=22
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {devices/lab_pin.sym} 1900 -330 0 0 {name=l54 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1900 -270 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {bottom-plate switches, scaled with the bit weight down to minimum width, n and p gate areas near equal to keep the release kick small} 800 260 0 0 0.3 0.3 {}
+T {bottom-plate switches, scaled with the bit weight down to minimum width} 800 260 0 0 0.3 0.3 {}
+T {p sides three times as wide as the n sides at the lvt minimum length: the pair stays within about 200 ohm of its low-input resistance (msb, ss_cold) where the n side turns off above 0.9 v,} 800 300 0 0 0.2 0.2 {}
+T {so the sampling delay hardly moves with the level. the larger release kick is harmless, because it comes after the top switch has opened and the dac drivers then take the plates over} 800 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=M10
 W=16
 L=0.15
@@ -128,9 +130,9 @@ C {devices/lab_pin.sym} 880 400 0 0 {name=l57 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l58 sig_type=std_logic lab=bot10}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 400 0 0 {name=M11
-W=8
+W=48
 L=0.35
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -154,7 +156,7 @@ C {devices/lab_pin.sym} 1380 400 0 0 {name=l65 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 1420 430 0 0 {name=l66 sig_type=std_logic lab=bot9}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=M13
-W=4
+W=24
 L=0.35
 nf=2
 mult=1
@@ -180,7 +182,7 @@ C {devices/lab_pin.sym} 1880 400 0 0 {name=l73 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 1920 430 0 0 {name=l74 sig_type=std_logic lab=bot8}
 C {devices/lab_pin.sym} 1920 400 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 400 0 0 {name=M15
-W=2
+W=12
 L=0.35
 nf=2
 mult=1
@@ -206,7 +208,7 @@ C {devices/lab_pin.sym} 2380 400 0 0 {name=l81 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 2420 430 0 0 {name=l82 sig_type=std_logic lab=bot7}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 400 0 0 {name=M17
-W=1
+W=6
 L=0.35
 nf=1
 mult=1
@@ -232,7 +234,7 @@ C {devices/lab_pin.sym} 2880 400 0 0 {name=l89 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 2920 430 0 0 {name=l90 sig_type=std_logic lab=bot6}
 C {devices/lab_pin.sym} 2920 400 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 400 0 0 {name=M19
-W=0.5
+W=3
 L=0.35
 nf=1
 mult=1
@@ -258,7 +260,7 @@ C {devices/lab_pin.sym} 3380 400 0 0 {name=l97 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 3420 430 0 0 {name=l98 sig_type=std_logic lab=bot5}
 C {devices/lab_pin.sym} 3420 400 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 400 0 0 {name=M21
-W=0.42
+W=1.5
 L=0.35
 nf=1
 mult=1
@@ -284,7 +286,7 @@ C {devices/lab_pin.sym} 880 600 0 0 {name=l105 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l106 sig_type=std_logic lab=bot4}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=M23
-W=0.42
+W=0.75
 L=0.35
 nf=1
 mult=1
