@@ -69,3 +69,10 @@ NMOS with the PMOS kept at three times its width (24 um and 72 um for the MSB)
 narrows the MSB switch's spread from 310 Ohm to 205 Ohm at ss_cold in a DC
 sweep of the pair. The loop time constant of the sampler bench at ss_cold fell
 from 48.9 ns to 47.8 ns with the fix.
+
+At ff_hot with the supply at 1.71 V the fix fails two sampler rows: the
+sampled error is 0.226 LSB (at most 0.2) and the DAC settling error 0.145 LSB
+(at most 0.1), from ``signoff sim signoff/gurvtc.toml sampler --corner ff_hot``
+at commit c550363 on the schematic. A 1.6 V input is then only 0.11 V below
+the PMOS gates, and the wider 0.35 um PMOS sides leak in proportion to their
+width. A longer PMOS at the same strength is the next step.
