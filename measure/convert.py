@@ -126,7 +126,7 @@ def main():
     result = analyse(data, run.vdd)
     measured = residues(data, run.vdd)
 
-    found = enob.collect(run)
+    found = enob.collect(run, moving_input=False)
     sar.write_blocks(found, run.folder / "blocks.json")
     enob.report(found)
     modelled = model_codes(found)

@@ -15,12 +15,20 @@ def sample_seed():
         raise rig.RunError(f"SIGNOFF_SEED is {text!r}, not a number") from None
 
 
-def collect(run):
-    """Every parameter of the model from this run's own simulations."""
+def collect(run, moving_input=True):
+    """Every parameter of the model from this run's own simulations.
+
+    Without moving_input the sampling delay is left at zero, which only DC conversions may use.
+    """
     array = blocks.array(run)
     comparator = blocks.noise(run)
     trim = threshold.measure(run)
-    delay = moving.measure(run, array["input_gain"])
+    if moving_input:
+        delay = moving.measure(run, array["input_gain"])
+        delay_source = blocks.source("transient of the converter core on pieces of the sine", run)
+    else:
+        delay = {"levels_v": [0.0, 1.6], "rising_s": [0.0, 0.0], "falling_s": [0.0, 0.0]}
+        delay_source = "not measured, zero: DC levels have no slope"
 
     origin = blocks.source("bisection of the comparator behind the front end", run)
     data = {
@@ -35,7 +43,7 @@ def collect(run):
         "sampling_delay": delay,
         "sources": {**array["sources"], **comparator["sources"],
                     "offset_v": origin, "trim_step_v": origin,
-                    "sampling_delay": blocks.source("transient of the converter core on pieces of the sine", run),
+                    "sampling_delay": delay_source,
                     "temperature_c": f"the run's temperature at {run.name}"},
     }
     try:

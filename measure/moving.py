@@ -30,6 +30,10 @@ SPACING = rig.PERIOD + rig.HIGH
 JUMP_AFTER = 60e-9
 JUMP_BEFORE = 20e-9
 
+# The comparator decides nothing here, so the step may grow past the 3 ns that its race needs.
+# At 10 ns the moving-minus-static differences moved by about 1 % and the run took a third less.
+STEP = 10e-9
+
 SAMPLE_RATE = 200e3
 FREQUENCY = SAMPLE_RATE * sar.SINE_CYCLES / sar.SINE_SAMPLES
 ANGULAR = 2 * math.pi * FREQUENCY
@@ -153,7 +157,7 @@ Xadc vin vref clk {' '.join(rig.CONTROL)} cmp vdd 0 adc_core
 .control
 set num_threads=1
 save {saved}
-tran {rig.STEP} {stop:.9g}
+tran {STEP} {stop:.9g}
 set wr_singlescale
 set wr_vecnames
 wrdata moving.txt {saved}

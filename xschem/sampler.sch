@@ -130,8 +130,8 @@ C {devices/lab_pin.sym} 880 400 0 0 {name=l57 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l58 sig_type=std_logic lab=bot10}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 400 0 0 {name=M11
-W=48
-L=0.35
+W=68.57
+L=0.5
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -156,8 +156,8 @@ C {devices/lab_pin.sym} 1380 400 0 0 {name=l65 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 1420 430 0 0 {name=l66 sig_type=std_logic lab=bot9}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=M13
-W=24
-L=0.35
+W=34.29
+L=0.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -182,8 +182,8 @@ C {devices/lab_pin.sym} 1880 400 0 0 {name=l73 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 1920 430 0 0 {name=l74 sig_type=std_logic lab=bot8}
 C {devices/lab_pin.sym} 1920 400 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 400 0 0 {name=M15
-W=12
-L=0.35
+W=17.14
+L=0.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -208,8 +208,8 @@ C {devices/lab_pin.sym} 2380 400 0 0 {name=l81 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 2420 430 0 0 {name=l82 sig_type=std_logic lab=bot7}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 400 0 0 {name=M17
-W=6
-L=0.35
+W=8.57
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -234,8 +234,8 @@ C {devices/lab_pin.sym} 2880 400 0 0 {name=l89 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 2920 430 0 0 {name=l90 sig_type=std_logic lab=bot6}
 C {devices/lab_pin.sym} 2920 400 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 400 0 0 {name=M19
-W=3
-L=0.35
+W=4.29
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -260,8 +260,8 @@ C {devices/lab_pin.sym} 3380 400 0 0 {name=l97 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 3420 430 0 0 {name=l98 sig_type=std_logic lab=bot5}
 C {devices/lab_pin.sym} 3420 400 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 400 0 0 {name=M21
-W=1.5
-L=0.35
+W=2.14
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -286,8 +286,8 @@ C {devices/lab_pin.sym} 880 600 0 0 {name=l105 sig_type=std_logic lab=bot_on}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l106 sig_type=std_logic lab=bot4}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=M23
-W=0.75
-L=0.35
+W=1.07
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
