@@ -53,7 +53,7 @@ set num_threads=1
 save clk vdd xcmp.outa xcmp.outb xcmp.xvtc.rampa xcmp.xvtc.rampb
 
 * charging interval and trip voltage, second cycle
-tran 0.1n 1560n
+tran 0.1n 1700n
 let half = v(vdd)[0] / 2
 meas tran interval_a trig v(clk) val=$&half fall=2 targ v(xcmp.outa) val=$&half rise=2
 meas tran interval_b trig v(clk) val=$&half fall=2 targ v(xcmp.outb) val=$&half rise=2
