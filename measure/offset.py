@@ -2,20 +2,18 @@
 
 The comparator sits behind the sampler's top and hold switches with the capacitor array as
 load, clocked through the same interlock as in the converter core. The controller runs its trim
-search in d_cosim and then one conversion, during which the top-to-hold difference is read in
-each of the ten reset phases. With the trim code held, the residual at the first comparison is
-bisected with a differential voltage in series with the hold node, each step sampling anew with
-the controller's edges.
+search in d_cosim. With the trim code held, the residual at the first comparison of a conversion
+is bisected with a differential voltage in series with the hold node, each step sampling anew
+with the controller's edges. The trimmed figure adds the largest shift of the threshold between
+the first and the tenth comparison of a conversion at the run's corner, which the shift bench
+measures.
 """
 import re
 import sys
 
-import numpy as np
-
 from measure import rig
 
 CAL_EDGES = 82
-COMPARISONS = 10
 FIRST_TRIM_EDGE = 2
 VOTES = 9
 MID_CODE = 128
@@ -24,8 +22,12 @@ MID_CODE = 128
 TRIMMED = (2e-3, 7)
 UNTRIMMED = (48e-3, 10)
 
-# the top-to-hold difference is read this long before each reset phase ends
-READ_BEFORE_RELEASE = 5e-9
+
+# Largest |threshold shift| from comparison 1 to comparison 10 of a conversion on the nominal
+# design, schematic front end and extracted comparator core: shift_mv of the shift bench at
+# commit 0000000 (signoff sim signoff/gurvtc.toml shift --corner CORNER). The shift bench fails
+# when it measures more than this.
+SHIFT = {}
 
 
 class OutsideSpan(rig.RunError):
@@ -36,8 +38,8 @@ def frontend(run, difference="dc 0"):
     """The comparator behind the sampler and the capacitor array, with a source between hold and inn.
 
     During calibration samp_bot stays low and the DAC holds code 512, so the array is placed
-    here as its capacitors with the MSB plate on vref and the others on vss, and the DAC
-    drivers, which would only hold those plates, are left out with the code lines' buffers.
+    here as its capacitors and its top-plate wire estimate, with the MSB plate on vref and the
+    others on vss, and the DAC drivers, which would only hold those plates, are left out with the code lines' buffers.
     The sampler's bottom plates are separate nodes, so its bottom switches load vin as in the
     converter and move no plate.
     """
@@ -58,6 +60,7 @@ Xbias st vbias vdd 0 vbias
 Xsampler vin vbias top hold {bottoms} st sb top_sense vdd 0 sampler
 Xmsb top vref sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 mult=512 m=512
 Xrest top 0 sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2 mult=513 m=513
+Cwire top 0 50f
 Vdiff inn hold {difference}
 Xcomparator top inn clk_cmp t7 t6 t5 t4 t3 t2 t1 t0 cal_buf cmp vdd 0 comparator
 .ic v(xcomparator.q)=0
@@ -65,17 +68,11 @@ Xcomparator top inn clk_cmp t7 t6 t5 t4 t3 t2 t1 t0 cal_buf cmp vdd 0 comparator
 """
 
 
-def reads():
-    """Instants near the end of the reset phases of the ten comparisons after calibration."""
-    return [rig.edge_time(CAL_EDGES + index) + rig.HIGH - READ_BEFORE_RELEASE
-            for index in range(1, COMPARISONS + 1)]
-
-
 def search_deck(run):
-    stop = rig.edge_time(CAL_EDGES + COMPARISONS + 1) + 20e-9
+    stop = rig.edge_time(CAL_EDGES) + 20e-9
     trims = " ".join(f"v(trim{i})" for i in range(7, -1, -1))
-    saved = f"v(cal_done) {trims} v(cmp) v(top) v(hold)"
-    return f"""* gurvtc trim search and one conversion at {run.name}
+    saved = f"v(cal_done) {trims} v(cmp)"
+    return f"""* gurvtc trim search at {run.name}
 {frontend(run)}
 {rig.reset_source(run.vdd)}
 {rig.controller(run.vdd)}
@@ -189,16 +186,12 @@ def votes(data, vdd):
     return counts
 
 
-def drift(data, instants):
-    """Top-to-hold difference at each instant against the first one, in volts."""
-    difference = data["top"] - data["hold"]
-    values = np.array([rig.value_at(data["time"], difference, when) for when in instants])
-    return values - values[0]
-
-
-def worst(residual_first, drifts):
-    """Largest |offset| over the comparisons, the first one's residual moved by each drift."""
-    return float(np.max(np.abs(residual_first + np.asarray(drifts))))
+def worst(residual_first, corner, table=None):
+    """|offset| over a conversion: the first comparison's residual moved the worse way by the corner's shift."""
+    table = SHIFT if table is None else table
+    if corner not in table:
+        raise rig.RunError(f"no threshold shift recorded for corner {corner}")
+    return abs(residual_first) + abs(table[corner])
 
 
 def main():
@@ -206,7 +199,6 @@ def main():
     rig.run(search_deck(run), "search", run.folder)
     data = rig.read_table(run.folder / "search.txt")
     trim = trim_code(data, run.vdd)
-    drifts = drift(data, reads())
     counts = votes(data, run.vdd)
 
     loops = [(trim, *TRIMMED, "trimmed"), (MID_CODE, *UNTRIMMED, "untrimmed")]
@@ -221,11 +213,10 @@ def main():
 
     print(f"trim code after the search: {trim}")
     print("votes to keep each trim bit, bit 7 first: " + " ".join(f"{count}/{VOTES}" for count in counts))
-    print("top-to-hold drift over the comparisons, mV: "
-          + " ".join(f"{value * 1e3:+.4f}" for value in drifts))
+    figure = worst(trimmed, run.name)
     print(f"residual at the first comparison: {trimmed * 1e3:+.4f} mV")
-    print(f"trimmed_mv = {worst(trimmed, drifts) * 1e3:.4g}")
-    print(f"index_drift_mv = {np.max(np.abs(drifts)) * 1e3:.4g}")
+    print(f"threshold shift over a conversion at {run.name}: {SHIFT[run.name] * 1e3:.4f} mV")
+    print(f"trimmed_mv = {figure * 1e3:.4g}")
     print(f"untrimmed_mv = {abs(untrimmed) * 1e3:.4g}")
 
 

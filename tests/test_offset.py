@@ -67,29 +67,17 @@ def test_trim_code_read_msb_first_after_calibration():
         offset.trim_code(data, 1.8)
 
 
-def test_drift_is_read_against_the_first_comparison():
-    time = np.linspace(0, 10e-6, 10001)
-    data = {"time": time, "top": 0.9 + 20e-6 * time / 1e-6, "hold": np.full_like(time, 0.9)}
-    drifts = offset.drift(data, [1e-6, 3e-6, 6e-6])
-    assert drifts == pytest.approx([0, 40e-6, 100e-6], abs=1e-9)
-    data["hold"] = data["top"] - 0.2e-3
-    assert offset.drift(data, [1e-6, 3e-6]) == pytest.approx([0, 0], abs=1e-12)
+def test_worst_adds_the_shift_the_worse_way_for_either_sign():
+    table = {"tt": 0.04e-3, "ss_cold": -0.06e-3}
+    assert offset.worst(0.3e-3, "tt", table) == pytest.approx(0.34e-3)
+    assert offset.worst(-0.3e-3, "tt", table) == pytest.approx(0.34e-3)
+    assert offset.worst(0.3e-3, "ss_cold", table) == pytest.approx(0.36e-3)
     with pytest.raises(rig.RunError):
-        offset.drift(data, [1e-6, 12e-6])
+        offset.worst(0.3e-3, "ff_hot", table)
 
 
-def test_worst_takes_the_largest_magnitude_in_either_order():
-    assert offset.worst(0.3e-3, [0, 0.2e-3, -0.1e-3]) == pytest.approx(0.5e-3)
-    assert offset.worst(0.3e-3, [0, -0.1e-3, 0.2e-3]) == pytest.approx(0.5e-3)
-    assert offset.worst(-0.3e-3, [0, -0.4e-3, 0.2e-3]) == pytest.approx(0.7e-3)
-
-
-def test_reads_fall_in_the_reset_phases_after_calibration():
-    instants = offset.reads()
-    assert len(instants) == offset.COMPARISONS
-    for index, when in enumerate(instants, start=1):
-        edge = rig.edge_time(offset.CAL_EDGES + index)
-        assert edge < when < edge + rig.HIGH
+def test_every_locked_corner_has_a_shift():
+    assert set(offset.SHIFT) >= {"tt", "ss_cold", "ff_hot"}
 
 
 def test_votes_are_counted_per_trim_bit_at_the_voting_edges():
