@@ -35,8 +35,9 @@ LAST = (0.4e-3, 5)
 # comparison 1 without a centre: 94 uV steps over the untrimmed range
 WIDE = (48e-3, 10)
 
-# a measured shift may exceed the offset bench's table by one bisection step of each threshold
-TABLE_TOLERANCE = 2 * 2 * FIRST[0] / 2 ** FIRST[1]
+# A measured shift may exceed the offset bench's table by one bisection step (25 uV), which
+# the solver's rounding can decide between commits.
+TABLE_TOLERANCE = 25e-6
 
 
 def trial_codes(level):
@@ -67,7 +68,12 @@ def sources(vdd, codes):
 
 
 def core(run, vin, codes):
-    """adc_core with the comparator's second input behind the series source vdiff."""
+    """adc_core with the comparator's second input behind the series source vdiff.
+
+    The charge floor of the converter decks (rig.OPTIONS) is left out: in a run of this deck at
+    commit d79468c it moved comparison 1's flip by 0.5 mV at tt and by more than 0.8 mV at
+    ff_hot, while the top-to-hold difference moved by 0.02 mV.
+    """
     codes_in = " ".join(f"code{bit}" for bit in range(BITS - 1, -1, -1))
     trims_in = " ".join(f"trim{bit}" for bit in range(7, -1, -1))
     codes_out = " ".join(f"c{bit}" for bit in range(BITS - 1, -1, -1))
@@ -92,7 +98,7 @@ Xdac top {bottoms} {codes_out} sb vref vdd 0 cdac
 Vdiff inn hold dc 0
 Xcomparator top inn clk_cmp {trims_out} cal_buf cmp vdd 0 comparator
 .ic v(xcomparator.q)=0
-{rig.OPTIONS}
+.option klu
 """
 
 

@@ -72,7 +72,7 @@ def test_stale_table_fails():
         shift.check_table("tt", 0.05e-3 + shift.TABLE_TOLERANCE * 1.1, table)
     with pytest.raises(rig.RunError):
         shift.check_table("ss_cold", 0.01e-3, table)
-    assert shift.TABLE_TOLERANCE == pytest.approx(50e-6)
+    assert shift.TABLE_TOLERANCE == pytest.approx(25e-6)
 
 
 def pwl_points(text, name):
