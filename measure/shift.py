@@ -20,9 +20,9 @@ TRIM = 128
 BITS = 10
 LEVELS = (1008, 16)
 
-# Series voltage at which comparison 1 flips, the centre of its window: the wide bisection of
-# a hand-started signoff sim of this bench at each corner (94 uV steps). Elsewhere, or outside
-# the window, the wide bisection runs first.
+# Series voltage at which comparison 1 flips, the centre of its window: the wide bisection
+# (94 uV steps) of a signoff sim of this bench at each corner on the code before commit
+# d79468c. Elsewhere, or outside the window, the wide bisection runs first.
 CENTRE = {"tt": 0.70e-3, "ss_cold": 0.42e-3, "ff_hot": 1.58e-3}
 
 # the top-to-hold difference is read this long before the reset phase ends
