@@ -7,9 +7,10 @@ later added two cases (S1 and S2), a reading of the landed converter added
 seven more (T1 to T7), the behavioural model's work added two (T8 and T9), and the trim
 transfer on the mismatch seeds added T10 and the crossed corners T11. A reading of the converter with
 its comparator core drawn added U1 to U5 and V1 to V5, of which U1, V1, V2 and V5 are taken
-here. Each finding below is listed with the fix taken and
-the bench run or test that covers it. A run named here is a ``signoff`` bench of the
-configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
+here, and a reading of its netlists and benches with short decks of its own added W1 to W7.
+Each finding below is listed with the fix taken and the bench run or test that covers it. A
+run named here is a ``signoff`` bench of the configuration ``signoff/gurvtc.toml``; its
+figures are recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +255,69 @@ configuration ``signoff/gurvtc.toml``; its figures are recorded in the README.
        code 128.
      - ``logic`` bench, cases ``request_stuck_high`` and ``request_in_reset``
 
+   * - W1
+     - moderate
+     - The model's input gain came from floating top-plate steps of about 78 mV and its bit
+       weights from charges into the clamped top plate. The top plate's capacitance is not
+       linear, so the model's gain was off by -0.067% at tt and +0.090% at ss_cold (about
+       0.7 and 0.9 LSB at code 1008), and ``model_agreement`` sat at its limit because of
+       the bench.
+     - The gain is the input's charge into the clamped top plate, the same ratio as the
+       weights; an ideal binary array gives 1023/1024 (unit test). Failure note "Model input
+       gain read from a floating top plate".
+     - ``convert`` bench, rows ``model_agreement`` and ``model_residue`` (the last residue of
+       each level, transistors against the model, at most 0.25 LSB) at every corner
+   * - W2
+     - serious
+     - No bench sampled a moving input. On a ramp of the sine's largest slope the sampling
+       delay rose by 2 ns at tt and 4 ns at ss_cold above about 1 V, where the NMOS of each
+       bottom switch turns off, an error of about 0.19 and 0.29 LSB rms that the model's DC
+       gain did not see.
+     - The moving-input deck feeds each model run a table of sampling delay against level
+       and direction, and the model's sine takes each sample that much late. The bottom
+       switches' PMOS sides are 4.3 times the NMOS width at L = 0.5 um. Failure note
+       "Sampling delay rising with the input level".
+     - ``model`` bench, project row ``frontend_sine_error`` (8 seeds at every corner) and
+       rows ``enob`` and ``enob_stretch``
+   * - W3
+     - serious
+     - The offset decks held the top plate still, so the "worst of ten comparisons" read only
+       the static leakage of top and hold, not what a conversion's early swings leave at its
+       last comparison.
+     - The ``shift`` bench bisects the threshold at comparison 10 of real conversions near
+       both ends of the range against comparison 1, on the nominal design at every corner,
+       and ``offset_trimmed`` adds the corner's shift to each seed's residual. The static
+       row ``offset_index_drift`` is dropped. At ff_hot the shift is a hysteresis of the
+       comparator's decision (failure note "Threshold that follows the previous decision").
+     - ``shift`` bench, project row ``offset_conversion_shift``; ``offset`` bench, row
+       ``offset_trimmed``
+   * - W4
+     - moderate
+     - The ``sampler`` bench loaded top and hold with 30 fF estimates, and the offset and
+       threshold decks left out the array's 50 fF top-plate wire.
+     - The real comparator loads the ``sampler`` bench, and the offset decks carry the
+       wire. With the real comparator the DAC settling rows miss, because its input follower
+       cuts off while top is far below hold (failure note "Top plate drifting behind a cut-off
+       input follower").
+     - ``sampler`` bench, rows ``frontend_dac_settle`` and ``frontend_dac_settle_low_supply``
+       (in ``signoff/pending``) and the other front-end rows
+   * - W5
+     - moderate
+     - The noise estimate referred the ramp's voltage errors to the input through the
+       small-signal gain at mid-ramp, which overstates the race's slope by 1.25 at tt.
+     - The noise deck measures the race's slope in a transient at the threshold. Failure note
+       "Ramp noise referred through the small-signal gain".
+     - ``noise`` bench, rows ``comparator_noise`` and ``comparator_noise_stretch``
+   * - W6
+     - minor
+     - The 300 kOhm keeper of ``vbias`` drew 5.5 uW, a tenth of the supply power.
+     - The keeper is four times longer (about 1.2 MOhm a side).
+     - ``power`` bench; ``sampler`` bench at 85 C
+   * - W7
+     - minor
+     - The README opened its results with three paragraphs before the table.
+     - The table stands under the line that names the run.
+     - Read in the README
 
 Planted faults
 --------------
@@ -283,7 +347,12 @@ which the named row must fail. The patches are in ``tests/faults``.
        it leaks several times more, and the ``sampler`` bench read a DAC settling error of
        0.116 LSB at ff_hot with the supply at 1.71 V (schematic) in the clean-clone run of
        commit 1c1fcbe.
-     - ``sampler`` bench, project row ``frontend_dac_settle_low_supply``
+     - Not caught any more: a listed miss in ``signoff/pending``. Since the real comparator
+       loads the ``sampler`` bench, ``frontend_dac_settle_low_supply`` misses without the
+       fault (0.231 LSB at ff_hot), and with it reads 0.249 LSB, while
+       ``frontend_sample_error_low_supply`` reads 0.082 LSB against 0.025 without it, under
+       its 0.2 LSB (``signoff sim`` of the ``sampler`` bench at ff_hot on a patched copy of
+       commit 41c30e7, schematic)
    * - ``trimdac_tracks_every_row``
      - Every drain track of the trim DAC runs through every row of the unit array. LVS
        still matches, but the tracks couple into the bias gate lines, and the ``startup``

@@ -23,7 +23,13 @@ WARM_UP_LEVEL = 0.8
 
 READ_BEFORE_RELEASE = 5e-9
 START = rig.FIRST_EDGE
-SPACING = rig.PERIOD + rig.HIGH
+
+# After each read the DAC takes the code of the sine one sample earlier for this long, so that
+# every sample starts tracking from the bottom-plate voltages that a conversion of the real
+# sine leaves, about the mirror of its level. The loop's tail at ss_cold (about 1e-4 of the step
+# after one period) otherwise reads as a difference of the moving and static samples.
+HISTORY = 40e-9
+SPACING = rig.PERIOD + rig.HIGH + HISTORY
 
 # the phase jumps this long after the bottom switches were told to open, and it is back on
 # the next piece this long before they close again
@@ -78,6 +84,12 @@ def read_instant(index):
     return track_end(index) + rig.HIGH - READ_BEFORE_RELEASE
 
 
+def history_code(level, direction):
+    """Code of the sine one sample before the one at level; a static sample takes the rising one's."""
+    earlier = phase(level, direction or 1) - 2 * math.pi * sar.SINE_CYCLES / sar.SINE_SAMPLES
+    return ideal_code(sar.SINE_CENTRE + sar.SINE_AMPLITUDE * math.sin(earlier))
+
+
 def ideal_code(level):
     return min(max(int(round(level / rig.LSB)), 0), 2 ** sar.BITS - 1)
 
@@ -126,8 +138,13 @@ def sources(vdd, samples):
     # The trial code is the level's own code rather than the controller's 512. It puts top
     # within an LSB of hold, where the converter decides, so the nonlinear top-plate
     # capacitance scales the moving and the static reading alike.
-    codes = [ideal_code(level) for level, _ in samples]
-    changes = [track_end(index) for index in range(1, count)]
+    codes, changes = [history_code(*samples[0])], []
+    for index, (level, direction) in enumerate(samples):
+        codes.append(ideal_code(level))
+        changes.append(track_end(index))
+        if index + 1 < count:
+            codes.append(history_code(*samples[index + 1]))
+            changes.append(read_instant(index) + READ_BEFORE_RELEASE)
     for bit in range(sar.BITS - 1, -1, -1):
         bits = [vdd * ((code >> bit) & 1) for code in codes]
         lines.append(f"Vcode{bit} code{bit} 0 {edges(vdd, bits, changes)}")

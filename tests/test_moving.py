@@ -1,3 +1,4 @@
+import re
 import numpy as np
 import pytest
 
@@ -142,3 +143,30 @@ def test_source_follows_the_sine_around_each_sampling_instant():
         later = 0.8 + 0.8 * 10 ** (-1 / 20) * np.sin(np.interp(when + 0.1e-9, times, phases))
         expected = moving.slope(level, direction) * 0.1e-9 if direction else 0.0
         assert later - value == pytest.approx(expected, rel=1e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("level, direction", [(1.5, 1), (0.1, -1), (0.8, 1)])
+def test_history_code_is_the_sine_one_sample_earlier(level, direction):
+    # 2047 cycles in 4096 samples: the sample before lies near the mirror of the level
+    amplitude = 0.8 * 10 ** (-1 / 20)
+    earlier = moving.phase(level, direction) - 2 * np.pi * 2047 / 4096
+    expected = 0.8 + amplitude * np.sin(earlier)
+    assert moving.history_code(level, direction) == round(expected / (1.6 / 1024))
+    assert abs(moving.history_code(level, direction) * 1.6 / 1024 - (1.6 - level)) < 0.01
+    assert moving.history_code(level, 0) == moving.history_code(level, 1)
+
+
+def pwl_level(deck, name, when):
+    found = re.search(rf"(?m)^{name} \S+ \S+ pwl\(([^)]*)\)", deck)
+    numbers = [float(word) for word in found[1].split()]
+    return np.interp(when, numbers[0::2], numbers[1::2])
+
+
+def test_each_sample_tracks_from_its_history_and_is_read_at_its_own_code():
+    samples = moving.plan()
+    deck = moving.sources(1.8, samples)
+    for index, sample in enumerate(samples):
+        for when, expected in ((moving.track_start(index) - 1e-9, moving.history_code(*sample)),
+                               (moving.read_instant(index), moving.ideal_code(sample[0]))):
+            code = sum(int(pwl_level(deck, f"Vcode{bit}", when) > 0.9) << bit for bit in range(10))
+            assert code == expected
