@@ -24,11 +24,11 @@ UNTRIMMED = (48e-3, 10)
 
 
 # Largest |threshold shift| from comparison 1 to comparison 10 of a conversion on the nominal
-# design, schematic front end and extracted comparator core: shift_mv of the shift bench at
-# commit 0b49192 (signoff sim signoff/gurvtc.toml shift --corner CORNER, one run a corner). Both
-# levels' shifts were negative at every corner. The shift bench fails when it measures more
-# than this.
-SHIFT = {"tt": 0.03847e-3, "ss_cold": 0.03723e-3, "ff_hot": 0.1172e-3}
+# design, schematic front end and extracted comparator core: shift_mv of the shift bench with
+# the code of commit d9e9d4b (signoff sim signoff/gurvtc.toml shift --corner CORNER, one run a
+# corner). Both levels' shifts were negative at every corner. The shift bench fails when it
+# measures more than this.
+SHIFT = {"tt": 0.04334e-3, "ss_cold": 0.01854e-3, "ff_hot": 0.1464e-3}
 
 
 class OutsideSpan(rig.RunError):

@@ -26,53 +26,65 @@ the bottom plates lag the input by that much longer.
 Fix
 ---
 
-The PMOS sides are three times as wide as the NMOS sides, scaled with the bit
-weight as before (48 um in four fingers for the MSB, 24, 12, 6, 3, 1.5 and
-0.75 um down to bit 4, the minimum 0.42 um below). The MSB switch now stays
-below 350 Ohm at ss_cold and 165 Ohm at tt over the whole input range. Its
-larger channel charge is released onto the bottom plates after the top switch
-has opened, so it does not reach the held charge.
+The PMOS sides were first made three times as wide as the NMOS sides at 0.35 um (48 um in
+four fingers for the MSB). At ff_hot with the supply at 1.71 V that failed two sampler rows
+(sampled error 0.226 LSB, DAC settling 0.145 LSB, ``signoff sim signoff/gurvtc.toml sampler
+--corner ff_hot`` at commit c550363, schematic): a 1.6 V input is only 0.11 V below the
+PMOS gates there, and the wider short PMOS leaked in proportion. The PMOS sides are now
+0.5 um long at the same W/L, 4.3 times the NMOS width (68.6 um in four fingers for the MSB,
+34.3, 17.1, 8.6, 4.3, 2.1 and 1.07 um down to bit 4, the minimum below). The sampled error
+at ff_hot and 1.71 V is then 0.025 LSB (the same command on a copy of commit 0e24f30 with
+this sampler).
 
 Results
 -------
 
-The delays come from the deck of ``measure/moving.py`` (``moving.measure``),
-run outside signoff on the corner's models without mismatch and the netlist
-that ``signoff sim`` writes, all from the schematic. The input gain is that of
-the array deck of ``measure/blocks.py`` on the same netlist. Before the fix
-the netlist is that of commit 7f3448d, after it that of commit c550363. The
-errors are ``sar.sine_error_lsb`` of each table.
+The delays come from the deck of ``measure/moving.py``, and the errors are
+``sar.sine_error_lsb`` of each table, all from the schematic front end without mismatch.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Delay at 0.1 V, rising (ns)
-     - Delay at 1.1 V, rising (ns)
-     - Error before (LSB rms)
-     - Error after (LSB rms)
+     - Switches
+     - Rising delay at 0.1 V, 0.8 V, 1.1 V (ns)
+     - Error (LSB rms)
    * - tt
-     - 5.28 / 5.32
-     - 7.01 / 6.04
+     - before
+     - 5.28, 5.68, 7.01
      - 0.133
+   * - tt
+     - 3x at 0.35 um
+     - 5.32, 5.88, 6.04
      - 0.042
+   * - tt
+     - 4.3x at 0.5 um
+     - 5.32, 6.03, 6.49
+     - 0.071
    * - ss_cold
-     - 8.69 / 8.76
-     - 13.48 / 10.67
+     - before
+     - 8.69, 10.37, 13.48
      - 0.254
+   * - ss_cold
+     - 3x at 0.35 um
+     - 8.76, 10.42, 10.67
      - 0.094
+   * - ss_cold
+     - 4.3x at 0.5 um
+     - 8.74, 10.51, 11.10
+     - 0.113
 
-Each delay cell gives the value before and after the fix. What is left at
-ss_cold comes mostly from the NMOS weakening between 0.1 V and 0.8 V, and the
-margin to 0.1 LSB is small there, so a mismatch sample can exceed it. A wider
-NMOS with the PMOS kept at three times its width (24 um and 72 um for the MSB)
-narrows the MSB switch's spread from 310 Ohm to 205 Ohm at ss_cold in a DC
-sweep of the pair. The loop time constant of the sampler bench at ss_cold fell
-from 48.9 ns to 47.8 ns with the fix.
+The first two rows of each corner come from hand runs of the deck outside signoff (netlists of
+commits 7f3448d and c550363, input gain from the array deck of the same netlist). The third
+comes from ``signoff sim signoff/gurvtc.toml model --corner C --samples 0`` at commit 41c30e7
+(tt) and with the code of commit d51e895 (ss_cold), with the real comparator on the sampler
+bench and the longer ``vbias`` keeper.
 
-At ff_hot with the supply at 1.71 V the fix fails two sampler rows: the
-sampled error is 0.226 LSB (at most 0.2) and the DAC settling error 0.145 LSB
-(at most 0.1), from ``signoff sim signoff/gurvtc.toml sampler --corner ff_hot``
-at commit c550363 on the schematic. A 1.6 V input is then only 0.11 V below
-the PMOS gates, and the wider 0.35 um PMOS sides leak in proportion to their
-width. A longer PMOS at the same strength is the next step.
+What is left at ss_cold misses ``frontend_sine_error`` (0.1 LSB) and is not the bottom
+switches' resistance. Switches 1.5 times wider on both sides gave 0.125 LSB (same command on
+a copy), and opening the bottom switches 3 ns later left the error at 0.113 LSB (hand run of
+the deck). About half of it is a delay that depends on the direction of the input: rising
+samples read 1.1 to 1.5 ns later than falling ones from 0.5 V up at ss_cold, while at tt the
+two agree within 0.2 ns. The top switch, whose slow turn-off at ss_cold and 1.71 V lets the
+top plate follow the tracking current's direction, is the likely cause and has not been
+changed. The row stays in ``signoff/pending``.

@@ -9,7 +9,9 @@ conversion against the first. At ff_hot the threshold moved by -0.104 mV in a co
 level 1008 and by -0.117 mV in one of level 16, against the 0.1 mV of
 ``offset_conversion_shift``. At tt and ss_cold the shifts were -0.035 to -0.039 mV and -0.017
 to -0.037 mV (``signoff sim signoff/gurvtc.toml shift`` at each corner, commit 0b49192,
-schematic front end, extracted comparator core, nominal design).
+schematic front end, extracted comparator core, nominal design). After the bottom switches
+and the ``vbias`` keeper changed, the same bench read -0.146 and -0.099 mV at ff_hot, -0.043 and
+-0.033 mV at tt and -0.015 and -0.019 mV at ss_cold (code of commit d9e9d4b).
 
 Cause
 -----
