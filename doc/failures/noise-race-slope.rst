@@ -27,3 +27,31 @@ third, and the slope of the charging intervals' difference over that 1 mV refers
 voltage errors to the input (``race_slope`` in ``charging.txt``). The branch noise keeps its
 small-signal referral, because it enters as a current beside the signal's own. The figure
 stays an estimate, for the reasons given under Benches in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal slope (ns/mV)
+     - Transient slope (ns/mV)
+     - Noise before (mV rms)
+     - Noise after (mV rms)
+   * - tt
+     - 0.340
+     - 0.272
+     - 0.174
+     - 0.195
+   * - ss_cold
+     - 0.595
+     - 0.490
+     - 0.132
+     - 0.143
+   * - ff_hot
+     - 0.215
+     - 0.167
+     - 0.210
+     - 0.243
+
+The slopes and the noise after the fix come from the noise decks of the model and convert
+benches without mismatch (``signoff sim`` with the code of commits 41c30e7 to d51e895), the
+noise before from the clean-clone sign-off run of commit 684ea33.

@@ -450,7 +450,11 @@ well over CI's limit of 120 minutes (an estimate, not a run).
 The converter decks of the convert and power benches use KLU and a charge tolerance of
 5e-14 C (`rig.OPTIONS`): the truncation error of small charges, not the 1 ps delays of d_cosim
 and its bridges, sets most time steps, and this setting cuts a third of the iterations while it
-moves a close race by about 1 ps against a run at reltol=1e-5. The controller replay of the
+moves a close race by about 1 ps against a run at reltol=1e-5. In the `shift` bench's deck the
+same charge floor moved comparison 1's flip by 0.5 mV at tt and by more than 0.8 mV at ff_hot
+while the top-to-hold difference moved by 0.02 mV, so that bench leaves it out. The convert
+bench keeps it, and its calibration and conversions see the same threshold; how far it moves
+that threshold has not been measured in the convert deck. The controller replay of the
 power bench runs at the default tolerance with KLU. The offset decks (and the model's threshold
 bisection, which uses the same deck) use KLU but not the charge tolerance, because the charge
 tolerance moved the sampled top-to-hold difference by 0.01 mV in a hand run at ff_hot and
