@@ -339,7 +339,7 @@ which the named row must fail. The patches are in ``tests/faults``.
      - The PMOS of the top-plate switch is entered as 2.7 um instead of 27 um. The
        ``sampler`` bench read a loop time constant of 74.9 ns at ss_cold (schematic) in the
        clean-clone run of commit 1c1fcbe (76.7 ns in that of commit 925c14a, when the PMOS
-       was 12 um by 0.7 um and the slip 1.2 um).
+       was 12 um by 0.7 um and the slip 1.2 um, and 77.19 ns in that of commit 711e6ed).
      - ``sampler`` bench, row ``frontend_loop_tau``
    * - ``sampler_top_pmos_length``
      - The PMOS of the top-plate switch is entered at L = 0.7 um, its length before it was
@@ -372,8 +372,8 @@ which the named row must fail. The patches are in ``tests/faults``.
        (1.3 units) weaker, and the ``trim`` bench read a smallest step of -0.186 mV at tt, at
        the carry from code 127 to 128 (extracted, merged trim DAC; ``signoff sim`` on a
        patched copy). In the fault run of the clean-clone sign-off of commit 32e2712 it read
-       -0.146 to -0.196 mV at the three corners, and -0.184 mV at tt in that of commit
-       684ea33, after the trim DAC's replica lost its PMOS.
+       -0.146 to -0.196 mV at the three corners, and -0.184 mV at tt in those of commits
+       684ea33 and 711e6ed, after the trim DAC's replica lost its PMOS.
      - ``trim`` bench, row ``trim_monotonic`` (in the run of commit 32e2712); from the
        following commit the project row ``trim_monotonic_typical``, the same figure at tt
        alone, so that the fault's rerun is one trim run
@@ -394,5 +394,6 @@ which the named row must fail. The patches are in ``tests/faults``.
        on the 24 seeds (model fed from the schematic array) in the clean-clone run of
        commit 925c14a.
      - ``model`` bench, project row ``enob_nominal`` (one run at tt without mismatch: 7.487 bit
-       in the clean-clone run of commit 1c1fcbe; ``enob`` itself read 7.460 to 7.485 bit on the
-       eight tt seeds in a hand run on a patched copy)
+       in the clean-clone run of commit 1c1fcbe and 7.468 bit in that of commit 711e6ed;
+       ``enob`` itself read 7.460 to 7.485 bit on the eight tt seeds in a hand run on a patched
+       copy)

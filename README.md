@@ -31,119 +31,121 @@ most in a slot of one conversion. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Figures of the sign-off run `bash .ci/run` on a clean clone of commit 684ea33 on 2026-12-21
-(`signoff run` on `signoff/comparator.toml` and `signoff/gurvtc.toml`), except power, which
-that run could not measure (see below) and which comes from `signoff sim` of the power bench
-at commit 93882c7. The comparator core
-(vtc_pair, saff and trimdac) is simulated extracted, the trim DAC from its merged extraction,
-and the sampler, the DAC, the bias divider and the standard cells are schematics. Limits are the
-specification's.
+Figures of the sign-off run `bash .ci/run` on a clean clone of commit 711e6ed on 2026-12-21.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | conversion_typical: worst of five DC levels after calibration | 1 LSB | 0 LSB | | | met |
 | conversion_corners: same | 3 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | calibration_time: reset release to cal_done | 40 us | 37.07 us | 37.07 us | 37.07 us | met |
-| power at 200 kS/s: supply 50.22, reference 1.56, controller 3.97 uW | 120 uW | 55.74 uW | | | met |
-| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.174 | 0.132 | 0.210 | met |
-| comparator_noise_stretch | 0.4 mV rms | 0.174 | 0.132 | 0.210 | met |
-| offset_trimmed, worst of 8 mismatch seeds and of the ten comparisons after a sampling | 0.8 mV | 0.177 mV | 0.145 mV | 0.297 mV | met |
-| offset_untrimmed, worst of 8 seeds (reported) | none | 10.17 mV | 10.08 mV | 10.64 mV | reported |
+| power at 200 kS/s: supply 46.48, reference 1.57, controller 3.98 uW | 120 uW | 52.03 uW | | | met |
+| comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.195 | 0.143 | 0.243 | met |
+| comparator_noise_stretch | 0.4 mV rms | 0.195 | 0.143 | 0.243 | met |
+| offset_trimmed: residual at the first comparison plus the corner's shift over a conversion, worst of 8 seeds | 0.8 mV | 0.278 mV | 0.159 mV | 0.381 mV | met |
+| offset_untrimmed, worst of 8 seeds (reported) | none | 10.17 mV | 10.17 mV | 10.45 mV | reported |
 | delay_half_bit: zero-input decision delay | 227.2 ns | 118.4 ns | 172.4 ns | 85.2 ns | met |
 | delay_drift at tt, -40 C and 85 C against 27 C | 25% | 6.11% at -40 C, 3.86% at 85 C | | | met |
 | trim_range_negative | at least 30 mV | 46.08 mV | 42.72 mV | 47.90 mV | met |
 | trim_range_positive | at least 30 mV | 46.08 mV | 42.72 mV | 47.90 mV | met |
 | trim_step: largest step | 1.2 mV | 0.377 mV | 0.354 mV | 0.396 mV | met |
 | trim_monotonic: smallest signed step | above 0 | 0.321 mV | 0.310 mV | 0.321 mV | met |
-| enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.662 bit | 9.730 bit | 9.594 bit | met |
-| model_agreement: largest difference of model and transistor codes at the five levels | 1 LSB | 1 LSB | 1 LSB | 0 LSB | met |
+| enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.591 bit | 9.633 bit | 9.538 bit | met |
+| model_agreement: largest difference of model and transistor codes at the five levels | 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0 failures, 0 unknown outputs | | | met |
 | flow_routing, sky130hd OpenROAD flow | 0 | 0 violations | | | met |
-| flow setup and hold slack, 5% derate | at least 0 | slow 357.78 ns and 0.861 ns, fast 361.94 ns and 0.243 ns | | | met |
+| flow setup and hold slack, 5% derate | at least 0 | slow 357.8 ns and 0.861 ns, fast 361.9 ns and 0.243 ns | | | met |
 | core_delay_half_bit (`signoff/comparator.toml`, core alone) | 227.2 ns | 118.4 ns | 172.4 ns | 85.2 ns | met |
 
-In that run `signoff/comparator.toml` ends in SIGNOFF PASS and `signoff/gurvtc.toml` in
-SIGNOFF FAIL, and `.ci/run` exited with 2, so the converter is not signed off. 35 of the 36 spec
-items pass. The power bench gave no figure: its replay of the synthesised controller in
-transistors reaches the end of calibration with a fast clock, and at 20 ns the unbuffered
-netlist of the changed controller took 18 edges instead of 10 for its first trim bit, so
-calibration ended 8 edges late. The replay now runs at 40 ns, at which the first bits take 10
-edges (hand run of the replay deck to 1.2 us), and the power figure above comes from `signoff
-sim signoff/gurvtc.toml power --corner tt` at commit 93882c7. No whole sign-off run was made after
-that change. Of the eight planted faults `trimdac_tracks_every_row` is not caught. It runs every
-drain track of the trim DAC through every row, which raised `startup_trim_bias` past 0.1%
-before each bit had a cascode and reaches only 0.063% at ss_cold since; it stays in as a listed
-miss in `signoff/pending`.
-The layout fault that the extracted core catches is now `trimdac_msb_unit_size` (design review,
-"Planted faults"). The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
-LVS in the same run.
+Limits are the specification's. The comparator core (vtc_pair, saff and trimdac) is simulated
+extracted, the trim DAC from its merged extraction, and the sampler, the DAC, the bias divider
+and the standard cells are schematics. `signoff/comparator.toml` ends in SIGNOFF PASS and
+`signoff/gurvtc.toml` in SIGNOFF OPEN, and `.ci/run` exited with 0: every row of the
+specification is met, while four project rows and two planted faults that fail are listed in
+`signoff/pending` (below), so the converter is not signed off. 34 of the 38 spec items pass.
 
 The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that order
 with full-scale steps between them and changed in the middle of the preceding conversion, and
 every level reads its own code at every corner. The behavioural model is fed from block
-simulations made in the same run at the same corner and seed (see Benches). Its ENOB is 9.60
-to 9.76 bits over the 24 seeds. It gives 1009 for the level 1008.5 LSB at tt, and 514, 1007
-and 763 for 515.5, 1008.5 and 764.5 LSB at ss_cold, so `model_agreement` reads 1 LSB, its
-limit, at those two corners. It read 0 at every corner in the run of commit
-925c14a, before the top and hold switches got their dummies, and the cause was not examined in
-this run.
+simulations made in the same run at the same corner and seed (see Benches), and it now gives
+the same five codes at every corner. Its input gain is the input's charge into the clamped top
+plate, as its bit weights are (design review, W1). Before, the gain came from floating steps,
+and the model gave 1009 for 1008.5 LSB at tt and 1007 and 763 at ss_cold. The last residue of
+each level agrees with the transistors' within 0.009, 0.002 and 0.049 LSB at tt, ss_cold and
+ff_hot (`model_residue`). Its ENOB is 9.54 to 9.67 bits over the 24 seeds, with each sample
+taken late by the front end's measured sampling delay at its level and direction.
 
-`offset_trimmed` is met on all 24 seeds (0.016 to 0.297 mV). In the clean-clone run of commit
-086d4f0 three seeds missed (up to 1.891 mV), because the command benches' decks let the
-transient step grow to 10 ns while the ramps rise. These decks now run with a largest step of
-3 ns (failure note "Trim search stopped below the threshold on three seeds"). Against the run of
-commit 32e2712, the trim DAC's replica has lost its PMOS (failure note "Trim DAC step rising
-with temperature") and the offset decks no longer place the code lines' buffers, which drove
-nothing there. The mismatch seeds therefore drew anew, so the seed figures of the two runs are
-not the same samples, and the untrimmed offset's worst seed moved from 6.98 to 10.64 mV. The
-weakest trim range rose from 36.80 to 42.72 mV at ss_cold, and the zero-input delay moved by
--0.5 to +1.4 ns over the corners.
+`offset_trimmed` is each seed's residual at the first comparison (the `offset` bench of this
+run) plus the magnitude of its corner's threshold shift over a conversion, 0.043, 0.019 and
+0.146 mV at tt, ss_cold and ff_hot, which `measure/offset.py` takes from `signoff sim` of the
+`shift` bench with the code of commit d9e9d4b. The `shift` bench of this run measured the same
+three figures. It is met on all 24 seeds (0.034 to 0.381 mV). The array in the seeds' decks
+now carries its 50 fF top-plate wire and the bottom switches changed, so the seeds drew anew
+against the run of commit 684ea33.
 
 The project's own rows, from the same run, held at every corner (`enob_nominal` at tt only; the
 rows at 1.71 V and at 85 C at every corner with that supply or temperature):
 
-| project row | bound | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| frontend_sample_error: sampled error after a full-scale step | 0.2 LSB | 0.0113 | 0.0196 | 0.0055 |
-| frontend_loop_tau: sampling loop time constant | 50 ns | 29.7 | 48.9 | 21.1 |
-| frontend_dac_settle: DAC error at the end of the reset phase | 0.1 LSB | 0.0007 | 0.0015 | 0.0047 |
-| frontend_top_low and frontend_top_high: top-plate range | 0.05 to 1.75 V | 0.114 to 1.661 | 0.060 to 1.619 | 0.179 to 1.702 |
-| frontend_sample_error_low_supply: the same with the supply at 1.71 V | 0.2 LSB | 0.0135 | 0.0196 | 0.0752 |
-| frontend_dac_settle_low_supply: the same with the supply at 1.71 V | 0.1 LSB | 0.0007 | 0.0015 | 0.0637 |
-| frontend_top_high_hot: highest top-plate voltage at 85 C | 1.75 V | 1.693 | 1.713 | 1.702 |
-| enob_nominal: model ENOB of the nominal design, tt without mismatch | at least 8.8 bit | 9.682 | | |
-| frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.34 | 0.50 | 0.28 |
-| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0011 | 0.0006 | 0.0015 |
-| offset_index_drift: top-to-hold change over ten comparisons, worst of 8 seeds | 0.1 mV | 0.0051 | 0.0047 | 0.0054 |
-| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0026 | 0.0002 | 0.0051 |
-| offset_tracked: worst residual over the last four tracking requests after a 0.6 mV step | 0.8 mV | 0.047 | 0.172 | 0.047 |
+| project row | bound | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| frontend_sample_error: sampled error after a full-scale step | 0.2 LSB | 0.0178 | 0.0169 | 0.0443 | met |
+| frontend_loop_tau: sampling loop time constant | 50 ns | 30.4 | 49.7 | 21.7 | met |
+| frontend_dac_settle: top-plate settling at the end of the reset phase | 0.1 LSB | 0.319 | 0.132 | 0.155 | missed, pending |
+| frontend_top_low and frontend_top_high: top-plate range | 0.05 to 1.75 V | 0.137 to 1.642 | 0.080 to 1.605 | 0.204 to 1.678 | met |
+| frontend_sample_error_low_supply: the same with the supply at 1.71 V | 0.2 LSB | 0.0179 | 0.0169 | 0.0249 | met |
+| frontend_dac_settle_low_supply: the same with the supply at 1.71 V | 0.1 LSB | 0.286 | 0.132 | 0.231 | missed, pending |
+| frontend_top_high_hot: highest top-plate voltage at 85 C | 1.75 V | 1.670 | 1.684 | 1.678 | met |
+| frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.36 | 0.52 | 0.29 | met |
+| frontend_sine_error: sampled-sine error of the front end, worst of 8 seeds | 0.1 LSB rms | 0.071 | 0.117 | 0.056 | missed at ss_cold, pending |
+| enob_nominal: model ENOB of the nominal design, tt without mismatch | at least 8.8 bit | 9.651 | | | met |
+| model_residue: last residue of the five levels, transistors against the model | 0.25 LSB | 0.009 | 0.002 | 0.049 | met |
+| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0008 | 0.0008 | 0.0006 | met |
+| offset_conversion_shift: threshold at comparison 10 of a conversion against comparison 1 | 0.1 mV | 0.043 | 0.019 | 0.146 | missed at ff_hot, pending |
+| startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0026 | 0.0002 | 0.0051 | met |
+| offset_tracked: worst residual over the last four tracking requests after a 0.6 mV step | 0.8 mV | 0.109 | 0.172 | 0.297 | met |
 
-The project row `trim_monotonic_typical`, on which the planted trim DAC fault is judged, reads
-the figure of `trim_monotonic` at tt alone (0.321 mV). With the fault `trimdac_msb_unit_size`
-it read -0.184 mV in the same run.
+The four missed project rows have failure notes:
+- `frontend_dac_settle` and `frontend_dac_settle_low_supply` miss since the real comparator
+  took the place of 30 fF estimates on the sampler bench. At the first trial after a
+  full-scale rising step top sits at 0.14 V, below the cut-off of the comparator's input
+  follower, and the follower's source, falling in weak inversion, pulls top down by about
+  0.5 mV over the cycle ("Top plate drifting behind a cut-off input follower"). The drift is
+  capacitive and appears only while top is hundreds of millivolts below hold.
+- `frontend_sine_error` misses at ss_cold (0.104 to 0.117 LSB over the seeds). The bottom
+  switches were made flat (0.254 LSB before). About half of what is left is a delay that
+  depends on the input's direction, most likely the top switch's slow turn-off at ss_cold
+  ("Sampling delay rising with the input level").
+- `offset_conversion_shift` misses at ff_hot. The threshold follows the comparator's previous
+  decision by about 0.1 mV there ("Threshold that follows the previous decision").
 
-The front-end rows come from the sampler bench (schematic). The loop time constant at ss_cold
-(48.9 ns against 50 ns) has little margin. Three project rows hold the crossings that missed
-before the top and hold switches were changed: the sampled error and the DAC settling error
-with the supply at 1.71 V at every corner (ff_hot at 1.71 V is the crossing of fast process,
-85 C and low supply), and the top plate's highest voltage at 85 C (ss_cold at 85 C is the
-crossing of slow process, 85 C and low supply). Every row of the block benches is also met at
-the five crossed corners of `make crossed` ("Crossed corners", run on an earlier design).
+Of the eight planted faults six are caught. `trimdac_tracks_every_row` reaches only 0.063% of
+`startup_trim_bias` at ss_cold since each trim bit has a cascode, and `sampler_top_pmos_length`
+was judged on `frontend_dac_settle_low_supply`, which now misses without it. Both stay in as
+listed misses in `signoff/pending`. The layout fault that the extracted core catches is
+`trimdac_msb_unit_size` (design review, "Planted faults"), which read -0.184 mV on
+`trim_monotonic_typical` (the figure of `trim_monotonic` at tt alone, 0.321 mV without it). The
+drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in the same run.
+
+The front-end rows come from the sampler bench (schematic), which now loads top and hold with
+the real comparator. The loop time constant at ss_cold (49.7 ns against 50 ns) has little
+margin. Three project rows hold the crossings that missed before the top and hold switches
+were changed: the sampled error and the DAC settling error with the supply at 1.71 V at every
+corner (ff_hot at 1.71 V is the crossing of fast process, 85 C and low supply), and the top
+plate's highest voltage at 85 C (ss_cold at 85 C is the crossing of slow process, 85 C and low
+supply). The rows of the block benches were last run at the five crossed corners of `make
+crossed` on an earlier design ("Crossed corners"), not on this one.
 
 `offset_tracked` comes from the `track` bench on the nominal design. After the start-up search
 with a series source of C - 0.3 mV on the hold side, the source steps to C + 0.3 mV. The step
 stands for the largest change of the record "Offset drift over temperature" (0.5625 mV, seed 2
 at ff process from 27 to -40 C and seed 8 at tt from 27 to 85 C), and its centre C (0.5, 0.3
 and 1.1 mV at tt, ss_cold and ff_hot) sits about the nominal design's offset, so that the code
-crosses the trim DAC's main carry. A tracking request then takes every slot, eight in the run
-above. The code moved from 126, 127 and 126 across the main carry to 128 at every corner and
-converged after 2, 1 and 2 requests. The bench now takes seven requests a corner, one a code of
-the step, one turn and four settled. With them the codes were the same at every corner and the
-residuals 0.047, 0.141 and 0.047 mV, and the three corners took 23.0 CPU-minutes (`signoff sim`
-of the `track` bench at commit 93882c7, run beside the power bench). The ss_cold residual of
-the same code differs from the sign-off run's by one bisection step of 31 uV. With the code of a 27 C search held instead, every
-one of 24 seeds, eight at each corner, stays within 0.8 mV between -40 and 85 C, the worst at
-0.609 mV (record "Offset drift over temperature", `make drift`, outside CI).
+crosses the trim DAC's main carry. A tracking request then takes every slot, seven a corner:
+one a code of the step, one turn and four settled. The code moved from 126, 127 and 126 across
+the main carry to 128 at tt and ss_cold, after two requests and one. At ff_hot it went on to
+129 for two requests and back to 128, so the last four requests include code 129, whose
+residual of 0.297 mV is the row's figure there. With the code of a 27 C search held instead, every one of 24 seeds, eight at each
+corner, stays within 0.8 mV between -40 and 85 C, the worst at 0.609 mV (record "Offset drift
+over temperature", `make drift` at commit 3ec54c3, outside CI, before the changes of this run).
 
 ## Use
 
@@ -405,46 +407,48 @@ requirement is placed on the reset timing instead.
 
 ## Benches
 
-CPU minutes are those of each run of the clean-clone sign-off of commit 684ea33 on 2026-12-21,
-as `measure.cputime` gives them from that run's folders. For command benches they are the ngspice processes' CPU time, for decks
-the time that ngspice's `rusage` reports, which in this ngspice build is the analysis's elapsed
-time.
+CPU minutes are those of each run of the clean-clone sign-off of commit 711e6ed on 2026-12-21,
+as `.ci/run` prints them (`measure.cputime` on that run's folders). For command benches they
+are the ngspice processes' CPU time, for decks the time that ngspice's `rusage` reports, which
+in this ngspice build is the analysis's elapsed time.
 
 | bench | kind | rows | runs | CPU minutes a run |
 |---|---|---|---|---|
-| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations | conversion_typical, conversion_corners, calibration_time, model_agreement | 3 corners | 20.5 to 21.9 |
-| power | command (`measure.power`) | power | tt | 22.7 for both decks (replay at 20 ns, no figure); 22.8 with the replay at 40 ns in `signoff sim` of 93882c7 |
-| offset | command (`measure.offset`), trim search in d_cosim | offset_trimmed, offset_untrimmed, offset_index_drift | 8 seeds at 3 corners | 8.8 to 10.5 |
-| model | command (`measure.enob`), block simulations and the behavioural model | enob, enob_stretch, enob_nominal | 8 seeds at 3 corners and tt without mismatch | 3.8 to 4.6 |
-| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.5 to 0.6 |
-| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.5 to 0.8 |
-| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic, trim_monotonic_typical | 3 corners | 6.8 to 7.4 |
-| sampler | deck | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 1.1 to 1.4 |
-| skew | deck | sampling_skew | 3 corners | 0.8 to 0.9 |
+| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations without the moving input | conversion_typical, conversion_corners, calibration_time, model_agreement, model_residue | 3 corners | 14.3 to 15.0 |
+| power | command (`measure.power`) | power | tt | 17.2 |
+| offset | command (`measure.offset`), trim search in d_cosim, then a bisection | offset_trimmed, offset_untrimmed | 8 seeds at 3 corners | 4.3 to 7.2 |
+| shift | command (`measure.shift`), real DAC from sources at the controller's edges, bisections at comparisons 1 and 10 | offset_conversion_shift | 3 corners, nominal | 14.1 to 15.2 |
+| model | command (`measure.enob`), block simulations, the moving input and the behavioural model | enob, enob_stretch, enob_nominal, frontend_sine_error | 8 seeds at 3 corners and tt without mismatch | 4.7 to 7.2 |
+| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.6 |
+| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.4 to 0.7 |
+| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic, trim_monotonic_typical | 3 corners | 6.2 to 6.4 |
+| sampler | deck, comparator as load | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 2.1 to 2.2 |
+| skew | deck | sampling_skew | 3 corners | 0.7 to 0.8 |
 | startup | deck | startup_trim_bias | 3 corners | 0.1 |
-| track | command (`measure.track`), trim search and eight tracking requests in d_cosim (seven from commit 93882c7), then a bisection | offset_tracked | 3 corners | 8.1 to 8.6 |
+| track | command (`measure.track`), trim search and seven tracking requests in d_cosim, then a bisection | offset_tracked | 3 corners | 7.3 to 8.3 |
 | logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | under 0.1 |
-| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 10.0 |
+| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 9.2 |
 
-`.ci/run` on the clean clone of commit 684ea33 stopped after `signoff/gurvtc.toml` failed, so
-it printed no CPU totals. `measure.cputime` on that run's folders gives 505.8 CPU-minutes over
-the 87 sign-off runs, the longest being the power bench at 22.7 minutes, and the run took 76
-minutes of wall time on eight cores from start to the verdict, including the builds, the unit
-tests and the eight planted faults' reruns (556 s). The aim of at most 240 CPU-minutes is
-missed by 266 CPU-minutes, and the aim of 30 minutes of wall time by 46 minutes, while no run
-took over 25 minutes.
-- Every bench still takes about 1.6 to 1.9 times its CPU of the run of commit 1c1fcbe,
-  including benches that nothing changed since. With eight runs at a time the CPU of one run
-  rises: the same first 10 us of the tracking deck took 48 s and 58 s of CPU in two runs on
-  this machine beside different work. The cause on the machine was not examined further.
-- The tracking bench took 25.1 CPU-minutes over its three corners (8.1 to 8.6 a corner, 82 us
-  of simulated time each), against 57.8 in the run of 32e2712 and the 25 allowed for it. Its
-  savings are in the failure note "Tracking bench over its CPU allowance". From commit 93882c7
-  it takes seven requests a corner instead of eight, 5 us of simulated time less, and the
-  three corners took 23.0 CPU-minutes in a `signoff sim` of that commit.
+The sign-off took 462.6 CPU-minutes over 90 runs, the longest being the power bench at 17.2
+minutes, and `.ci/run` took 78 minutes of wall time on eight cores from start to the CPU
+totals, including the builds, the unit tests and the eight planted faults' reruns (468 s). The
+aim of at most 240 CPU-minutes is missed by 223 CPU-minutes and the aim of 30 minutes of wall
+time by 48 minutes, while no run took over 25 minutes. Against the run of commit 684ea33
+(505.8 CPU-minutes over 87 runs):
+- The new work costs about 100 CPU-minutes: the `shift` bench 44.3, the moving-input deck and
+  the noise deck's longer transient in the model bench (153.9 against about 105 over its 25
+  runs), and the real comparator on the sampler bench (19.2 against about 11). That is more
+  than the 30 CPU-minutes allowed for it.
+- The offset bench took 124.4 CPU-minutes against about 231, and the convert bench 44.1
+  against about 64. The offset bench's search deck stops at the end of calibration now (37.4
+  instead of 42.4 us), and the convert bench no longer runs the moving input, which explains
+  only a small part of either. The rest follows the load beside each run, which raised every
+  bench to 1.6 to 1.9 times its CPU of the run of commit 1c1fcbe in the run of 684ea33 (the
+  same first 10 us of the tracking deck took 48 s and 58 s in two runs beside different work).
+  The cause on the machine was not examined further.
 
 The planted trim DAC fault is judged on `trim_monotonic_typical` (tt alone), so that its
-rerun is one trim run instead of three. On two cores the 506 CPU-minutes of this run would take
+rerun is one trim run instead of three. On two cores the 463 CPU-minutes of this run would take
 well over CI's limit of 120 minutes (an estimate, not a run).
 
 The converter decks of the convert and power benches use KLU and a charge tolerance of

@@ -88,13 +88,12 @@ The sign-off corners are:
 
 ## Electrical characteristics
 
-Limits are the specification's. Minimum and maximum are taken over the three corners and, in
+Limits are the specification's, except in rows marked as project rows, which carry the
+project's own bounds. Minimum and maximum are taken over the three corners and, in
 rows with mismatch, over the eight mismatch seeds at each corner. Typical is the tt corner, or
 the mean of its eight seeds in rows with mismatch. The figures are those of the clean-clone
-sign-off run of commit 684ea33 on 2026-12-21 (`bash .ci/run`, `signoff run
-signoff/gurvtc.toml`, its `spec/values.csv`), except power, which that run could not measure
-and which comes from `signoff sim` of the power bench at commit 93882c7 (README,
-Results).
+sign-off run of commit 711e6ed on 2026-12-21 (`bash .ci/run`, `signoff run
+signoff/gurvtc.toml`, its `spec/values.csv`).
 
 The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
 saff and trimdac) from its extraction, the trim DAC from its merged extraction. "Extracted core,
@@ -107,11 +106,12 @@ simulations of the same corner and seed.
 | DC level error | worst of five levels after calibration, tt only | | 0 | | 1 | LSB | extracted core, schematic front end | conversion_typical, convert |
 | DC level error | worst of five levels after calibration | 0 | 0 | 0 | 3 | LSB | extracted core, schematic front end | conversion_corners, convert |
 | calibration time | reset release to cal_done | 37.07 | 37.07 | 37.07 | 40 | us | extracted core, schematic front end | calibration_time, convert |
-| power | 200 kS/s, supply, reference and controller, tt only | | 55.74 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
-| comparator noise | input-referred, estimate from .noise over the charging interval | 0.1321 | 0.1743 | 0.2101 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
-| offset after calibration | magnitude, worst of ten comparisons after a sampling | 0.01562 | 0.1034 | 0.2969 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset |
-| offset while tracking | nominal design, worst of the last four requests after a 0.6 mV step on the hold side | 0.04688 | 0.04687 | 0.1719 | 0.8 | mV | extracted core, schematic front end | offset_tracked (project row), track |
-| offset before calibration | magnitude, reported | 0.1406 | 4.617 | 10.64 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
+| power | 200 kS/s, supply, reference and controller, tt only | | 52.03 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
+| comparator noise | input-referred, estimate from .noise over the charging interval | 0.1433 | 0.1949 | 0.2426 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
+| offset after calibration | magnitude of the residual at the first comparison plus the corner's threshold shift over a conversion | 0.03416 | 0.1488 | 0.3808 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset and shift |
+| threshold shift over a conversion | comparison 10 of levels 1008 and 16 against comparison 1, nominal design, magnitude | 0.01854 | 0.04334 | 0.1464 | 0.1 (missed at ff_hot) | mV | extracted core, schematic front end | offset_conversion_shift (project row), shift |
+| offset while tracking | nominal design, worst of the last four requests after a 0.6 mV step on the hold side | 0.1094 | 0.1094 | 0.2969 | 0.8 | mV | extracted core, schematic front end | offset_tracked (project row), track |
+| offset before calibration | magnitude, reported | 0.04688 | 4.617 | 10.45 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
 | comparator delay | zero differential input | 85.16 | 118.4 | 172.4 | 227.2 | ns | extracted | delay_half_bit, delay |
 | comparator delay drift | tt at -40 C, against 27 C | | 6.111 | | 25 | % | extracted | delay_drift, delay |
 | comparator delay drift | tt at 85 C, against 27 C | | 3.859 | | 25 | % | extracted | delay_drift, delay |
@@ -119,12 +119,16 @@ simulations of the same corner and seed.
 | trim range, positive | correction at code 255 | 42.72 | 46.08 | 47.9 | at least 30 | mV | extracted | trim_range_positive, trim |
 | trim step, largest | between adjacent codes | 0.3538 | 0.3772 | 0.3956 | 1.2 | mV | extracted | trim_step, trim |
 | trim step, smallest | signed in the direction of the code | 0.3095 | 0.3209 | 0.3209 | above 0 | mV | extracted | trim_monotonic, trim |
-| ENOB | -1 dBFS sine at 99.95 kHz, corner noise and seed mismatch | 9.594 | 9.692 | 9.759 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
-| model agreement | model against transistor codes, five DC levels | 0 | 1 | 1 | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
+| ENOB | -1 dBFS sine at 99.95 kHz, corner noise, seed mismatch and the front end's sampling delay | 9.538 | 9.625 | 9.674 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
+| sampled-sine error | rms error of the front end's level- and direction-dependent sampling delay on that sine | 0.0559 | 0.07045 | 0.1169 | 0.1 (missed at ss_cold) | LSB rms | extracted core, schematic front end | frontend_sine_error (project row), model |
+| model agreement | model against transistor codes, five DC levels | 0 | 0 | 0 | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
+| model residue | last top-to-hold residue of the five levels, model against transistors | 0.0021 | 0.0086 | 0.0486 | 0.25 | LSB | model against extracted core, schematic front end | model_residue (project row), convert |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the noise bench applies `.noise` to each converter in its charging
-state, weights it by the charging interval and adds the reset kT/C. The five DC levels are
+state, weights it by the charging interval and adds the reset kT/C. The ramp's voltage errors
+are referred to the input through the race's slope, measured in a transient near the
+threshold. The five DC levels are
 codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that order with full-scale steps
 between them.
 
@@ -219,26 +223,26 @@ the cooler swing should still request tracking steps.
 
 With requests in back-to-back slots after a step of 0.6 mV on the hold side, which stands for
 the record's largest change, the code followed at one step a request across the main carry and
-held within the band. The worst residual over the last four requests was 0.047, 0.172 and
-0.047 mV at tt, ss_cold and ff_hot, after 2, 1 and 2 requests (clean-clone sign-off run of
-commit 684ea33, `track` bench, extracted comparator core, schematic front end, nominal design;
-row `offset_tracked`, limit 0.8 mV).
+held within the band. The worst residual over the last four requests was 0.109, 0.172 and
+0.297 mV at tt, ss_cold and ff_hot (clean-clone sign-off run of commit 711e6ed, `track` bench,
+extracted comparator core, schematic front end, nominal design; row `offset_tracked`, limit
+0.8 mV). At ff_hot the code stepped once past the threshold and back.
 
 The largest temperature change allowed between two requests follows from these figures. A
 drift in one direction is followed at one step a request, which keeps up while the change
 between requests stays below the smallest trim step over the corners, 0.309 mV at ss_cold:
 0.309 / 0.0097 = 32 K. Just before a correction the residual is at most half the largest step
 (0.198 mV at ff_hot), plus the drift since the last correction, plus the shift of the threshold
-over the ten comparisons of a conversion (0.005 mV, `offset_index_drift`), plus about one
-standard deviation of the comparator noise that a majority of five of nine votes can still
-misjudge (0.210 mV at ff_hot). Held to 0.8 mV, this leaves 0.387 mV for the drift since the
-last correction. Where the drift turns, one request tests the old side and holds, so the drift
-of two requests accumulates: 0.387 / (2 x 0.0097) = 20 K between requests, the tightest of the
-three limits.
+from the first to the last comparison of a conversion (0.146 mV at ff_hot,
+`offset_conversion_shift`), plus about one standard deviation of the comparator noise that a
+majority of five of nine votes can still misjudge (0.243 mV at ff_hot). Held to 0.8 mV, this
+leaves 0.213 mV for the drift since the last correction. Where the drift turns, one request
+tests the old side and holds, so the drift of two requests accumulates: 0.213 / (2 x 0.0097) =
+11 K between requests, the tightest of the three limits.
 
-A readout must therefore raise `cal_req` at least once for every 20 K of temperature change,
-and once for every 10 K leaves room for seeds that drift to 14 uV/K, for example every 10 s for
-a cooler that moves by 1 K/s. Each request costs one sample slot, so a request every
+A readout must therefore raise `cal_req` at least once for every 11 K of temperature change,
+and once for every 5 K leaves room for seeds that drift to 14 uV/K (0.213 / (2 x 0.014) =
+7.6 K), for example every 5 s for a cooler that moves by 1 K/s. Each request costs one sample slot, so a request every
 millisecond removes one sample in 200 (0.5%). A request held for 23 cycles reruns the whole
 search (eight slots), which is the choice after a large, unknown temperature change, for
 example after the cooler has settled.
@@ -274,12 +278,14 @@ No area of the whole converter can be given until the capacitor DAC and the samp
 ## Plots
 
 Each plot is drawn by a make target from its own run and is committed with its generator in
-`plots/`. The runs below were made on 2026-12-20 with the netlists and code of that date.
+`plots/`. The two model plots were redrawn on 2026-12-21 from the block results of the
+clean-clone sign-off run of commit 711e6ed, the other two on 2026-12-20 with the netlists and
+code of that date.
 
 | plot | make target | run | netlist |
 |---|---|---|---|
-| `doc/plots/model_linearity.png` | `make linearity` | `signoff sim signoff/gurvtc.toml model --corner tt --samples 2 --out build/signoff/linearity`, tt sample 1 | model |
-| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of commit 1c1fcbe, ff_hot sample 6 | model |
+| `doc/plots/model_linearity.png` | `make linearity`, or `python3 -m plots.linearity BLOCKS PNG` | the clean-clone sign-off run of commit 711e6ed, tt sample 1 | model |
+| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of commit 711e6ed, ff_hot sample 6 | model |
 | `doc/plots/delay_temperature.png` | `make delay-temperature` | `signoff sim signoff/gurvtc.toml delay --corner tt --at temp=-40,-20,0,27,50,85 --out build/signoff/delay-temperature` | extracted |
 | `doc/plots/trim_transfer.png` | `make trim-transfer` | `signoff sim signoff/gurvtc.toml trim --corner tt --out build/signoff/trim-transfer` | extracted |
 
@@ -290,35 +296,36 @@ Each plot is drawn by a make target from its own run and is committed with its g
 The model's DNL and INL are noise-free and come from the transition levels of a ramp with 64
 points an LSB, so they are resolved to 1/64 LSB. The bit weights, the input gain, the
 capacitances, the noise and the comparator threshold are taken from block simulations at the
-same corner and seed (capacitor array and sampler as schematics, comparator core extracted).
-Run of 2026-12-20, `make linearity`:
+same corner and seed (capacitor array and sampler as schematics, comparator core extracted),
+here the block results of the clean-clone sign-off run of commit 711e6ed:
 
 | seed at tt | DNL | INL | ENOB |
 |---|---|---|---|
-| 1 | -0.062 to +0.126 LSB | -0.106 to +0.105 LSB | 9.696 bit |
-| 2 | -0.046 to +0.063 LSB | -0.052 to +0.053 LSB | 9.705 bit |
+| 1 | -0.062 to +0.125 LSB | -0.094 to +0.094 LSB | 9.624 bit |
+| 2 | -0.031 to +0.063 LSB | -0.047 to +0.047 LSB | 9.632 bit |
 
-On seed 1 the largest DNL errors are at the major carries (codes 767, 255 and 511), on seed 2 at
-codes 127 and 639. The DNL is resolved in steps of 1/64 LSB, the ramp's resolution.
+On seed 1 the largest DNL error is at the carry to code 256. The DNL is resolved in steps of
+1/64 LSB, the ramp's resolution.
 
 ### Spectrum (model)
 
 ![Model spectrum at the corner and seed of lowest ENOB](plots/model_spectrum.png)
 
 The record is 4096 samples of a -1 dBFS sine with 2047 cycles (99.95 kHz at 200 kS/s), with the
-corner's comparator noise, the sampled kT/C and the seed's capacitor mismatch. The plot redraws
+corner's comparator noise, the sampled kT/C, the seed's capacitor mismatch and the front end's
+sampling delay at each sample's level and direction. The plot redraws
 the record of the ENOB run from its block results and seed, and stops if its ENOB differs from
 the one listed for that run.
 
 The plot shows the lowest ENOB of the model bench in the clean-clone sign-off run of commit
-ca22617 on 2026-12-20, 9.600 bit at ff_hot with seed 6, drawn by `make spectrum` from that
+711e6ed on 2026-12-21, 9.538 bit at ff_hot with seed 6, drawn by `make spectrum` from that
 run's block results. ENOB in bits of every seed in that run:
 
 | corner | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 | seed 6 | seed 7 | seed 8 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.696 | 9.705 | 9.713 | 9.693 | 9.687 | 9.657 | 9.695 | 9.687 |
-| ss_cold | 9.751 | 9.762 | 9.763 | 9.758 | 9.744 | 9.736 | 9.758 | 9.748 |
-| ff_hot | 9.632 | 9.639 | 9.644 | 9.626 | 9.608 | 9.600 | 9.632 | 9.614 |
+| tt | 9.624 | 9.632 | 9.645 | 9.632 | 9.625 | 9.591 | 9.632 | 9.620 |
+| ss_cold | 9.674 | 9.673 | 9.649 | 9.664 | 9.649 | 9.633 | 9.652 | 9.659 |
+| ff_hot | 9.540 | 9.573 | 9.548 | 9.555 | 9.545 | 9.538 | 9.556 | 9.550 |
 
 
 ### Comparator delay against temperature (extracted)
