@@ -24,11 +24,13 @@ UNTRIMMED = (48e-3, 10)
 
 
 # Largest |threshold shift| from comparison 1 to comparison 10 of a conversion on the nominal
-# design, schematic front end and extracted comparator core: shift_mv of the shift bench with
-# the code of commit d9e9d4b (signoff sim signoff/gurvtc.toml shift --corner CORNER, one run a
-# corner). Both levels' shifts were negative at every corner. The shift bench fails when it
-# measures more than this.
-SHIFT = {"tt": 0.04334e-3, "ss_cold": 0.01854e-3, "ff_hot": 0.1464e-3}
+# design, schematic front end and extracted comparator core, from shift_mv of the shift bench
+# (signoff sim signoff/gurvtc.toml shift --corner CORNER): at ff_hot 0.02433 mV with the code of
+# commit d9e9d4b and the 300 kohm vbias keeper; at tt and ss_cold the larger of 0.04334 and
+# 0.01854 mV (code of d9e9d4b with a 1.2 Mohm keeper) and 0.03847 and 0.03723 mV (commit
+# 0b49192), since the keeper's leakage matters at 85 C alone. Both levels' shifts were negative
+# at tt and ss_cold. The shift bench fails when it measures more than this.
+SHIFT = {"tt": 0.04334e-3, "ss_cold": 0.03723e-3, "ff_hot": 0.02433e-3}
 
 
 class OutsideSpan(rig.RunError):

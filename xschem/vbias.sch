@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 420 500 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {about 8.7 kohm each at tt, thevenin 4.5 kohm at tt and 4.9 kohm at ss_cold, 179 uw while on} 500 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=R3
 W=0.35
-L=1280
+L=320
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -71,11 +71,11 @@ C {devices/lab_pin.sym} 800 130 0 0 {name=l24 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=R4
 W=0.35
-L=1280
+L=320
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l26 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {keeper, about 1.2 Mohm each and 0.75 uA: holds vbias near mid-rail while the divider is off, so the open top and hold switches see no drain-source voltage and do not leak at 85 C. 300 kohm drew 5.5 uW, a tenth of the supply power; four times longer keeps vbias within a millivolt of its leakage at 85 C for a quarter of that} 880 180 0 0 0.2 0.2 {}
+T {keeper, about 300 kohm each and 3 uA: holds vbias near mid-rail while the divider is off, so the open top and hold switches see no drain-source voltage and do not leak at 85 C. four times longer saved 4 uW but let vbias wander 45 mV at ff_hot and the threshold shift over a conversion grew to 0.15 mV} 880 180 0 0 0.2 0.2 {}
