@@ -287,8 +287,8 @@ figures are recorded in the README.
      - The ``shift`` bench bisects the threshold at comparison 10 of real conversions near
        both ends of the range against comparison 1, on the nominal design at every corner,
        and ``offset_trimmed`` adds the corner's shift to each seed's residual. The static
-       row ``offset_index_drift`` is dropped. At ff_hot the shift is a hysteresis of the
-       comparator's decision (failure note "Threshold that follows the previous decision").
+       row ``offset_index_drift`` is dropped. The first runs read 0.117 mV at ff_hot (failure
+       note "Threshold shift over a conversion at ff_hot").
      - ``shift`` bench, project row ``offset_conversion_shift``; ``offset`` bench, row
        ``offset_trimmed``
    * - W4
@@ -311,8 +311,11 @@ figures are recorded in the README.
    * - W6
      - minor
      - The 300 kOhm keeper of ``vbias`` drew 5.5 uW, a tenth of the supply power.
-     - The keeper is four times longer (about 1.2 MOhm a side).
-     - ``power`` bench; ``sampler`` bench at 85 C
+     - Not taken. A keeper four times longer saved 4 uW at tt, but ``vbias`` then wandered by
+       up to 45 mV at ff_hot and ``offset_conversion_shift`` read 0.146 mV there, so the
+       keeper stays at about 300 kOhm a side (failure note "Keeper too weak to hold vbias at
+       85 C").
+     - ``shift`` bench, project row ``offset_conversion_shift`` at ff_hot; ``power`` bench
    * - W7
      - minor
      - The README opened its results with three paragraphs before the table.
