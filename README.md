@@ -31,7 +31,9 @@ most in a slot of one conversion. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Figures of the sign-off run `bash .ci/run` on a clean clone of commit 711e6ed on 2026-12-21.
+Figures of the sign-off run `bash .ci/run` on a clean clone of commit 711e6ed on 2026-12-21,
+whose `vbias` keeper was about 1.2 MOhm a side. The final design has it back at about 300 kOhm
+(below); its own clean-clone run, of commit d27ec08, had not ended when this was written.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -62,6 +64,7 @@ and the standard cells are schematics. `signoff/comparator.toml` ends in SIGNOFF
 `signoff/gurvtc.toml` in SIGNOFF OPEN, and `.ci/run` exited with 0: every row of the
 specification is met, while four project rows and two planted faults that fail are listed in
 `signoff/pending` (below), so the converter is not signed off. 34 of the 38 spec items pass.
+With the keeper back, `offset_conversion_shift` is no longer in `signoff/pending`.
 
 The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that order
 with full-scale steps between them and changed in the middle of the preceding conversion, and
@@ -103,7 +106,7 @@ rows at 1.71 V and at 85 C at every corner with that supply or temperature):
 | startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0026 | 0.0002 | 0.0051 | met |
 | offset_tracked: worst residual over the last four tracking requests after a 0.6 mV step | 0.8 mV | 0.109 | 0.172 | 0.297 | met |
 
-The four missed project rows have failure notes:
+The three missed project rows have failure notes:
 - `frontend_dac_settle` and `frontend_dac_settle_low_supply` miss since the real comparator
   took the place of 30 fF estimates on the sampler bench. At the first trial after a
   full-scale rising step top sits at 0.14 V, below the cut-off of the comparator's input
@@ -114,8 +117,15 @@ The four missed project rows have failure notes:
   switches were made flat (0.254 LSB before). About half of what is left is a delay that
   depends on the input's direction, most likely the top switch's slow turn-off at ss_cold
   ("Sampling delay rising with the input level").
-- `offset_conversion_shift` misses at ff_hot. The threshold follows the comparator's previous
-  decision by about 0.1 mV there ("Threshold that follows the previous decision").
+
+`offset_conversion_shift` read 0.146 mV at ff_hot in that run, with the keeper at about 1.2
+MOhm a side. With the keeper back at about 300 kOhm it reads 0.024 mV at ff_hot (`signoff sim
+signoff/gurvtc.toml shift --corner ff_hot` on a copy of commit c9f4088 with the keeper
+restored), and `measure/offset.py` adds that figure to the ff_hot seeds' residuals, so
+`offset_trimmed` at ff_hot falls by about 0.12 mV against the table. The keeper's power, about
+4 uW, returns as well (55.74 uW at commit 93882c7 with the same keeper). The other figures
+depend little on the keeper at 27 C and -40 C; they were not rerun with it ("Keeper too weak
+to hold vbias at 85 C").
 
 Of the eight planted faults six are caught. `trimdac_tracks_every_row` reaches only 0.063% of
 `startup_trim_bias` at ss_cold since each trim bit has a cascode, and `sampler_top_pmos_length`
