@@ -93,7 +93,11 @@ project's own bounds. Minimum and maximum are taken over the three corners and, 
 rows with mismatch, over the eight mismatch seeds at each corner. Typical is the tt corner, or
 the mean of its eight seeds in rows with mismatch. The figures are those of the clean-clone
 sign-off run of commit 711e6ed on 2026-12-21 (`bash .ci/run`, `signoff run
-signoff/gurvtc.toml`, its `spec/values.csv`).
+signoff/gurvtc.toml`, its `spec/values.csv`), whose `vbias` keeper was about 1.2 MOhm a side.
+The design has it back at about 300 kOhm. That returns about 4 uW of supply power (55.74 uW at
+commit 93882c7 with the same keeper) and brings the threshold shift over a conversion at
+ff_hot to 0.024 mV (`signoff sim` of the `shift` bench with the keeper restored), which lowers
+the ff_hot offsets after calibration by about 0.12 mV. The other rows were not rerun with it.
 
 The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
 saff and trimdac) from its extraction, the trim DAC from its merged extraction. "Extracted core,
@@ -233,16 +237,16 @@ drift in one direction is followed at one step a request, which keeps up while t
 between requests stays below the smallest trim step over the corners, 0.309 mV at ss_cold:
 0.309 / 0.0097 = 32 K. Just before a correction the residual is at most half the largest step
 (0.198 mV at ff_hot), plus the drift since the last correction, plus the shift of the threshold
-from the first to the last comparison of a conversion (0.146 mV at ff_hot,
+from the first to the last comparison of a conversion (at most 0.043 mV, at tt,
 `offset_conversion_shift`), plus about one standard deviation of the comparator noise that a
 majority of five of nine votes can still misjudge (0.243 mV at ff_hot). Held to 0.8 mV, this
-leaves 0.213 mV for the drift since the last correction. Where the drift turns, one request
-tests the old side and holds, so the drift of two requests accumulates: 0.213 / (2 x 0.0097) =
-11 K between requests, the tightest of the three limits.
+leaves 0.316 mV for the drift since the last correction. Where the drift turns, one request
+tests the old side and holds, so the drift of two requests accumulates: 0.316 / (2 x 0.0097) =
+16 K between requests, the tightest of the three limits.
 
-A readout must therefore raise `cal_req` at least once for every 11 K of temperature change,
-and once for every 5 K leaves room for seeds that drift to 14 uV/K (0.213 / (2 x 0.014) =
-7.6 K), for example every 5 s for a cooler that moves by 1 K/s. Each request costs one sample slot, so a request every
+A readout must therefore raise `cal_req` at least once for every 16 K of temperature change,
+and once for every 10 K leaves room for seeds that drift to 14 uV/K (0.316 / (2 x 0.014) =
+11 K), for example every 10 s for a cooler that moves by 1 K/s. Each request costs one sample slot, so a request every
 millisecond removes one sample in 200 (0.5%). A request held for 23 cycles reruns the whole
 search (eight slots), which is the choice after a large, unknown temperature change, for
 example after the cooler has settled.
