@@ -121,11 +121,21 @@ The three missed project rows have failure notes:
 `offset_conversion_shift` read 0.146 mV at ff_hot in that run, with the keeper at about 1.2
 MOhm a side. With the keeper back at about 300 kOhm it reads 0.024 mV at ff_hot (`signoff sim
 signoff/gurvtc.toml shift --corner ff_hot` on a copy of commit c9f4088 with the keeper
-restored), and `measure/offset.py` adds that figure to the ff_hot seeds' residuals, so
-`offset_trimmed` at ff_hot falls by about 0.12 mV against the table. The keeper's power, about
-4 uW, returns as well (55.74 uW at commit 93882c7 with the same keeper). The other figures
-depend little on the keeper at 27 C and -40 C; they were not rerun with it ("Keeper too weak
-to hold vbias at 85 C").
+restored), and `measure/offset.py` adds that figure to the ff_hot seeds' residuals. The
+clean-clone run of commit d27ec08, with the keeper back, had finished these benches when this
+was written (its shift, sampler, track and fault runs had not):
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| power | 55.84 uW (supply 50.29) | | |
+| offset_trimmed, worst of 8 seeds | 0.247 mV | 0.178 mV | 0.290 mV |
+| offset_untrimmed, worst of 8 seeds | 10.17 mV | 10.08 mV | 10.55 mV |
+| enob, least of 8 seeds | 9.592 bit | 9.632 bit | 9.510 bit |
+| frontend_sine_error, worst of 8 seeds | 0.071 LSB | 0.116 LSB | 0.056 LSB |
+| conversion_corners, model_agreement | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
+| model_residue | 0.008 LSB | 0.002 LSB | 0.045 LSB |
+
+("Keeper too weak to hold vbias at 85 C").
 
 Of the eight planted faults six are caught. `trimdac_tracks_every_row` reaches only 0.063% of
 `startup_trim_bias` at ss_cold since each trim bit has a cascode, and `sampler_top_pmos_length`
