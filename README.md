@@ -123,7 +123,7 @@ MOhm a side. With the keeper back at about 300 kOhm it reads 0.024 mV at ff_hot 
 signoff/gurvtc.toml shift --corner ff_hot` on a copy of commit c9f4088 with the keeper
 restored), and `measure/offset.py` adds that figure to the ff_hot seeds' residuals. The
 clean-clone run of commit d27ec08, with the keeper back, had finished these benches when this
-was written (its shift and fault runs had not):
+was written (its fault reruns had not):
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -134,6 +134,7 @@ was written (its shift and fault runs had not):
 | frontend_sine_error, worst of 8 seeds | 0.071 LSB | 0.116 LSB | 0.056 LSB |
 | conversion_corners, model_agreement | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
 | model_residue | 0.008 LSB | 0.002 LSB | 0.045 LSB |
+| offset_conversion_shift | 0.043 mV | 0.040 mV | 0.024 mV |
 | offset_tracked | 0.047 mV | 0.172 mV | 0.328 mV |
 | frontend_sample_error, at 1.71 V | 0.0166, 0.0173 LSB | 0.0174, 0.0174 LSB | 0.0441, 0.0252 LSB |
 | frontend_loop_tau | 29.8 ns | 48.8 ns | 21.2 ns |
