@@ -26,8 +26,8 @@ START = rig.FIRST_EDGE
 
 # After each read the DAC takes the code of the sine one sample earlier for this long, so that
 # every sample starts tracking from the bottom-plate voltages that a conversion of the real
-# sine leaves, about the mirror of its level. The loop's tail at ss_cold (about 1e-4 of the step
-# after one period) otherwise reads as a difference of the moving and static samples.
+# sine leaves, about the mirror of its level. The moving samples' mean offset against the
+# static ones at ss_cold (about 0.16 mV) was the same without it.
 HISTORY = 40e-9
 SPACING = rig.PERIOD + rig.HIGH + HISTORY
 
