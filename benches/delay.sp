@@ -37,11 +37,13 @@ save clk vdd xcmp.xff.outn xcmp.xff.outp
 * zero_input_ns is measured in the second cycle from clk falling through vdd/2 to the first
 * flip-flop output (outn or outp) falling through vdd/2. At zero input cmp need not toggle, while
 * one of the two always falls once the flip-flop has resolved, and cmp follows it by the nand
-* latch and buffer delay.
+* latch and buffer delay. The target is the first fall after the second cycle's reset starts
+* (td = one period): at zero input the first cycle's resolution can cross vdd/2 twice (0.7 ns
+* apart at tt and 50 C), so counting falls from the start took it for the second cycle.
 tran 0.1n 910n
 let decided = (v(xcmp.xff.outn) + v(xcmp.xff.outp) - abs(v(xcmp.xff.outn) - v(xcmp.xff.outp))) / 2
 let half = v(vdd)[0] / 2
-meas tran tdelay trig v(clk) val=$&half fall=2 targ decided val=$&half fall=2
+meas tran tdelay trig v(clk) val=$&half fall=2 targ decided val=$&half td=454.5n fall=1
 if tdelay > 0
   set delay_here = $&tdelay
 else
@@ -53,7 +55,7 @@ option temp=27
 tran 0.1n 910n
 let decided = (v(xcmp.xff.outn) + v(xcmp.xff.outp) - abs(v(xcmp.xff.outn) - v(xcmp.xff.outp))) / 2
 let half = v(vdd)[0] / 2
-meas tran tdelay27 trig v(clk) val=$&half fall=2 targ decided val=$&half fall=2
+meas tran tdelay27 trig v(clk) val=$&half fall=2 targ decided val=$&half td=454.5n fall=1
 if tdelay27 > 0
   set delay_27 = $&tdelay27
 else
