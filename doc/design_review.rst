@@ -7,7 +7,8 @@ later added two cases (S1 and S2), a reading of the landed converter added
 seven more (T1 to T7), the behavioural model's work added two (T8 and T9), and the trim
 transfer on the mismatch seeds added T10 and the crossed corners T11. A reading of the converter with
 its comparator core drawn added U1 to U5 and V1 to V5, of which U1, V1, V2 and V5 are taken
-here, and a reading of its netlists and benches with short decks of its own added W1 to W7.
+here, a reading of its netlists and benches with short decks of its own added W1 to W7, and
+a reading of its documents X1.
 Each finding below is listed with the fix taken and the bench run or test that covers it. A
 run named here is a ``signoff`` bench of the configuration ``signoff/gurvtc.toml``; its
 figures are recorded in the README.
@@ -321,6 +322,12 @@ figures are recorded in the README.
      - The README opened its results with three paragraphs before the table.
      - The table stands under the line that names the run.
      - Read in the README
+   * - X1
+     - moderate
+     - A 16 K request interval rested on 24 seeds' largest drift; other samples drift faster,
+       and the supply moves the held offset.
+     - Requests every 10 K, from an assumed 14 uV/K, and on supply changes.
+     - Read in the datasheet
 
 Planted faults
 --------------

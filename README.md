@@ -168,9 +168,11 @@ crosses the trim DAC's main carry. A tracking request then takes every slot, sev
 one a code of the step, one turn and four settled. The code moved from 126, 127 and 126 across
 the main carry to 128 at tt and ss_cold, after two requests and one. At ff_hot it went on to
 129 for two requests and back to 128, so the last four requests include code 129, whose
-residual of 0.297 mV is the row's figure there. With the code of a 27 C search held instead, every one of 24 seeds, eight at each
-corner, stays within 0.8 mV between -40 and 85 C, the worst at 0.609 mV (record "Offset drift
-over temperature", `make drift` at commit 3ec54c3, outside CI, before the changes of this run).
+residual of 0.297 mV is the row's figure there. With the code of a 27 C search held instead,
+each of the 24 recorded seeds, eight at each corner, stays within 0.8 mV between -40 and 85 C,
+the worst at 0.609 mV (record "Offset drift over temperature", `make drift` at commit 3ec54c3,
+outside CI, before the changes of this run), while other mismatch samples leave 0.8 mV at the
+ends of that range, so a readout must request tracking ("Trim tracking").
 
 ## Use
 
@@ -288,7 +290,14 @@ note "Keeper too weak to hold vbias at 85 C").
 The offset left by the start-up search moves with temperature as the detector's cooler swings,
 by up to 7.75 uV/K on the 24 seeds of the record "Offset drift over temperature" and by up to
 22 uV/K before the drain inverter and the trim DAC's replica were changed (design review, U1).
-A readout can therefore ask for a tracking step between conversions by raising `cal_req`, which is sampled at each rising edge of the clock. A rise of
+Other mismatch samples drift faster than those 24 seeds and leave 0.8 mV at the ends of the
+temperature range with the code of a 27 C search held. The held code's offset also moves with
+the supply, because the search trims at the supply of reset release. A readout must therefore
+request tracking steps whenever the temperature or the supply moves after reset, at least once
+for every 10 K of temperature change, a figure that rests on an assumed largest drift of
+14 uV/K, not on a bound (datasheet, "Offset over temperature"), and a search after a large
+change. It requests a tracking step between conversions by raising `cal_req`, which is
+sampled at each rising edge of the clock. A rise of
 `cal_req` seen while the controller converts or tracks takes the next 11-cycle slot, which
 holds no sample. The slot starts at the edge where the running conversion ends (B below), or at
 once if the rise is first seen at that edge. The grid of samples is kept, and every 11th edge

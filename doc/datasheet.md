@@ -13,7 +13,7 @@ at a current density where its threshold moves least. This keeps the comparator'
 from -40 to 85 C (see "Comparator delay against temperature"). After reset the controller trims
 the comparator offset with an 8-bit current-steering DAC, running a binary search through the
 converter's own sampling sequence. The trim code is then held for every conversion, and on
-request the controller tracks the offset's drift with temperature, one step at most in the slot
+request the controller tracks the offset's drift with temperature and supply, one step at most in the slot
 of one conversion.
 
 The IP consists of the analog converter core (`adc_core`) and the controller (`sar_ctrl`),
@@ -215,43 +215,51 @@ dropped. No stored trim code is restored.
 The start-up search trims the comparator at the temperature of reset release. With that code
 held, the residual offset moves with temperature, because the comparator's mismatch offset and
 the trim step both depend on it. On eight mismatch seeds at each of tt, ss_cold and ff_hot,
-trimmed at 27 C, the drift spans -6.5 to +7.75 uV/K (4.0 to 4.7 uV/K rms a corner), and every
-seed stays within 0.8 mV from -40 to 85 C, the worst at 0.609 mV. The largest change from the
-27 C residual is 0.5625 mV, and the largest rate 9.7 uV/K (record "Offset drift over
-temperature", section "Present design", `make drift` at commit 3ec54c3, extracted comparator
-core, schematic front end). The drift was three times larger before the first inverter on each
-converter's threshold-device drain was enlarged and the trim DAC's replica lost its PMOS, which
-made the trim step nearly flat over temperature.
+trimmed at 27 C, the drift spans -6.5 to +7.75 uV/K (4.0 to 4.7 uV/K rms a corner), and each of
+these 24 recorded seeds stays within 0.8 mV from -40 to 85 C, the worst at 0.609 mV. The largest
+change from the 27 C residual is 0.5625 mV, and the largest rate 9.7 uV/K (record "Offset drift
+over temperature", section "Present design", `make drift` at commit 3ec54c3, extracted
+comparator core, schematic front end). The drift was three times larger before the first
+inverter on each converter's threshold-device drain was enlarged and the trim DAC's replica lost
+its PMOS, which made the trim step nearly flat over temperature.
 
-Twenty-four seeds do not bound the tail of the mismatch. A seed at three standard deviations
-of the drift (about 14 uV/K) would move by about 0.9 mV over the range, so a readout that lets
-the cooler swing should still request tracking steps.
+Twenty-four seeds do not bound the tail of the mismatch, and other mismatch samples leave 0.8 mV
+at the ends of the range with the 27 C code held. A seed at three standard deviations of the
+drift (about 14 uV/K) would move by about 0.9 mV over the range. A readout must therefore
+request tracking steps whenever the temperature moves after reset.
+
+The held code's offset also moves with the supply, because the search trims the comparator at
+the supply of reset release as well. A readout must therefore request tracking steps when the
+supply moves after reset, or a search (`cal_req` held for 23 edges) after a large change.
 
 With requests in back-to-back slots after a step of 0.6 mV on the hold side, which stands for
 the record's largest change, the code followed at one step a request across the main carry and
-held within the band. The worst residual over the last four requests was 0.109, 0.172 and
-0.297 mV at tt, ss_cold and ff_hot (clean-clone sign-off run of commit 711e6ed, `track` bench,
-extracted comparator core, schematic front end, nominal design; row `offset_tracked`, limit
-0.8 mV). At ff_hot the code stepped once past the threshold and back.
+held within the band. The worst residual over the last four requests was 0.109, 0.172 and 0.297
+mV at tt, ss_cold and ff_hot (clean-clone sign-off run of commit 711e6ed, `track` bench,
+extracted comparator core, schematic front end, nominal design; row `offset_tracked`, limit 0.8
+mV). At ff_hot the code stepped once past the threshold and back.
 
-The largest temperature change allowed between two requests follows from these figures. A
-drift in one direction is followed at one step a request, which keeps up while the change
-between requests stays below the smallest trim step over the corners, 0.309 mV at ss_cold:
-0.309 / 0.0097 = 32 K. Just before a correction the residual is at most half the largest step
-(0.198 mV at ff_hot), plus the drift since the last correction, plus the shift of the threshold
-from the first to the last comparison of a conversion (at most 0.043 mV, at tt,
-`offset_conversion_shift`), plus about one standard deviation of the comparator noise that a
-majority of five of nine votes can still misjudge (0.243 mV at ff_hot). Held to 0.8 mV, this
-leaves 0.316 mV for the drift since the last correction. Where the drift turns, one request
-tests the old side and holds, so the drift of two requests accumulates: 0.316 / (2 x 0.0097) =
-16 K between requests, the tightest of the three limits.
+The largest temperature change allowed between two requests follows from these figures and from
+an assumed largest drift of 14 uV/K, three standard deviations of the recorded spread. That
+drift is an assumption, not a bound: no run bounds the tail of the mismatch. A drift in one
+direction is followed at one step a request, which keeps up while the change between requests
+stays below the smallest trim step over the corners, 0.309 mV at ss_cold: 0.309 / 0.014 = 22 K.
+Just before a correction the residual is at most half the largest step (0.198 mV at ff_hot),
+plus the drift since the last correction, plus the shift of the threshold from the first to the
+last comparison of a conversion (at most 0.043 mV, at tt, `offset_conversion_shift`), plus about
+one standard deviation of the comparator noise that a majority of five of nine votes can still
+misjudge (0.243 mV at ff_hot). Held to 0.8 mV, this leaves 0.316 mV for the drift since the last
+correction. Where the drift turns, one request tests the old side and holds, so the drift of two
+requests accumulates: 0.316 / (2 x 0.014) = 11 K between requests, the tighter of the two
+limits.
 
-A readout must therefore raise `cal_req` at least once for every 16 K of temperature change,
-and once for every 10 K leaves room for seeds that drift to 14 uV/K (0.316 / (2 x 0.014) =
-11 K), for example every 10 s for a cooler that moves by 1 K/s. Each request costs one sample slot, so a request every
-millisecond removes one sample in 200 (0.5%). A request held for 23 cycles reruns the whole
-search (eight slots), which is the choice after a large, unknown temperature change, for
-example after the cooler has settled.
+A readout must therefore raise `cal_req` at least once for every 10 K of temperature change, for
+example every 10 s for a cooler that moves by 1 K/s. A sample that drifts faster than the
+assumed 14 uV/K needs a shorter interval, 0.316 mV / (2 x drift): every 10 K holds up to 15.8
+uV/K. Each request costs one sample slot, so a request every millisecond removes one sample in
+200 (0.5%). A request held for 23 cycles reruns the whole search (eight slots), which is the
+choice after a large, unknown temperature or supply change, for example after the cooler has
+settled.
 
 ## Area and layout
 
@@ -285,14 +293,14 @@ No area of the whole converter can be given until the capacitor DAC and the samp
 
 Each plot is drawn by a make target from its own run and is committed with its generator in
 `plots/`. The two model plots were redrawn on 2026-12-21 from the block results of the
-clean-clone sign-off run of commit 711e6ed, the other two on 2026-12-20 with the netlists and
-code of that date.
+clean-clone sign-off run of commit 711e6ed, the delay plot from a run of commit 315c6b1, and the
+trim transfer on 2026-12-20 with the netlists and code of that date.
 
 | plot | make target | run | netlist |
 |---|---|---|---|
 | `doc/plots/model_linearity.png` | `make linearity`, or `python3 -m plots.linearity BLOCKS PNG` | the clean-clone sign-off run of commit 711e6ed, tt sample 1 | model |
 | `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of commit 711e6ed, ff_hot sample 6 | model |
-| `doc/plots/delay_temperature.png` | `make delay-temperature` | `signoff sim signoff/gurvtc.toml delay --corner tt --at temp=-40,-20,0,27,50,85 --out build/signoff/delay-temperature` | extracted |
+| `doc/plots/delay_temperature.png` | `make delay-temperature` | `signoff sim signoff/gurvtc.toml delay --corner tt --at temp=-40,-20,0,27,50,85 --out build/signoff/delay-temperature` at commit 315c6b1 | comparator core extracted, front end as schematic |
 | `doc/plots/trim_transfer.png` | `make trim-transfer` | `signoff sim signoff/gurvtc.toml trim --corner tt --out build/signoff/trim-transfer` | extracted |
 
 ### Static linearity (model)
@@ -338,12 +346,13 @@ run's block results. ENOB in bits of every seed in that run:
 
 ![Zero-input delay of the comparator at tt against temperature](plots/delay_temperature.png)
 
-Run of 2026-12-20, `make delay-temperature`, comparator core extracted, tt process at 1.8 V:
+Run of commit 315c6b1, `make delay-temperature`, comparator core extracted, front end as
+schematic, tt process at 1.8 V, nominal design:
 
 | temperature | -40 C | -20 C | 0 C | 27 C | 50 C | 85 C |
 |---|---|---|---|---|---|---|
-| zero-input delay (ns) | 125.51 | 123.82 | 121.91 | 119.43 | 117.49 | 114.81 |
-| drift against 27 C | +5.09% | +3.67% | +2.07% | 0 | -1.63% | -3.87% |
+| zero-input delay (ns) | 125.61 | 123.29 | 121.09 | 118.38 | 116.42 | 113.81 |
+| drift against 27 C | +6.11% | +4.15% | +2.29% | 0 | -1.65% | -3.86% |
 
 ### Trim transfer (extracted)
 
