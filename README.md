@@ -31,27 +31,27 @@ most in a slot of one conversion. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Figures of the sign-off run `bash .ci/run` on a clean clone of commit 711e6ed on 2026-12-21,
-whose `vbias` keeper was about 1.2 MOhm a side. The final design has it back at about 300 kOhm
-(below); its own clean-clone run, of commit d27ec08, had not ended when this was written.
+Figures of the sign-off run `bash .ci/run` on a clean clone of commit 50c94e2 on 2026-12-21
+(28 minutes of wall time on eight cores), the design with the `vbias` keeper at about 300 kOhm
+a side.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | conversion_typical: worst of five DC levels after calibration | 1 LSB | 0 LSB | | | met |
 | conversion_corners: same | 3 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | calibration_time: reset release to cal_done | 40 us | 37.07 us | 37.07 us | 37.07 us | met |
-| power at 200 kS/s: supply 46.48, reference 1.57, controller 3.98 uW | 120 uW | 52.03 uW | | | met |
+| power at 200 kS/s: supply 50.29, reference 1.57, controller 3.97 uW | 120 uW | 55.84 uW | | | met |
 | comparator_noise, estimate from .noise over the charging interval | 0.6 mV rms | 0.195 | 0.143 | 0.243 | met |
 | comparator_noise_stretch | 0.4 mV rms | 0.195 | 0.143 | 0.243 | met |
-| offset_trimmed: residual at the first comparison plus the corner's shift over a conversion, worst of 8 seeds | 0.8 mV | 0.278 mV | 0.159 mV | 0.381 mV | met |
-| offset_untrimmed, worst of 8 seeds (reported) | none | 10.17 mV | 10.17 mV | 10.45 mV | reported |
+| offset_trimmed: residual at the first comparison plus the corner's shift over a conversion, worst of 8 seeds | 0.8 mV | 0.247 mV | 0.180 mV | 0.290 mV | met |
+| offset_untrimmed, worst of 8 seeds (reported) | none | 10.17 mV | 10.08 mV | 10.55 mV | reported |
 | delay_half_bit: zero-input decision delay | 227.2 ns | 118.4 ns | 172.4 ns | 85.2 ns | met |
 | delay_drift at tt, -40 C and 85 C against 27 C | 25% | 6.11% at -40 C, 3.86% at 85 C | | | met |
 | trim_range_negative | at least 30 mV | 46.08 mV | 42.72 mV | 47.90 mV | met |
 | trim_range_positive | at least 30 mV | 46.08 mV | 42.72 mV | 47.90 mV | met |
-| trim_step: largest step | 1.2 mV | 0.377 mV | 0.354 mV | 0.396 mV | met |
+| trim_step: largest step | 1.2 mV | 0.377 mV | 0.353 mV | 0.396 mV | met |
 | trim_monotonic: smallest signed step | above 0 | 0.321 mV | 0.310 mV | 0.321 mV | met |
-| enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.591 bit | 9.633 bit | 9.538 bit | met |
+| enob and enob_stretch (model), least of 8 seeds | 8.8 bit, 9.3 bit | 9.592 bit | 9.633 bit | 9.510 bit | met |
 | model_agreement: largest difference of model and transistor codes at the five levels | 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0 failures, 0 unknown outputs | | | met |
 | flow_routing, sky130hd OpenROAD flow | 0 | 0 violations | | | met |
@@ -62,49 +62,47 @@ Limits are the specification's. The comparator core (vtc_pair, saff and trimdac)
 extracted, the trim DAC from its merged extraction, and the sampler, the DAC, the bias divider
 and the standard cells are schematics. `signoff/comparator.toml` ends in SIGNOFF PASS and
 `signoff/gurvtc.toml` in SIGNOFF OPEN, and `.ci/run` exited with 0: every row of the
-specification is met, while four project rows and two planted faults that fail are listed in
-`signoff/pending` (below), so the converter is not signed off. 34 of the 38 spec items pass.
-With the keeper back, `offset_conversion_shift` is no longer in `signoff/pending`.
+specification is met, while three project rows and two planted faults that fail are listed in
+`signoff/pending` (below), so the converter is not signed off. 35 of the 38 spec items pass.
 
 The five levels are codes 515, 16, 1008, 259 and 764 plus half an LSB, applied in that order
 with full-scale steps between them and changed in the middle of the preceding conversion, and
 every level reads its own code at every corner. The behavioural model is fed from block
-simulations made in the same run at the same corner and seed (see Benches), and it now gives
-the same five codes at every corner. Its input gain is the input's charge into the clamped top
+simulations made in the same run at the same corner and seed (see Benches), and it gives the
+same five codes at every corner. Its input gain is the input's charge into the clamped top
 plate, as its bit weights are (design review, W1). Before, the gain came from floating steps,
 and the model gave 1009 for 1008.5 LSB at tt and 1007 and 763 at ss_cold. The last residue of
-each level agrees with the transistors' within 0.009, 0.002 and 0.049 LSB at tt, ss_cold and
-ff_hot (`model_residue`). Its ENOB is 9.54 to 9.67 bits over the 24 seeds, with each sample
+each level agrees with the transistors' within 0.008, 0.002 and 0.045 LSB at tt, ss_cold and
+ff_hot (`model_residue`). Its ENOB is 9.51 to 9.68 bits over the 24 seeds, with each sample
 taken late by the front end's measured sampling delay at its level and direction.
 
 `offset_trimmed` is each seed's residual at the first comparison (the `offset` bench of this
-run) plus the magnitude of its corner's threshold shift over a conversion, 0.043, 0.019 and
-0.146 mV at tt, ss_cold and ff_hot, which `measure/offset.py` takes from `signoff sim` of the
-`shift` bench with the code of commit d9e9d4b. The `shift` bench of this run measured the same
-three figures. It is met on all 24 seeds (0.034 to 0.381 mV). The array in the seeds' decks
-now carries its 50 fF top-plate wire and the bottom switches changed, so the seeds drew anew
-against the run of commit 684ea33.
+run) plus the magnitude of its corner's threshold shift over a conversion, 0.04334, 0.03981 and
+0.02433 mV at tt, ss_cold and ff_hot, the largest that the `shift` bench has read, which
+`measure/offset.py` holds in a table. The `shift` bench of this run read 0.043, 0.040 and
+0.024 mV, and it fails when it reads more than the table by 25 uV. `offset_trimmed` is met on
+all 24 seeds (0.040 to 0.290 mV).
 
 The project's own rows, from the same run, held at every corner (`enob_nominal` at tt only; the
 rows at 1.71 V and at 85 C at every corner with that supply or temperature):
 
 | project row | bound | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| frontend_sample_error: sampled error after a full-scale step | 0.2 LSB | 0.0178 | 0.0169 | 0.0443 | met |
-| frontend_loop_tau: sampling loop time constant | 50 ns | 30.4 | 49.7 | 21.7 | met |
-| frontend_dac_settle: top-plate settling at the end of the reset phase | 0.1 LSB | 0.319 | 0.132 | 0.155 | missed, pending |
-| frontend_top_low and frontend_top_high: top-plate range | 0.05 to 1.75 V | 0.137 to 1.642 | 0.080 to 1.605 | 0.204 to 1.678 | met |
-| frontend_sample_error_low_supply: the same with the supply at 1.71 V | 0.2 LSB | 0.0179 | 0.0169 | 0.0249 | met |
-| frontend_dac_settle_low_supply: the same with the supply at 1.71 V | 0.1 LSB | 0.286 | 0.132 | 0.231 | missed, pending |
+| frontend_sample_error: sampled error after a full-scale step | 0.2 LSB | 0.0167 | 0.0171 | 0.0434 | met |
+| frontend_loop_tau: sampling loop time constant | 50 ns | 29.8 | 48.8 | 21.2 | met |
+| frontend_dac_settle: top-plate settling at the end of the reset phase | 0.1 LSB | 0.321 | 0.132 | 0.155 | missed, pending |
+| frontend_top_low and frontend_top_high: top-plate range | 0.05 to 1.75 V | 0.137 to 1.642 | 0.080 to 1.605 | 0.205 to 1.678 | met |
+| frontend_sample_error_low_supply: the same with the supply at 1.71 V | 0.2 LSB | 0.0174 | 0.0171 | 0.0256 | met |
+| frontend_dac_settle_low_supply: the same with the supply at 1.71 V | 0.1 LSB | 0.285 | 0.132 | 0.232 | missed, pending |
 | frontend_top_high_hot: highest top-plate voltage at 85 C | 1.75 V | 1.670 | 1.684 | 1.678 | met |
-| frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.36 | 0.52 | 0.29 | met |
-| frontend_sine_error: sampled-sine error of the front end, worst of 8 seeds | 0.1 LSB rms | 0.071 | 0.117 | 0.056 | missed at ss_cold, pending |
+| frontend_switch_order: bottom switches after the top switch | above 0 ns | 0.35 | 0.52 | 0.29 | met |
+| frontend_sine_error: sampled-sine error of the front end, worst of 8 seeds | 0.1 LSB rms | 0.071 | 0.116 | 0.056 | missed at ss_cold, pending |
 | enob_nominal: model ENOB of the nominal design, tt without mismatch | at least 8.8 bit | 9.651 | | | met |
-| model_residue: last residue of the five levels, transistors against the model | 0.25 LSB | 0.009 | 0.002 | 0.049 | met |
-| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0008 | 0.0008 | 0.0006 | met |
-| offset_conversion_shift: threshold at comparison 10 of a conversion against comparison 1 | 0.1 mV | 0.043 | 0.019 | 0.146 | missed at ff_hot, pending |
+| model_residue: last residue of the five levels, transistors against the model | 0.25 LSB | 0.008 | 0.002 | 0.045 | met |
+| sampling_skew: offset change for samp_top 2 ns early or late | 0.1 mV | 0.0008 | 0.0006 | 0.0012 | met |
+| offset_conversion_shift: threshold at comparison 10 of a conversion against comparison 1 | 0.1 mV | 0.043 | 0.040 | 0.024 | met |
 | startup_trim_bias: unit current error at the first trim decision | 0.1% | 0.0026 | 0.0002 | 0.0051 | met |
-| offset_tracked: worst residual over the last four tracking requests after a 0.6 mV step | 0.8 mV | 0.109 | 0.172 | 0.297 | met |
+| offset_tracked: worst residual over the last four tracking requests after a 0.6 mV step | 0.8 mV | 0.047 | 0.172 | 0.016 | met |
 
 The three missed project rows have failure notes:
 - `frontend_dac_settle` and `frontend_dac_settle_low_supply` miss since the real comparator
@@ -113,47 +111,38 @@ The three missed project rows have failure notes:
   follower, and the follower's source, falling in weak inversion, pulls top down by about
   0.5 mV over the cycle ("Top plate drifting behind a cut-off input follower"). The drift is
   capacitive and appears only while top is hundreds of millivolts below hold.
-- `frontend_sine_error` misses at ss_cold (0.104 to 0.117 LSB over the seeds). The bottom
+- `frontend_sine_error` misses at ss_cold (0.104 to 0.116 LSB over the seeds). The bottom
   switches were made flat (0.254 LSB before). About half of what is left is a delay that
   depends on the input's direction, most likely the top switch's slow turn-off at ss_cold
   ("Sampling delay rising with the input level").
 
-`offset_conversion_shift` read 0.146 mV at ff_hot in that run, with the keeper at about 1.2
-MOhm a side. With the keeper back at about 300 kOhm it reads 0.024 mV at ff_hot (`signoff sim
-signoff/gurvtc.toml shift --corner ff_hot` on a copy of commit c9f4088 with the keeper
-restored), and `measure/offset.py` adds that figure to the ff_hot seeds' residuals. The
-clean-clone run of commit d27ec08, with the keeper back, had finished these benches when this
-was written (its fault reruns had not):
+The `vbias` keeper is at about 300 kOhm a side. With a keeper four times longer,
+`offset_conversion_shift` read 0.146 mV at ff_hot and the power 52.03 uW (clean-clone run of
+commit 711e6ed), so the keeper was put back ("Keeper too weak to hold vbias at 85 C").
 
-| row | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| power | 55.84 uW (supply 50.29) | | |
-| offset_trimmed, worst of 8 seeds | 0.247 mV | 0.178 mV | 0.290 mV |
-| offset_untrimmed, worst of 8 seeds | 10.17 mV | 10.08 mV | 10.55 mV |
-| enob, least of 8 seeds | 9.592 bit | 9.632 bit | 9.510 bit |
-| frontend_sine_error, worst of 8 seeds | 0.071 LSB | 0.116 LSB | 0.056 LSB |
-| conversion_corners, model_agreement | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
-| model_residue | 0.008 LSB | 0.002 LSB | 0.045 LSB |
-| offset_conversion_shift | 0.043 mV | 0.040 mV | 0.024 mV |
-| offset_tracked | 0.047 mV | 0.172 mV | 0.328 mV |
-| frontend_sample_error, at 1.71 V | 0.0166, 0.0173 LSB | 0.0174, 0.0174 LSB | 0.0441, 0.0252 LSB |
-| frontend_loop_tau | 29.8 ns | 48.8 ns | 21.2 ns |
-| frontend_dac_settle, at 1.71 V (missed, pending) | 0.320, 0.285 LSB | 0.132, 0.132 LSB | 0.155, 0.231 LSB |
-
-("Keeper too weak to hold vbias at 85 C").
+Two clean-clone runs of the same decks on this machine, of commits eaf6ac6 and 50c94e2 (which
+differ only in the shift table's ss_cold entry), did not give identical figures. The plain
+decks moved a little: `frontend_dac_settle` at tt read 0.319 and 0.321 LSB, the loop time
+constant at ss_cold 48.80 and 48.83 ns, the smallest trim step at ss_cold 0.309 and 0.310 mV.
+Where a bisection or a vote decides, the figures moved by a step: `offset_tracked` at ss_cold
+read 0.141 and 0.172 mV (one step of its bisection), the ff_hot tracking reached code 128 two
+requests later in the first run, one ss_cold seed's untrimmed offset read 4.734 and 4.828 mV,
+and the ENOB and sampled-sine error of some seeds moved in the third decimal. The cause was not
+examined; every figure above is from the run of 50c94e2.
 
 Of the eight planted faults six are caught. `trimdac_tracks_every_row` reaches only 0.063% of
 `startup_trim_bias` at ss_cold since each trim bit has a cascode, and `sampler_top_pmos_length`
 was judged on `frontend_dac_settle_low_supply`, which now misses without it. Both stay in as
 listed misses in `signoff/pending`. The layout fault that the extracted core catches is
 `trimdac_msb_unit_size` (design review, "Planted faults"), which read -0.184 mV on
-`trim_monotonic_typical` (the figure of `trim_monotonic` at tt alone, 0.321 mV without it). The
-drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in the same run.
+`trim_monotonic_typical` (the figure of `trim_monotonic` at tt alone, 0.321 mV without it) in
+this run's fault rerun. The drawn core passes DRC (the kit's KLayout deck and Magic's full
+rules) and LVS in the same run.
 
-The front-end rows come from the sampler bench (schematic), which now loads top and hold with
-the real comparator. The loop time constant at ss_cold (49.7 ns against 50 ns) has little
-margin. Three project rows hold the crossings that missed before the top and hold switches
-were changed: the sampled error and the DAC settling error with the supply at 1.71 V at every
+The front-end rows come from the sampler bench (schematic), which loads top and hold with the
+real comparator. The loop time constant at ss_cold (48.8 ns against 50 ns) has little margin.
+Three project rows hold the crossings that missed before the top and hold switches were
+changed: the sampled error and the DAC settling error with the supply at 1.71 V at every
 corner (ff_hot at 1.71 V is the crossing of fast process, 85 C and low supply), and the top
 plate's highest voltage at 85 C (ss_cold at 85 C is the crossing of slow process, 85 C and low
 supply). The rows of the block benches were last run at the five crossed corners of `make
@@ -166,13 +155,12 @@ at ff process from 27 to -40 C and seed 8 at tt from 27 to 85 C), and its centre
 and 1.1 mV at tt, ss_cold and ff_hot) sits about the nominal design's offset, so that the code
 crosses the trim DAC's main carry. A tracking request then takes every slot, seven a corner:
 one a code of the step, one turn and four settled. The code moved from 126, 127 and 126 across
-the main carry to 128 at tt and ss_cold, after two requests and one. At ff_hot it went on to
-129 for two requests and back to 128, so the last four requests include code 129, whose
-residual of 0.297 mV is the row's figure there. With the code of a 27 C search held instead,
-each of the 24 recorded seeds, eight at each corner, stays within 0.8 mV between -40 and 85 C,
-the worst at 0.609 mV (record "Offset drift over temperature", `make drift` at commit 3ec54c3,
-outside CI, before the changes of this run), while other mismatch samples leave 0.8 mV at the
-ends of that range, so a readout must request tracking ("Trim tracking").
+the main carry to 128 at every corner, after two requests at tt and ff_hot and one at ss_cold,
+and held there. With the code of a 27 C search held instead, each of the 24 recorded seeds,
+eight at each corner, stays within 0.8 mV between -40 and 85 C, the worst at 0.609 mV (record
+"Offset drift over temperature", `make drift` at commit 3ec54c3, outside CI), while other
+mismatch samples leave 0.8 mV at the ends of that range, so a readout must request tracking
+("Trim tracking").
 
 ## Use
 
@@ -443,49 +431,46 @@ requirement is placed on the reset timing instead.
 
 ## Benches
 
-CPU minutes are those of each run of the clean-clone sign-off of commit 711e6ed on 2026-12-21,
+CPU minutes are those of each run of the clean-clone sign-off of commit 50c94e2 on 2026-12-21,
 as `.ci/run` prints them (`measure.cputime` on that run's folders). For command benches they
 are the ngspice processes' CPU time, for decks the time that ngspice's `rusage` reports, which
 in this ngspice build is the analysis's elapsed time.
 
 | bench | kind | rows | runs | CPU minutes a run |
 |---|---|---|---|---|
-| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations without the moving input | conversion_typical, conversion_corners, calibration_time, model_agreement, model_residue | 3 corners | 14.3 to 15.0 |
-| power | command (`measure.power`) | power | tt | 17.2 |
-| offset | command (`measure.offset`), trim search in d_cosim, then a bisection | offset_trimmed, offset_untrimmed | 8 seeds at 3 corners | 4.3 to 7.2 |
-| shift | command (`measure.shift`), real DAC from sources at the controller's edges, bisections at comparisons 1 and 10 | offset_conversion_shift | 3 corners, nominal | 14.1 to 15.2 |
-| model | command (`measure.enob`), block simulations, the moving input and the behavioural model | enob, enob_stretch, enob_nominal, frontend_sine_error | 8 seeds at 3 corners and tt without mismatch | 4.7 to 7.2 |
-| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.6 |
-| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.4 to 0.7 |
-| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic, trim_monotonic_typical | 3 corners | 6.2 to 6.4 |
-| sampler | deck, comparator as load | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 2.1 to 2.2 |
-| skew | deck | sampling_skew | 3 corners | 0.7 to 0.8 |
-| startup | deck | startup_trim_bias | 3 corners | 0.1 |
-| track | command (`measure.track`), trim search and seven tracking requests in d_cosim, then a bisection | offset_tracked | 3 corners | 7.3 to 8.3 |
+| convert | command (`measure.convert`), controller in d_cosim, then the model's block simulations without the moving input | conversion_typical, conversion_corners, calibration_time, model_agreement, model_residue | 3 corners | 5.9 to 6.3 |
+| power | command (`measure.power`) | power | tt | 9.0 |
+| offset | command (`measure.offset`), trim search in d_cosim, then a bisection | offset_trimmed, offset_untrimmed | 8 seeds at 3 corners | 2.3 to 2.6 |
+| shift | command (`measure.shift`), real DAC from sources at the controller's edges, bisections at comparisons 1 and 10 | offset_conversion_shift | 3 corners, nominal | 3.8 to 4.2 |
+| model | command (`measure.enob`), block simulations, the moving input and the behavioural model | enob, enob_stretch, enob_nominal, frontend_sine_error | 8 seeds at 3 corners and tt without mismatch | 1.8 to 2.0 |
+| noise | deck, `measure.noise` after it | comparator_noise, comparator_noise_stretch | 3 corners | 0.2 to 0.3 |
+| delay | deck | delay_half_bit, delay_drift (and core_delay_half_bit in `signoff/comparator.toml`) | 3 corners and tt at -40 and 85 C | 0.2 |
+| trim | deck, `measure.trim` after it | trim_range_negative, trim_range_positive, trim_step, trim_monotonic, trim_monotonic_typical | 3 corners | 2.4 to 2.5 |
+| sampler | deck, comparator as load | frontend rows | 3 corners, and each at 1.71 V and at 85 C | 0.5 to 0.7 |
+| skew | deck | sampling_skew | 3 corners | 0.2 |
+| startup | deck | startup_trim_bias | 3 corners | under 0.1 |
+| track | command (`measure.track`), trim search and seven tracking requests in d_cosim, then a bisection | offset_tracked | 3 corners | 2.1 |
 | logic | command (`make logic`, Icarus) | logic_bench, logic_reset | 1 | under 0.1 |
-| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 9.2 |
+| flow | command (`measure.flow`, OpenROAD) | flow rows | 1 | 5.8 |
 
-The sign-off took 462.6 CPU-minutes over 90 runs, the longest being the power bench at 17.2
-minutes, and `.ci/run` took 78 minutes of wall time on eight cores from start to the CPU
-totals, including the builds, the unit tests and the eight planted faults' reruns (468 s). The
-aim of at most 240 CPU-minutes is missed by 223 CPU-minutes and the aim of 30 minutes of wall
-time by 48 minutes, while no run took over 25 minutes. Against the run of commit 684ea33
-(505.8 CPU-minutes over 87 runs):
-- The new work costs about 100 CPU-minutes: the `shift` bench 44.3, the moving-input deck and
-  the noise deck's longer transient in the model bench (153.9 against about 105 over its 25
-  runs), and the real comparator on the sampler bench (19.2 against about 11). That is more
-  than the 30 CPU-minutes allowed for it.
-- The offset bench took 124.4 CPU-minutes against about 231, and the convert bench 44.1
-  against about 64. The offset bench's search deck stops at the end of calibration now (37.4
-  instead of 42.4 us), and the convert bench no longer runs the moving input, which explains
-  only a small part of either. The rest follows the load beside each run, which raised every
-  bench to 1.6 to 1.9 times its CPU of the run of commit 1c1fcbe in the run of 684ea33 (the
-  same first 10 us of the tracking deck took 48 s and 58 s in two runs beside different work).
-  The cause on the machine was not examined further.
+The sign-off took 173.4 CPU-minutes over 90 runs, the longest being the power bench at 9.0
+minutes, and `.ci/run` took 28 minutes of wall time on eight cores from start to the CPU totals,
+including the builds, the unit tests and the eight planted faults' reruns (164 s). In this run
+the aims of at most 240 CPU-minutes and 30 minutes of wall time are met, and no run took over 25
+minutes. The same benches took 1.6 to 4 times as much CPU (2.7 times in all) in the clean-clone
+run of commit 711e6ed (462.6 CPU-minutes over 90 runs, 78 minutes, longest the power bench at
+17.2), whose design differs only in the `vbias` keeper and its benches only in the shift table
+and the delay deck's target, and the project's CI of commit 624ec43 took 86 minutes. The CPU
+time thus follows the machine and its load more than the design, and the aims are not held on
+every machine that runs CI; they stay open in `signoff/pending` until CI itself meets them. In
+this run the `shift` bench took 11.9 CPU-minutes (44.3 in the run of 711e6ed), the moving-input
+deck and the noise deck's longer transient about a third of the model bench's 46.9, and the real
+comparator about two fifths of the sampler bench's 5.2 (shares scaled from the earlier runs).
 
 The planted trim DAC fault is judged on `trim_monotonic_typical` (tt alone), so that its
-rerun is one trim run instead of three. On two cores the 463 CPU-minutes of this run would take
-well over CI's limit of 120 minutes (an estimate, not a run).
+rerun is one trim run instead of three. On two cores the 173 CPU-minutes of this run would take
+about 90 minutes, and those of the run of 711e6ed well over CI's limit of 120 minutes (an
+estimate, not a run).
 
 The converter decks of the convert and power benches use KLU and a charge tolerance of
 5e-14 C (`rig.OPTIONS`): the truncation error of small charges, not the 1 ps delays of d_cosim

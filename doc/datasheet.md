@@ -92,14 +92,8 @@ Limits are the specification's, except in rows marked as project rows, which car
 project's own bounds. Minimum and maximum are taken over the three corners and, in
 rows with mismatch, over the eight mismatch seeds at each corner. Typical is the tt corner, or
 the mean of its eight seeds in rows with mismatch. The figures are those of the clean-clone
-sign-off run of commit 711e6ed on 2026-12-21 (`bash .ci/run`, `signoff run
-signoff/gurvtc.toml`, its `spec/values.csv`), whose `vbias` keeper was about 1.2 MOhm a side.
-The design has it back at about 300 kOhm. That returns about 4 uW of supply power (55.74 uW at
-commit 93882c7 with the same keeper) and brings the threshold shift over a conversion at
-ff_hot to 0.024 mV (`signoff sim` of the `shift` bench with the keeper restored), In the clean-clone run of
-commit d27ec08, with the keeper back, the power read 55.84 uW, the offset after calibration
-0.247, 0.178 and 0.290 mV at tt, ss_cold and ff_hot (worst seeds), and ENOB 9.510 to 9.632 bit
-at its least per corner (README, Results); that run had not ended when this was written.
+sign-off run of commit 50c94e2 on 2026-12-21 (`bash .ci/run`, `signoff run
+signoff/gurvtc.toml`, its `spec/values.csv`), with the `vbias` keeper at about 300 kOhm a side.
 
 The netlist column says what was simulated. "Extracted" means the comparator core (vtc_pair,
 saff and trimdac) from its extraction, the trim DAC from its merged extraction. "Extracted core,
@@ -112,23 +106,23 @@ simulations of the same corner and seed.
 | DC level error | worst of five levels after calibration, tt only | | 0 | | 1 | LSB | extracted core, schematic front end | conversion_typical, convert |
 | DC level error | worst of five levels after calibration | 0 | 0 | 0 | 3 | LSB | extracted core, schematic front end | conversion_corners, convert |
 | calibration time | reset release to cal_done | 37.07 | 37.07 | 37.07 | 40 | us | extracted core, schematic front end | calibration_time, convert |
-| power | 200 kS/s, supply, reference and controller, tt only | | 52.03 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
+| power | 200 kS/s, supply, reference and controller, tt only | | 55.84 | | 120 | uW | extracted core, schematic front end, controller as synthesised netlist | power, power |
 | comparator noise | input-referred, estimate from .noise over the charging interval | 0.1433 | 0.1949 | 0.2426 | 0.6 (stretch 0.4) | mV rms | extracted | comparator_noise, noise |
-| offset after calibration | magnitude of the residual at the first comparison plus the corner's threshold shift over a conversion | 0.03416 | 0.1488 | 0.3808 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset and shift |
-| threshold shift over a conversion | comparison 10 of levels 1008 and 16 against comparison 1, nominal design, magnitude | 0.01854 | 0.04334 | 0.1464 | 0.1 (missed at ff_hot) | mV | extracted core, schematic front end | offset_conversion_shift (project row), shift |
-| offset while tracking | nominal design, worst of the last four requests after a 0.6 mV step on the hold side | 0.1094 | 0.1094 | 0.2969 | 0.8 | mV | extracted core, schematic front end | offset_tracked (project row), track |
-| offset before calibration | magnitude, reported | 0.04688 | 4.617 | 10.45 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
+| offset after calibration | magnitude of the residual at the first comparison plus the corner's threshold shift over a conversion | 0.03995 | 0.1527 | 0.2900 | 0.8 | mV | extracted core, schematic front end | offset_trimmed, offset and shift |
+| threshold shift over a conversion | comparison 10 of levels 1008 and 16 against comparison 1, nominal design, magnitude | 0.02433 | 0.04257 | 0.04257 | 0.1 | mV | extracted core, schematic front end | offset_conversion_shift (project row), shift |
+| offset while tracking | nominal design, worst of the last four requests after a 0.6 mV step on the hold side | 0.01563 | 0.04687 | 0.1719 | 0.8 | mV | extracted core, schematic front end | offset_tracked (project row), track |
+| offset before calibration | magnitude, reported | 0.04688 | 4.605 | 10.55 | none | mV | extracted core, schematic front end | offset_untrimmed, offset |
 | comparator delay | zero differential input | 85.16 | 118.4 | 172.4 | 227.2 | ns | extracted | delay_half_bit, delay |
 | comparator delay drift | tt at -40 C, against 27 C | | 6.111 | | 25 | % | extracted | delay_drift, delay |
 | comparator delay drift | tt at 85 C, against 27 C | | 3.859 | | 25 | % | extracted | delay_drift, delay |
 | trim range, negative | correction at code 0, magnitude | 42.72 | 46.08 | 47.9 | at least 30 | mV | extracted | trim_range_negative, trim |
 | trim range, positive | correction at code 255 | 42.72 | 46.08 | 47.9 | at least 30 | mV | extracted | trim_range_positive, trim |
-| trim step, largest | between adjacent codes | 0.3538 | 0.3772 | 0.3956 | 1.2 | mV | extracted | trim_step, trim |
-| trim step, smallest | signed in the direction of the code | 0.3095 | 0.3209 | 0.3209 | above 0 | mV | extracted | trim_monotonic, trim |
-| ENOB | -1 dBFS sine at 99.95 kHz, corner noise, seed mismatch and the front end's sampling delay | 9.538 | 9.625 | 9.674 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
-| sampled-sine error | rms error of the front end's level- and direction-dependent sampling delay on that sine | 0.0559 | 0.07045 | 0.1169 | 0.1 (missed at ss_cold) | LSB rms | extracted core, schematic front end | frontend_sine_error (project row), model |
+| trim step, largest | between adjacent codes | 0.3533 | 0.3772 | 0.3957 | 1.2 | mV | extracted | trim_step, trim |
+| trim step, smallest | signed in the direction of the code | 0.3097 | 0.3209 | 0.3209 | above 0 | mV | extracted | trim_monotonic, trim |
+| ENOB | -1 dBFS sine at 99.95 kHz, corner noise, seed mismatch and the front end's sampling delay | 9.510 | 9.626 | 9.676 | at least 8.8 (stretch 9.3) | bit | model | enob, model |
+| sampled-sine error | rms error of the front end's level- and direction-dependent sampling delay on that sine | 0.0548 | 0.07035 | 0.1161 | 0.1 (missed at ss_cold) | LSB rms | extracted core, schematic front end | frontend_sine_error (project row), model |
 | model agreement | model against transistor codes, five DC levels | 0 | 0 | 0 | 1 | LSB | model against extracted core, schematic front end | model_agreement, convert |
-| model residue | last top-to-hold residue of the five levels, model against transistors | 0.0021 | 0.0086 | 0.0486 | 0.25 | LSB | model against extracted core, schematic front end | model_residue (project row), convert |
+| model residue | last top-to-hold residue of the five levels, model against transistors | 0.0020 | 0.0084 | 0.0452 | 0.25 | LSB | model against extracted core, schematic front end | model_residue (project row), convert |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the noise bench applies `.noise` to each converter in its charging
@@ -233,17 +227,18 @@ the supply of reset release as well. A readout must therefore request tracking s
 supply moves after reset, or a search (`cal_req` held for 23 edges) after a large change.
 
 With requests in back-to-back slots after a step of 0.6 mV on the hold side, which stands for
-the record's largest change, the code followed at one step a request across the main carry and
-held within the band. The worst residual over the last four requests was 0.109, 0.172 and 0.297
-mV at tt, ss_cold and ff_hot (clean-clone sign-off run of commit 711e6ed, `track` bench,
-extracted comparator core, schematic front end, nominal design; row `offset_tracked`, limit 0.8
-mV). At ff_hot the code stepped once past the threshold and back.
+the record's largest change, the code followed at one step a request across the main carry to
+code 128 and held there at every corner. The worst residual over the last four requests was
+0.047, 0.172 and 0.016 mV at tt, ss_cold and ff_hot (clean-clone sign-off run of commit
+50c94e2, `track` bench, extracted comparator core, schematic front end, nominal design; row
+`offset_tracked`, limit 0.8 mV). The figures of this bench moved by a bisection step or a
+request between two runs of the same decks (README, Results).
 
 The largest temperature change allowed between two requests follows from these figures and from
 an assumed largest drift of 14 uV/K, three standard deviations of the recorded spread. That
 drift is an assumption, not a bound: no run bounds the tail of the mismatch. A drift in one
 direction is followed at one step a request, which keeps up while the change between requests
-stays below the smallest trim step over the corners, 0.309 mV at ss_cold: 0.309 / 0.014 = 22 K.
+stays below the smallest trim step over the corners, 0.310 mV at ss_cold: 0.310 / 0.014 = 22 K.
 Just before a correction the residual is at most half the largest step (0.198 mV at ff_hot),
 plus the drift since the last correction, plus the shift of the threshold from the first to the
 last comparison of a conversion (at most 0.043 mV, at tt, `offset_conversion_shift`), plus about
@@ -293,13 +288,13 @@ No area of the whole converter can be given until the capacitor DAC and the samp
 
 Each plot is drawn by a make target from its own run and is committed with its generator in
 `plots/`. The two model plots were redrawn on 2026-12-21 from the block results of the
-clean-clone sign-off run of commit 711e6ed, the delay plot from a run of commit 315c6b1, and the
+clean-clone sign-off run of commit 50c94e2, the delay plot from a run of commit 315c6b1, and the
 trim transfer on 2026-12-20 with the netlists and code of that date.
 
 | plot | make target | run | netlist |
 |---|---|---|---|
-| `doc/plots/model_linearity.png` | `make linearity`, or `python3 -m plots.linearity BLOCKS PNG` | the clean-clone sign-off run of commit 711e6ed, tt sample 1 | model |
-| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of commit 711e6ed, ff_hot sample 6 | model |
+| `doc/plots/model_linearity.png` | `make linearity`, or `python3 -m plots.linearity BLOCKS PNG` | the clean-clone sign-off run of commit 50c94e2, tt sample 1 | model |
+| `doc/plots/model_spectrum.png` | `make spectrum` (lowest ENOB of the last sign-off), or `make spectrum BLOCKS=... SEED=n` | the clean-clone sign-off run of commit 50c94e2, ff_hot sample 6 | model |
 | `doc/plots/delay_temperature.png` | `make delay-temperature` | `signoff sim signoff/gurvtc.toml delay --corner tt --at temp=-40,-20,0,27,50,85 --out build/signoff/delay-temperature` at commit 315c6b1 | comparator core extracted, front end as schematic |
 | `doc/plots/trim_transfer.png` | `make trim-transfer` | `signoff sim signoff/gurvtc.toml trim --corner tt --out build/signoff/trim-transfer` | extracted |
 
@@ -311,12 +306,12 @@ The model's DNL and INL are noise-free and come from the transition levels of a 
 points an LSB, so they are resolved to 1/64 LSB. The bit weights, the input gain, the
 capacitances, the noise and the comparator threshold are taken from block simulations at the
 same corner and seed (capacitor array and sampler as schematics, comparator core extracted),
-here the block results of the clean-clone sign-off run of commit 711e6ed:
+here the block results of the clean-clone sign-off run of commit 50c94e2:
 
 | seed at tt | DNL | INL | ENOB |
 |---|---|---|---|
-| 1 | -0.062 to +0.125 LSB | -0.094 to +0.094 LSB | 9.624 bit |
-| 2 | -0.031 to +0.063 LSB | -0.047 to +0.047 LSB | 9.632 bit |
+| 1 | -0.062 to +0.125 LSB | -0.094 to +0.094 LSB | 9.625 bit |
+| 2 | -0.031 to +0.063 LSB | -0.047 to +0.047 LSB | 9.633 bit |
 
 On seed 1 the largest DNL error is at the carry to code 256. The DNL is resolved in steps of
 1/64 LSB, the ramp's resolution.
@@ -332,15 +327,14 @@ the record of the ENOB run from its block results and seed, and stops if its ENO
 the one listed for that run.
 
 The plot shows the lowest ENOB of the model bench in the clean-clone sign-off run of commit
-711e6ed on 2026-12-21, 9.538 bit at ff_hot with seed 6, drawn by `make spectrum` from that
+50c94e2 on 2026-12-21, 9.510 bit at ff_hot with seed 6, drawn by `make spectrum` from that
 run's block results. ENOB in bits of every seed in that run:
 
 | corner | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 | seed 6 | seed 7 | seed 8 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.624 | 9.632 | 9.645 | 9.632 | 9.625 | 9.591 | 9.632 | 9.620 |
-| ss_cold | 9.674 | 9.673 | 9.649 | 9.664 | 9.649 | 9.633 | 9.652 | 9.659 |
-| ff_hot | 9.540 | 9.573 | 9.548 | 9.555 | 9.545 | 9.538 | 9.556 | 9.550 |
-
+| tt | 9.625 | 9.633 | 9.644 | 9.635 | 9.625 | 9.592 | 9.632 | 9.620 |
+| ss_cold | 9.676 | 9.673 | 9.651 | 9.666 | 9.658 | 9.633 | 9.660 | 9.654 |
+| ff_hot | 9.557 | 9.574 | 9.567 | 9.557 | 9.557 | 9.510 | 9.567 | 9.550 |
 
 ### Comparator delay against temperature (extracted)
 
