@@ -25,11 +25,11 @@ UNTRIMMED = (48e-3, 10)
 
 # Largest |threshold shift| from comparison 1 to comparison 10 of a conversion on the nominal
 # design, schematic front end and extracted comparator core, from shift_mv of the shift bench
-# (signoff sim signoff/gurvtc.toml shift --corner CORNER), the largest of its recorded runs:
-# tt 0.04334 mV (code of commit d9e9d4b), ss_cold 0.03981 mV and ff_hot 0.02433 mV. The
-# clean-clone run of eaf6ac6, with the 300 kohm vbias keeper, read 0.04231, 0.03981 and
-# 0.02433 mV. Both levels' shifts were negative at tt and ss_cold. The shift bench fails when
-# it measures more than this.
+# (signoff sim signoff/gurvtc.toml shift --corner CORNER). ss_cold 0.03981 mV and ff_hot
+# 0.02433 mV are those of the clean-clone run of eaf6ac6, with the 300 kohm vbias keeper. tt
+# keeps 0.04334 mV from the code of commit d9e9d4b, which had a 1.2 Mohm keeper, above the
+# 0.04231 mV of that run. Both levels' shifts were negative at tt and ss_cold. The shift bench
+# fails when it measures more than this.
 SHIFT = {"tt": 0.04334e-3, "ss_cold": 0.03981e-3, "ff_hot": 0.02433e-3}
 
 

@@ -78,10 +78,11 @@ taken late by the front end's measured sampling delay at its level and direction
 
 `offset_trimmed` is each seed's residual at the first comparison (the `offset` bench of this
 run) plus the magnitude of its corner's threshold shift over a conversion, 0.04334, 0.03981 and
-0.02433 mV at tt, ss_cold and ff_hot, the largest that the `shift` bench has read, which
-`measure/offset.py` holds in a table. The `shift` bench of this run read 0.043, 0.040 and
-0.024 mV, and it fails when it reads more than the table by 25 uV. `offset_trimmed` is met on
-all 24 seeds (0.040 to 0.290 mV).
+0.02433 mV at tt, ss_cold and ff_hot, which `measure/offset.py` holds in a table: at ss_cold
+and ff_hot from the clean-clone run of commit eaf6ac6, at tt from a run of commit d9e9d4b with
+a 1.2 MOhm keeper, above the 0.04231 and 0.04257 mV of the runs of eaf6ac6 and 50c94e2. The
+`shift` bench of this run read 0.043, 0.040 and 0.024 mV, and it fails when it reads more than
+the table by 25 uV. `offset_trimmed` is met on all 24 seeds (0.040 to 0.290 mV).
 
 The project's own rows, from the same run, held at every corner (`enob_nominal` at tt only; the
 rows at 1.71 V and at 85 C at every corner with that supply or temperature):
